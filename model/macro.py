@@ -1,0 +1,157 @@
+"""Whole-macro transients in steps: power-up, pins changed between steps, edges counted."""
+
+import os
+from pathlib import Path
+
+from model import ngspice
+from model.session import Session
+
+CODES = 32
+
+
+class MacroError(ValueError):
+    pass
+
+
+EDGE_HOLD = 9        # rising CLK edges from power-up: P1 1..5, P2 6, P3 7, P4a 8, hold from 9
+EDGE_REFRESH = 12    # edges after a refresh request: 2 to synchronise, P0, P1 x5, P2, P3, P4a, hold
+STEP_S = 0.1         # the run is stopped and checked this often
+LIMIT_S = 5.0        # no macro run needs longer: a run that gets here has failed
+
+
+def macro_deck(code, header, netlist, top, temp=None, vdd=None, title="macro run"):
+    """The macro at CODE, with pins on DC sources that a session can change."""
+    if not 0 <= code < CODES:
+        raise MacroError(f"code {code} outside 0..{CODES - 1}")
+    lines = [f"{title}: code {code}"]
+    for line in header.splitlines():
+        low = line.strip().lower()
+        if temp is not None and low.startswith(".temp"):
+            continue
+        if vdd is not None and low.startswith(".param vdd"):
+            continue
+        lines.append(line)
+    if temp is not None:
+        lines.append(f".temp {temp}")
+    if vdd is not None:
+        lines.append(f".param vdd={vdd}")
+    pins = "\n".join(
+        f"vtrim{bit} trim{bit}_s 0 dc {{{'vdd' if (code >> bit) & 1 else 0}}}\n"
+        f"rtrim{bit} trim{bit}_s TRIM{bit} 10k" for bit in range(5))
+    lines += [netlist, f".include {top}", f"""
+vsup VDD vs2 pwl(0 0 1m {{vdd}})
+vstep vs2 0 dc 0
+ren VDD EN 10k
+{pins}
+vref rs 0 dc 0
+rref rs REFRESH 10k
+cref REFRESH 0 10p
+cclk CLK 0 1p
+crdy READY 0 1p
+xdut VDD 0 EN REFRESH TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 CLK READY sleep_timer
+.options method=gear maxord=1 reltol=1e-4 abstol=1e-15 chgtol=1e-16 klu
+.save v(CLK) v(READY) v(VDD) v(xdut.bn) v(xdut.xhold.bn2)
+.tran 10u {LIMIT_S} 0 1m
+.end
+"""]
+    return "\n".join(lines)
+
+
+class Run:
+    """One macro transient that is run in steps and can be changed between them."""
+
+    def __init__(self, session, vdd, code):
+        self.session, self.vdd, self.code, self.time = session, vdd, code, 0.0
+        self.started = False
+
+    def advance(self, seconds):
+        target = self.time + seconds
+        if target > LIMIT_S:
+            raise MacroError(f"no result after {LIMIT_S} s of simulated time")
+        self.session.command("delete all")
+        self.session.command(f"stop when time > {target:.6g}")
+        self.session.command("resume" if self.started else "run")
+        self.started, self.time = True, target
+
+    def edge(self, count, after=0.0):
+        level = self.vdd / 2
+        return self.session.measure(f"edge{count} when v(CLK)={level:.6g} rise={count} td={after:.6g}")
+
+    def period_at(self, count, after=0.0):
+        """Milliseconds between rising edges COUNT and COUNT+1 after AFTER, running on as needed."""
+        if not self.started:
+            self.advance(STEP_S)
+        while self.edge(count + 1, after) is None:
+            self.advance(STEP_S)
+        return (self.edge(count + 1, after) - self.edge(count, after)) * 1e3
+
+    def set_code(self, code):
+        self.code = code
+        for bit in range(5):
+            level = self.vdd if (code >> bit) & 1 else 0
+            self.session.command(f"alter vtrim{bit} dc={level}")
+
+    def step_supply(self, volts):
+        """Steps VDD by VOLTS (one source in series with the ramp)."""
+        self.session.command(f"alter vstep dc={volts}")
+        self.vdd += volts
+        self.set_code(self.code)
+
+    def value(self, node, at):
+        return self.session.measure(f"value find v({node}) at={at:.6g}")
+
+    def refresh(self):
+        """A 1 ms request on the REFRESH pin; returns its start time."""
+        start = self.time
+        self.session.command(f"alter vref dc={self.vdd}")
+        self.advance(1e-3)
+        self.session.command("alter vref dc=0")
+        return start
+
+
+class Macro:
+    """The whole macro, inside signoff (its header and netlist) or at a named corner."""
+
+    def __init__(self, folder, corner=None):
+        self.folder = Path(folder)
+        header = ngspice.signoff_header()
+        netlist = ngspice.signoff_netlist()
+        if header is None:
+            corner = corner or "tt"
+            header = ngspice.corner_header(corner)
+            netlist = local_netlist()
+            self.vdd = ngspice.CORNERS[corner]["vdd"]
+        else:
+            self.vdd = float(os.environ["SIGNOFF_VDD"])
+        if netlist is None:
+            raise MacroError("SIGNOFF_HEADER is set but SIGNOFF_NETLIST is not")
+        self.header, self.netlist = header, netlist
+        self.top = ngspice.ROOT / "cells" / "sleep_timer.spice"
+        self.runs = 0
+
+    def start(self, code, temp=None, vdd=None):
+        self.runs += 1
+        deck = macro_deck(code, self.header, self.netlist, self.top, temp, vdd)
+        session = Session(deck, self.folder, name=f"run{self.runs}_code{code}")
+        return Run(session, self.vdd if vdd is None else vdd, code)
+
+    def period(self, code, temp=None, vdd=None):
+        """Power-up at CODE: the first full hold period."""
+        run = self.start(code, temp, vdd)
+        try:
+            return run.period_at(EDGE_HOLD)
+        finally:
+            run.session.close()
+
+
+def local_netlist():
+    cells = sorted((ngspice.ROOT / "cells").glob("*.spice"))
+    parts = [p.read_text() for p in cells if p.stem != "sleep_timer"]
+    sequencer = ngspice.ROOT / "build" / "sequencer.spice"
+    if not sequencer.exists():
+        raise MacroError(f"{sequencer} is missing: run make first")
+    kit = ngspice.KIT / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
+    parts += [sequencer.read_text(), f".include {kit}"]
+    return "\n".join(parts)
+
+
