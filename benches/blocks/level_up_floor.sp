@@ -1,0 +1,56 @@
+* level_up: lowest VDDL at which both edges still pass within 50 us
+.include ../../cells/level_up.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.param vddl=0.45
+.options gmin=1e-15 abstol=1e-15 reltol=1e-4 method=gear chgtol=1e-16
+
+* SUPPLIES AND RESET
+Vvdd vdd 0 {vdd}
+Vvddl vddl 0 {vddl}
+Vrst rsts 0 PWL(0 0 5u 0 6u {vdd})
+Rrst rsts rst_n 10k
+
+* INPUT: KIT INVERTER ON VDDL
+* in falls at 20 us, rises at 100 us, falls at 180 us; each level must flip within 50 us
+Vctl ctl 0 PWL(0 0 20u 0 21u 1 100u 1 101u 0 180u 0 181u 1)
+Bdrive drive 0 V=v(ctl)*v(vddl)
+Rdrive drive a 10k
+Xdrv in a vddl 0 sg13g2_inv_1
+
+X1 vdd vddl 0 rst_n in out level_up
+Cload out 0 10f
+
+.csparam vdd_v={vdd}
+.save v(in) v(out)
+
+.control
+set num_threads=1
+let floor = -1
+foreach level 0.45 0.42 0.40 0.38 0.36 0.34 0.32 0.30 0.28 0.26 0.24 0.22 0.20 0.18 0.16
+  alter Vvddl dc = $level
+  tran 0.1u 240u
+  let vh = vdd_v / 2
+  let o_lo = 2
+  let o_hi = -1
+  let o_end = 2
+  meas tran o_lo find v(out) at=70u
+  meas tran o_hi find v(out) at=150u
+  meas tran o_end find v(out) at=230u
+  let ok = 1
+  if o_lo > 0.1 * vdd_v | o_hi < 0.9 * vdd_v | o_end > 0.1 * vdd_v
+    let ok = 0
+  end
+  if ok = 0
+    break
+  end
+  let floor = $level
+  destroy tran1
+end
+echo "vddl_floor_v = $&floor"
+let fail = 0
+if floor < 0
+  let fail = 1
+end
+echo "fail = $&fail"
+.endc
+.end

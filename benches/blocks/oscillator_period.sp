@@ -1,0 +1,144 @@
+* oscillator: ramp, comparators and latch from reset release to the third clock edge (schematic)
+.include ../../cells/ramp.spice
+.include ../../cells/comparator_hi.spice
+.include ../../cells/comparator_lo.spice
+.include ../../cells/sr_latch.spice
+.param vddl=0.55
+.param tstop=340m
+.param maxstep=50u
+* tight step control: at the default chgtol of 10 fC the comparators' femtofarad nodes are invisible to it,
+* and a long step across a trip ends in 'timestep too small' or an early trip
+.options method=gear reltol=1e-4 abstol=1e-15 chgtol=1e-18 trtol=1
+
+* SUPPLIES
+* VDD rises in 100 us from zero, so the run starts from a defined state without an operating point
+Vvdd vdd 0 PWL(0 0 100u {vdd})
+* one meter per block
+Vmr vdd vdd_r 0
+Vmh1 vdd vdd_h 0
+Vml1 vdd vdd_l 0
+Vmq vdd vdd_q 0
+Vvddl vddl 0 PWL(0 0 100u {vddl})
+
+* HOLD-STAGE STAND-IN
+* Iosc = VDD/(8*5.1 MOhm)/200 into a cascoded NMOS mirror, as M1H and its cascode; the live input sinks
+* nothing, as in hold
+.param iosc={vdd/(8*5.1meg)/200}
+.param vcas=0.6
+Ib vdd nd {iosc}
+* the mirror input is a bias node, decoupled as the hold stage's M0 is by its gate area; the output node
+* has the cascode drain and wire
+Cnd nd 0 1p
+Cih ihs 0 20f
+Vcas ncas 0 PWL(0 0 100u {vcas})
+XMI1 nm nd 0 0 sg13_hv_nmos w=5u l=10u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XMI2 nd ncas nm 0 sg13_hv_nmos w=5u l=2u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XMO1 om nd 0 0 sg13_hv_nmos w=5u l=10u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XMO2 ihs ncas om 0 sg13_hv_nmos w=5u l=2u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+Vmh ihs iheld 0
+XML1 lm 0 0 0 sg13_hv_nmos w=5u l=10u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XML2 ilive ncas lm 0 sg13_hv_nmos w=5u l=2u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+Vheld held 0 PWL(0 0 100u {vdd})
+
+* TAPS
+* ideal ladder behind the divider's 300 MOhm source resistance
+Bt6 l6 0 V=0.75*v(vdd)
+Rt6 l6 t6 300meg
+Bt2 l2 0 V=0.25*v(vdd)
+Rt2 l2 t2 300meg
+
+* RESET
+* released after 1 ms with a 1 us edge through 10 kOhm
+Vrst rsts 0 PWL(0 0 1m 0 1.001m {vdd})
+Rrst rsts rst_n 10k
+
+XRAMP vdd_r 0 ilive iheld held dir rst_n ramp cbias_hi cbias_lo ramp
+XCHI vdd_h 0 ramp t6 cbias_lo set comparator_hi
+XCLO vdd_l 0 ramp t2 cbias_hi clr comparator_lo
+XLATCH vdd_q 0 vddl rst_n set clr dir clk clk_l sr_latch
+
+* WIRES AND LOADS, as in the macro
+Cw_ramp ramp 0 10f
+Cw_t6 t6 0 5f
+Cw_t2 t2 0 5f
+Cw_set set 0 2f
+Cw_clr clr 0 2f
+Cclk clk 0 1p
+Cclkl clk_l 0 20f
+
+.save v(ramp) v(clk) v(clk_l) v(dir) v(set) v(clr) v(t6) v(t2) i(Vmr) i(Vmh1) i(Vml1) i(Vmq) i(Vmh)
+* C1 at this corner: the two cap_cmim plates of the kit model (area and edge terms) and the 0.13 pF of
+* comparator inputs, switch junctions and wire on the ramp node
+.param c1={2*(cap_carea*64.15*64.15 + 40e-18*4*64.15) + 0.13p}
+.csparam c1={c1}
+.csparam iosc={iosc}
+.csparam vdd={vdd}
+.csparam tstop={tstop}
+.csparam vddl={vddl}
+.tran 10u {tstop} 0 {maxstep} uic
+
+.control
+set num_threads=1
+run
+rusage all
+let tend = time[length(time) - 1]
+if tend < tstop - 10u
+  echo "FAIL transient stopped at $&tend s"
+  quit 1
+end
+meas tran vreset find v(ramp) at=0.9m
+meas tran tk1 when v(clk)=0.5*vdd rise=1
+meas tran tk2 when v(clk)=0.5*vdd rise=2
+meas tran tk3 when v(clk)=0.5*vdd rise=3
+meas tran tf2 when v(clk)=0.5*vdd fall=2
+meas tran tl2 when v(clk_l)=0.5*vddl rise=2
+* LOOP DELAYS in the measured period: how far the ramp has passed the tap node when dir switches, over
+* the slope; dir rises once at power-up, so the bottom of this period is its third rise and the top its
+* third fall
+meas tran tdr when v(dir)=0.5*vdd rise=3
+meas tran tdf when v(dir)=0.5*vdd fall=3
+meas tran vrl find v(ramp) at=tdr
+meas tran v2l find v(t2) at=tdr
+meas tran vrh find v(ramp) at=tdf
+meas tran v6h find v(t6) at=tdf
+* slopes between 0.4 and 0.6 VDD give the ramp node's capacitance at mid-swing
+meas tran ta1 when v(ramp)=0.4*vdd rise=3
+meas tran ta2 when v(ramp)=0.6*vdd rise=3
+meas tran tb1 when v(ramp)=0.6*vdd fall=2
+meas tran tb2 when v(ramp)=0.4*vdd fall=2
+meas tran iramp avg i(Vmr) from=tk2 to=tk3
+meas tran ihi avg i(Vmh1) from=tk2 to=tk3
+meas tran ilo avg i(Vml1) from=tk2 to=tk3
+meas tran ilatch avg i(Vmq) from=tk2 to=tk3
+meas tran isink avg i(Vmh) from=tk2 to=tk3
+meas tran vtop max v(ramp) from=tk2 to=tk3
+meas tran vbot min v(ramp) from=tk2 to=tk3
+let first_edge_ms = tk1*1e3
+let period_ms = (tk3 - tk2)*1e3
+let duty_pct = (tf2 - tk2)/(tk3 - tk2)*100
+let ideal_ms = -2*c1*0.5*vdd/isink*1e3
+let isink_pa = -isink*1e12
+let delay_hi_us = (vrh - v6h)/(0.2*vdd)*(ta2 - ta1)*1e6
+let delay_lo_us = (v2l - vrl)/(0.2*vdd)*(tb2 - tb1)*1e6
+let ceff_pf = -isink*0.5*((ta2 - ta1) + (tb2 - tb1))/(0.2*vdd)*1e12
+* tc as the period minus 2 C1 dV/Iosc; the architecture's tc is per crossing, half of it
+let tc_ms = period_ms - ideal_ms
+let tc_crossing_us = tc_ms/2*1e3
+let clkl_lag_us = (tl2 - tk2)*1e6
+let idd_pa = (iramp + ihi + ilo + ilatch)*1e12
+let iramp_pa = iramp*1e12
+let ihi_pa = ihi*1e12
+let ilo_pa = ilo*1e12
+let ilatch_pa = ilatch*1e12
+let swing_mv = (vtop - vbot)*1e3
+let ramp_reset_mv = vreset*1e3
+let fail = 0
+if tk3 < tk2
+  let fail = 1
+end
+if abs(ramp_reset_mv) > 5
+  let fail = 1
+end
+print first_edge_ms period_ms duty_pct isink_pa ceff_pf delay_hi_us delay_lo_us ideal_ms tc_ms tc_crossing_us idd_pa iramp_pa ihi_pa ilo_pa ilatch_pa swing_mv ramp_reset_mv clkl_lag_us fail
+.endc
+.end
