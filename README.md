@@ -39,7 +39,7 @@ block runs (`scripts/block.py BENCH --corner C`).
 | untrimmed period at start of hold, mid code, tt 27 C 1.2 V | 104.84 ms | 75 to 125 ms | `whole`, tt: `signoff sim ... whole --corner tt`, 63 minutes |
 | READY from the start of the VDD ramp, tt | 0.813 s | 1.2 s | `whole`, tt (signoff) |
 | hold power, tt 27 C 1.2 V | 8.31 nW (missed) | 6 nW | `whole`, tt (signoff) |
-| bn2 - bn after P2, first programming / refresh, tt | +55.7 / +55.9 uV | 30 uV (project row) | `program` (benches/blocks/core_sequence.sp), tt |
+| bn2 - bn after P2, first programming / refresh, tt / slow_cold / fast_hot | +55.9 / +56.3, -179 / +30.8, +422 / +422 uV (missed) | 30 uV (project rows) | `program` (benches/blocks/core_sequence.sp) in the signoff run of CI |
 | oscillator period with ideal taps, tt / slow_cold / fast_hot | 102.14 / 112.27 / 91.81 ms | 78 to 143 ms at mid code | oscillator_period.sp (docs/notes/oscillator.md) |
 | sequencer current from VDDL in hold, tt, VDDL 0.6 V | 4.7 nA (5.6 nW from VDD) | share 2.0 nW | sequencer_leak.sp (docs/notes/sequencer.md) |
 | VDDL, tt / slow_cold / fast_hot | 0.600 / 0.502 / 0.660 V | above the POR release, 0.34 to 0.46 V | vddl_reg_load.sp (docs/notes/vddl.md) |

@@ -9,8 +9,8 @@ named, with their figures in docs/notes/.
 |---|---|---|---|
 | R1 | `whole` ramps VDD in 1 ms with EN tied high through 10 kOhm, tt | reset, first programming and hold: READY at 0.813 s, first hold period 104.84 ms | shown at tt |
 | R1 | whole.sp with its ramp set to 10 us and to 100 ms, tt, on the netlist before the last wire capacitances were added | READY at 0.812 s and 0.881 s; both runs then stopped at the first falling clock edge of hold (0.969 s and 1.038 s) with NaN node voltages | power-up shown with both ramps; the hold periods of these two runs are not measured |
-| R1 | por_powerup.sp, VDD ramps of 10 us and 100 ms with EN high, VDDL from vddl_reg | rst_n stays low until VDDL is valid and releases between 0.30 and 0.46 V of VDDL at every corner (docs/notes/vddl.md) | shown at block level; the whole-macro runs with 10 us and 100 ms ramps are not run |
-| R2 | core_sequence.sp: A0's output (Mf's gate) against its floor (tail + 0.1 V) and ceiling (VDD - 0.1 V) | tt 1.0 V: 151 mV over the floor, 254 mV under the ceiling; tt 1.32 V: 208 and 302 mV; fast_hot: 214 and 208 mV | shown; slow_cold stopped with 'timestep too small' at the guard edge (0.75 s), so its figure is not measured |
+| R1 | por_powerup.sp at tt, slow_cold and fast_hot, VDD ramps of 10 us and 100 ms with EN high, VDDL from vddl_reg | rst_n releases at VDDL 0.36 to 0.65 V in five of the six runs; at fast_hot with the 100 ms ramp rst_n rises to 559 mV while VDDL is below 0.25 V (docs/notes/vddl.md) | shown at block level but for fast_hot with the slow ramp, which is listed (por_release_fast_hot) |
+| R2 | core_sequence.sp: A0's output (Mf's gate) against its floor (tail + 0.1 V) and ceiling (VDD - 0.1 V) | tt 1.0 V: 151 mV over the floor, 254 mV under the ceiling; tt 1.32 V: 208 and 302 mV; fast_hot: 214 and 208 mV | shown; the slow_cold block run stopped with 'timestep too small' at the guard edge (0.75 s), so its figure is not measured |
 | R3 | core_sequence.sp, a refresh after a 0.2 s hold: bn2 - bn before P0 and after P4a | tt: -0.6 uV before P0, +40.6 uV after P4a (first programming from 0 V: +38.1 uV); fast_hot: +359 and +422 uV | shown at block level at tt and fast_hot; the whole-macro refresh (supply) is pending |
 | R4 | the time of one whole-macro transient and of CI | `whole` at tt: 62.7 minutes of wall time for 1.3 s of transient (backward Euler, 1 ms maximum step), with seven other ngspice runs on the 8 cores; CI: printed by .ci/run on its last line; its time is recorded with the submission | budget of 3 minutes a run missed; trim, trimmed and supply (2.4 to 2.6 s each) do not fit CI and are pending |
 | R5 | core_sequence.sp: bn2 - bn at the end of the first P1 (from 0 V) | tt +101 uV; slow_cold -7 uV (core_program.sp, trtol 1 run) | converges at both; the P2 step that follows at slow_cold (-259 uV) is finding S1 |
@@ -25,4 +25,4 @@ named, with their figures in docs/notes/.
 | S2 | a bench that raises EN after power-up | not built | the reset path is in the cells (POR takes EN; rst_n clamps C1, resets the latch and the level shifters); the bench is pending |
 | S3 | sequencer_tb.sv (Icarus): short pulse in P4, pulse in P1, held-high request, pulse in P0; sequencer_pulse.sp at slow_cold, VDDL 0.45 V | 4944 edges, 0 failures; a 100 ns pulse is caught, 50 ns is not | fixed |
 | S4 | the model's leakage run with the guard's 3-sigma offset forced both ways | not built | pending (the rule is in the model's entry of signoff/pending) |
-| S5 | a block mismatch run of A1 and the mirror, referred to bn2 | not built | open: by the kit's mismatch figures A1's pair gives 0.95 mV and M0 with M1H about 1.8 mV (3 sigma), over the 1.3 mV budget together |
+| S5 | core_sequence.sp at tt with the kit's mismatch libraries, seeds 1 to 4 (`scripts/block.py core_sequence.sp --seed N`): bn2 - bn at the end of P1 | +314, +480, +49, -373 uV (A1's offset alone; standard deviation of the four about 0.37 mV, so near 1.1 mV at 3 sigma); M0 against M1H is not measured | open: A1 alone takes most of the 1.3 mV budget; the mismatch bench of A1 with the mirror is pending (offset_mismatch) |
