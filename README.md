@@ -40,6 +40,8 @@ block runs (`scripts/block.py BENCH --corner C`).
 | READY from the start of the VDD ramp, tt | 0.813 s | 1.2 s | `whole`, tt (signoff) |
 | hold power, tt 27 C 1.2 V | 8.31 nW (missed) | 6 nW | `whole`, tt (signoff) |
 | bn2 - bn after P2, first programming / refresh, tt / slow_cold / fast_hot | +55.9 / +56.3, -179 / +30.8, +422 / +422 uV (missed) | 30 uV (project rows) | `program` (benches/blocks/core_sequence.sp) in the signoff run of CI |
+| `whole` at slow_cold (1.0 V, 0 C) | stops at 0.10 s, 'timestep too small' | | `whole`, slow_cold, in the signoff run of CI |
+| first hold period and READY at fast_hot (1.32 V, 70 C) | 81.55 ms, 0.641 s | 78 to 143 ms, 1.2 s | `whole`, fast_hot, in the signoff run of CI (74 minutes of transient) |
 | oscillator period with ideal taps, tt / slow_cold / fast_hot | 102.14 / 112.27 / 91.81 ms | 78 to 143 ms at mid code | oscillator_period.sp (docs/notes/oscillator.md) |
 | sequencer current from VDDL in hold, tt, VDDL 0.6 V | 4.7 nA (5.6 nW from VDD) | share 2.0 nW | sequencer_leak.sp (docs/notes/sequencer.md) |
 | VDDL, tt / slow_cold / fast_hot | 0.600 / 0.502 / 0.660 V | above the POR release, 0.34 to 0.46 V | vddl_reg_load.sp (docs/notes/vddl.md) |

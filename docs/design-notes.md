@@ -110,5 +110,8 @@ where the NaN showed, not where it began; the sequencer's lv gate-current NaN (d
 F1) is the likely source. After wire capacitances were added to every internal net, the same
 deck ran through to 1.3 s (period 104.84 ms, READY 0.813 s), and a copy with gmin 1e-15 gave the
 same figures; copies with other solver options were stopped unfinished once it had. No fix is
-made at the cause: a change of netlist or options can move the failing event again, so the
-slow_cold and fast_hot runs are listed as not shown to finish.
+made at the cause: a change of netlist or options can move the failing event again. In the
+signoff run of CI the deck finished at tt (57 minutes) and at fast_hot (74 minutes: period
+81.55 ms, READY 0.641 s), and stopped at slow_cold at 0.10 s with 'timestep too small' (trouble
+reported at the REFRESH pin's node; the first clock edge there is due near 0.09 s); startup and function_every_corner stay pending
+for slow_cold.

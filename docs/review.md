@@ -12,7 +12,7 @@ named, with their figures in docs/notes/.
 | R1 | por_powerup.sp at tt, slow_cold and fast_hot, VDD ramps of 10 us and 100 ms with EN high, VDDL from vddl_reg | rst_n releases at VDDL 0.36 to 0.65 V in five of the six runs; at fast_hot with the 100 ms ramp rst_n rises to 559 mV while VDDL is below 0.25 V (docs/notes/vddl.md) | shown at block level but for fast_hot with the slow ramp, which is listed (por_release_fast_hot) |
 | R2 | core_sequence.sp: A0's output (Mf's gate) against its floor (tail + 0.1 V) and ceiling (VDD - 0.1 V) | tt 1.0 V: 151 mV over the floor, 254 mV under the ceiling; tt 1.32 V: 208 and 302 mV; fast_hot: 214 and 208 mV | shown; the slow_cold block run stopped with 'timestep too small' at the guard edge (0.75 s), so its figure is not measured |
 | R3 | core_sequence.sp, a refresh after a 0.2 s hold: bn2 - bn before P0 and after P4a | tt: -0.6 uV before P0, +40.6 uV after P4a (first programming from 0 V: +38.1 uV); fast_hot: +359 and +422 uV | shown at block level at tt and fast_hot; the whole-macro refresh (supply) is pending |
-| R4 | the time of one whole-macro transient and of CI | `whole` at tt: 62.7 minutes of wall time for 1.3 s of transient (backward Euler, 1 ms maximum step), with seven other ngspice runs on the 8 cores; CI: printed by .ci/run on its last line; its time is recorded with the submission | budget of 3 minutes a run missed; trim, trimmed and supply (2.4 to 2.6 s each) do not fit CI and are pending |
+| R4 | the time of one whole-macro transient and of CI | `whole` at tt: 62.7 minutes of wall time for 1.3 s of transient (backward Euler, 1 ms maximum step), with seven other ngspice runs on the 8 cores; CI on a clean clone with an empty HOME: 82 minutes, ended SIGNOFF OPEN (the whole runs at tt, slow_cold and fast_hot side by side; fast_hot is the longest) | budget of 3 minutes a run missed; trim, trimmed and supply (2.4 to 2.6 s each) do not fit CI and are pending |
 | R5 | core_sequence.sp: bn2 - bn at the end of the first P1 (from 0 V) | tt +101 uV; slow_cold -7 uV (core_program.sp, trtol 1 run) | converges at both; the P2 step that follows at slow_cold (-259 uV) is finding S1 |
 | R6 | core_sequence.sp: V(bn1) - V(bn2) in hold | tt +112 uV; fast_hot +506 uV | the switch leak is not visible; the guard's systematic offset at fast_hot is |
 | R7 | level_up_floor.sp: lowest VDDL that still flips within 50 us | slow_cold 0.30 V, fast_hot 0.16 V, ss at 1.32 V 0.34 V, against VDDL 0.50 to 0.66 V and a POR release of 0.34 to 0.46 V | shown |
