@@ -1,4 +1,4 @@
-/* two cells, pins written against the kit's order */
+/* netlist_to_spice_tiny.v with one cell that the kit does not have (sg13g2_nokit_1): the conversion must fail */
 module tiny(clk, rst_n, a, q);
   input clk;
   wire clk;
