@@ -1,4 +1,40 @@
 .subckt bias_loop VDD VSS en t7 bn trim4 trim3 trim2 trim1 trim0
+* A0 drives Mf's gate fg across a cell boundary, so that a stability bench can break the loop there
+xamp VDD VSS en t7 n1 bn fg bias_amp
+xsrc VDD VSS fg n1 bn trim4 trim3 trim2 trim1 trim0 bias_source
+XCW_n1 n1 VSS cparasitic c=5f
+.ends bias_loop
+
+.subckt bias_amp VDD VSS en t7 n1 bn fg
+* A0: HOLDS N1 AT T7
+* hv inputs: no tunnelling into the divider tap; 1.45 nA a side at 1.5e-10 A/um, Vgs 0.37 V at 27 C (gmid_hv_nmos L=1)
+XMA1 da t7 tail VSS sg13_hv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.7u pd=20.7u ; 10 um2 x 2 for 1.6 mV sigma
+XMA2 fg n1 tail VSS sg13_hv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.7u pd=20.7u ; n1 on the output side: n1 up, fg down
+XMA3 da da VDD VDD sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; Vsg 0.25 V at 1.45 nA (gmid_lv_pmos L=2), leaves 0.3 V over MA1 at 1.0 V
+XMA4 fg da VDD VDD sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; mirror
+XMA5 tail bn VSS VSS sg13_hv_nmos w=40u l=1u ng=1 as=13.6p ad=13.6p ps=80.7u pd=80.7u ; Iref/10 from M0 (20 x 20u)
+
+XMOFF fg en VDD VDD sg13_lv_pmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; en low: Mf off, R1 carries only Mf's leakage
+
+* START-UP: PULLS FG LOW WHILE BN IS LOW AND EN IS HIGH
+* sx is pulled up by a twin of the divider's top unit (the divider current: 3 pA at ss 0 C to 1 nA
+* at ff 70 C, and about 3 nA with its drain low) and pulled down by the current of four M0 units (Iref/5, 5.6 nA
+* at code 31 and fast_hot once the loop runs), so the pull-down wins at every corner and code with
+* bn well below its final value. sx already sits high in hold.
+XMSU sx t7 VDD VDD sg13_lv_pmos w=4u l=10u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; divider unit's twin
+XMSD sx bn VSS VSS sg13_hv_nmos w=40u l=0.5u ng=2 as=13.6p ad=7.6p ps=81.36u pd=40.76u ; four M0 units of current at half the width, two fingers round one drain, to keep sx light; two units left sx at 0.47 V, half on, at code 31 and fast_hot
+XMSK fg sx sk VSS sg13_hv_nmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; gentle pull on fg until bn rises: tens of nA, no current spike through Mf
+XMSE sk en VSS VSS sg13_hv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; no start-up pull while disabled
+
+* WIRING
+XCW_fg fg VSS cparasitic c=3f
+XCW_da da VSS cparasitic c=2f
+XCW_tail tail VSS cparasitic c=2f
+XCW_sx sx VSS cparasitic c=2f
+XCW_sk sk VSS cparasitic c=1f
+.ends bias_amp
+
+.subckt bias_source VDD VSS fg n1 bn trim4 trim3 trim2 trim1 trim0
 * TRIM STRING AT THE VDD END
 * unit Ru: rppd 0.5u x 180u and rhigh 0.5u x 1.9u in series, 98.04/98.02/98.13 kOhm at 0/27/70 C
 * (typ, resistor_unit.sp). The rhigh share (8% with contacts) cancels rppd's +174 ppm/K against
@@ -35,35 +71,11 @@ XRQH4 q4 r5 VSS rhigh w=0.5u l=11.4u b=0 ; 6 units
 XRQP5 r5 q5 VSS rppd w=0.5u l=1080u b=0 ; 6 units
 XRQH5 q5 n1 VSS rhigh w=0.5u l=11.4u b=0 ; 6 units
 
-* A0: HOLDS N1 AT T7
-* hv inputs: no tunnelling into the divider tap; 1.45 nA a side at 1.5e-10 A/um, Vgs 0.37 V at 27 C (gmid_hv_nmos L=1)
-XMA1 da t7 tail VSS sg13_hv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.7u pd=20.7u ; 10 um2 x 2 for 1.6 mV sigma
-XMA2 fg n1 tail VSS sg13_hv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.7u pd=20.7u ; n1 on the output side: n1 up, fg down
-XMA3 da da VDD VDD sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; Vsg 0.25 V at 1.45 nA (gmid_lv_pmos L=2), leaves 0.3 V over MA1 at 1.0 V
-XMA4 fg da VDD VDD sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; mirror
-XMA5 tail bn VSS VSS sg13_hv_nmos w=40u l=1u ng=1 as=13.6p ad=13.6p ps=80.7u pd=80.7u ; Iref/10 from M0 (20 x 20u)
-
 * FOLLOWER MF: N1 TO BN
 * lv: Vsg 0.26 V at 2.5 nA/um, 0 C (gmid_lv_pmos L=1), so fg stays above A0's floor (tail + 0.1 V) at 1.0 V
 XMF bn fg n1 n1 sg13_lv_pmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.7u pd=20.7u ; own well on n1
-XMOFF fg en VDD VDD sg13_lv_pmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; en low: Mf off, R1 carries only Mf's leakage
-
-* START-UP: PULLS FG LOW WHILE BN IS LOW AND EN IS HIGH
-* sx is pulled up by a twin of the divider's top unit (the divider current: 3 pA at ss 0 C to 1 nA
-* at ff 70 C) and pulled down by two M0 units (2.9 nA once the loop runs), so the pull-down wins at
-* every corner with bn well below its final value. sx already sits high in hold.
-XMSU sx t7 VDD VDD sg13_lv_pmos w=4u l=10u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; divider unit's twin
-XMSD sx bn VSS VSS sg13_hv_nmos w=40u l=1u ng=1 as=13.6p ad=13.6p ps=80.7u pd=80.7u ; two M0 units
-XMSK fg sx sk VSS sg13_hv_nmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; gentle pull on fg until bn rises: tens of nA, no current spike through Mf
-XMSE sk en VSS VSS sg13_hv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; no start-up pull while disabled
 
 * WIRING
-XCW_n1 n1 VSS cparasitic c=5f
-XCW_fg fg VSS cparasitic c=3f
-XCW_da da VSS cparasitic c=2f
-XCW_tail tail VSS cparasitic c=2f
-XCW_sx sx VSS cparasitic c=2f
-XCW_sk sk VSS cparasitic c=1f
 XCW_s0 s0 VSS cparasitic c=3f
 XCW_s1 s1 VSS cparasitic c=3f
 XCW_s2 s2 VSS cparasitic c=3f
@@ -86,4 +98,4 @@ XCW_r2 r2 VSS cparasitic c=1f
 XCW_r3 r3 VSS cparasitic c=1f
 XCW_r4 r4 VSS cparasitic c=1f
 XCW_r5 r5 VSS cparasitic c=1f
-.ends bias_loop
+.ends bias_source

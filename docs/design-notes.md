@@ -60,6 +60,24 @@ Cmc/Chold of that. core_program.sp: tt +99 uV at the end of P1, +38 uV after P2,
 P4a; slow_cold -7 uV, -259 uV, -293 uV. The slow_cold step is ten times the 0.03 mV budget.
 Not fixed yet.
 
+## Bias loop
+
+**The start-up stayed half on at code 31 and fast_hot.** stab_bias at fast_hot, code 31, found no
+regulating operating point, and a bias_start run at that code settled with n1 20.7 mV below t7
+(12% more current than R(31) sets) and the start-up's sense node sx at 0.47 V. Cause: sx is pulled
+up by a twin of the divider unit, about 3 nA at ff 70 C with its drain low, and pulled down by two
+M0 units, only 2.8 nA at the lowest Iref (code 31, bcs resistors), so the start-up kept pulling
+Mf's gate against A0's 2.8 nA tail. Fix: the pull-down carries four M0 units of current (5.6 nA):
+sx sits at 38 mV and the offset is 3.3 mV, as at code 16. Built as 80 um of width at L = 1 um it
+doubled sx's capacitance and slowed the start at slow_cold from 6.9 to 9.7 ms; at half the width
+and L = 0.5 um, in two fingers round one drain, it takes 6.4 ms.
+
+**The bias loop's operating point is not found by Newton at slow_cold.** Gmin and source stepping
+fail, and ngspice's transient fallback (10 us by default) ends on the off state, with bn near
+20 mV. Operating points taken from .nodeset lines of a settled transient also failed there, since
+the resistor models' internal nodes start at zero. stab_bias lets the fallback run for 50 ms from
+zero at the full supply (optran), which reaches the working point at every corner.
+
 ## Oscillator
 
 The ramp, comparator and latch notes, each with cause and fix, are in docs/notes/oscillator.md;
