@@ -5,15 +5,17 @@ XMRN rst rst_n VSS VSS sg13_hv_nmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p ps=1.28
 XMRP rst rst_n VDD VDD sg13_hv_pmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; long channel
 
 * ARMING
-* armed = 0 in reset and set by the first r after it: a set input that wakes high while the comparators are
-* still unbiased cannot give a clock edge before the ramp has been seen below t2
+* armed = 0 in reset and set once s has been seen low after it: a comparator_hi that wakes with its output high,
+* while its bias is still starting, cannot give a clock edge before it has seen the ramp below t6
+XMSN sb s VSS VSS sg13_hv_nmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; sb = not s, long channel
+XMSP sb s VDD VDD sg13_hv_pmos w=0.6u l=4u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; long channel
 XMAN1 arm rst VSS VSS sg13_hv_nmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; nor2 (rst, armb)
 XMAN2 arm armb VSS VSS sg13_hv_nmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; nor2, feedback
 XMAP1 a1 rst VDD VDD sg13_hv_pmos w=0.6u l=4u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; nor2 pull-up stack
 XMAP2 arm armb a1 VDD sg13_hv_pmos w=0.6u l=4u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; nor2 pull-up stack, feedback
-XMBN4 armb r VSS VSS sg13_hv_nmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; nor2 (r, arm)
+XMBN4 armb sb VSS VSS sg13_hv_nmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; nor2 (sb, arm)
 XMBN5 armb arm VSS VSS sg13_hv_nmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; nor2, feedback
-XMBP4 a2 r VDD VDD sg13_hv_pmos w=0.6u l=4u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; nor2 pull-up stack
+XMBP4 a2 sb VDD VDD sg13_hv_pmos w=0.6u l=4u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; nor2 pull-up stack
 XMBP5 armb arm a2 VDD sg13_hv_pmos w=0.6u l=4u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; nor2 pull-up stack, feedback
 
 * LATCH
@@ -53,5 +55,6 @@ XCW_q1 q1 VSS cparasitic c=1f
 XCW_q2 q2 VSS cparasitic c=1f
 XCW_b1 b1 VSS cparasitic c=1f
 XCW_b2 b2 VSS cparasitic c=1f
+XCW_sb sb VSS cparasitic c=1f
 XCW_dir dir VSS cparasitic c=3f ; to the ramp and the two drivers
 .ends sr_latch

@@ -1,82 +1,103 @@
-* comparator_hi: delay at the ramp slope, trip at a slow ramp, supply current (schematic)
+* comparator_hi: delay, static trip, input charge and supply current over one ramp period (schematic)
 .include ../../cells/comparator_hi.spice
 .param slowdown=20
-.param approach=0.2
-.options method=gear reltol=1e-4 abstol=1e-15 vntol=1e-7
+.options method=gear reltol=1e-4 abstol=1e-15 chgtol=1e-17
 
 * SUPPLY AND BIAS
-* ib stand-in: one cbias_lo unit as a diode fed with Iosc, scaled with VDD as in the macro
+* ib as in the ramp: Iosc/4, scaled with VDD as in the macro, into two NMOS units as a diode
 .param iosc={vdd/(8*5.1meg)/200}
-* the ramp node: the cap_cmim plates at this corner and 0.13 pF of gates, junctions and wire
-.param c1={12.37p*cap_carea/1.5f+0.13p}
+* the ramp node: the cap_cmim plates at this corner and the other parasitics on it
+.param c1={11.78p*cap_carea/1.5f+0.72p}
 .param slope={iosc/c1}
 .param vth={0.75*vdd}
-Vvdd vdd 0 {vdd}
+.param vbot={0.25*vdd}
+Vvdd vdd 0 PWL(0 0 100u {vdd})
 Vmeter vdd vdd_dut 0
-Ibias vdd ib {iosc}
-XMB ib ib 0 0 sg13_hv_nmos w=5u l=10u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
-Cib ib 0 5f
+Ibias vdd ib {iosc/4}
+XMB0 ib ib 0 0 sg13_hv_nmos w=1u l=80u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMB1 ib ib 0 0 sg13_hv_nmos w=1u l=80u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Cib ib 0 20f
 
 * TAP AND RAMP
-* t6 from an ideal ladder behind 300 MOhm; ramp through 10 kOhm: up through t6 at the real slope and back,
-* then once more at a twentieth of it for the static trip
+* t6 from an ideal ladder behind 300 MOhm. The ramp, through 10 kOhm, starts at t2's level, rises through t6 at
+* the real slope to 3 mV past it and falls back to t2 (one period), then passes t6 once more at a twentieth
+* of the slope for the static trip
 Bladder ladder 0 V=0.75*v(vdd)
 Rtap ladder inn 300meg
 Ctap inn 0 5f
-.param t1={(approach+3m)/slope}
-.param t2={t1+(approach+3m)/slope}
-.param t3={t2+(15m+5m)*slowdown/slope}
-.param t4={t3+(5m+15m)*slowdown/slope}
-Vramp ramps 0 PWL(0 {vth-approach} {t1} {vth+3m} {t2} {vth-approach} {t2+(approach-15m)/slope} {vth-15m} {t3} {vth+5m} {t4} {vth-15m})
-Rramp ramps inp 10k
+* the tap starts settled: through 300 MOhm its own settling would take most of a second
+.ic v(inn)={0.75*vdd}
+.param t0=40m
+.param t1={t0+(vth+3m-vbot)/slope}
+.param t2={t1+(vth+3m-vbot)/slope}
+.param t3={t2+(vth-15m-vbot)/slope}
+.param t4={t3+20m*slowdown/slope}
+.param t5={t4+20m*slowdown/slope}
+Vramp ramps 0 PWL(0 0 100u {vbot} {t0} {vbot} {t1} {vth+3m} {t2} {vbot} {t3} {vth-15m} {t4} {vth+5m} {t5} {vth-15m})
+Rramp ramps inr 10k
+Vmin inr inp 0
 
 X1 vdd_dut 0 inp inn ib out comparator_hi
 * latch input and wire
 Cout out 0 5f
 
-.save v(inp) v(inn) v(out) i(Vmeter)
+.save v(inp) v(inn) v(out) i(Vmeter) i(Vmin)
+.csparam t0={t0}
 .csparam t1={t1}
 .csparam t2={t2}
-.csparam t4={t4}
-.csparam c1={c1}
+.csparam t5={t5}
 .csparam iosc={iosc}
 .csparam vdd={vdd}
-.tran 1u {t4} 0 20u
+.csparam vth={vth}
+.csparam vbot={vbot}
+.tran 10u {t5} 0 100u uic
 
 .control
 set num_threads=1
 run
 rusage all
 let tend = time[length(time) - 1]
-if tend < t4 - 1u
+if tend < t5 - 10u
   echo "FAIL transient stopped at $&tend s"
   quit 1
 end
 let vd = v(inp) - v(inn)
-meas tran tx when vd=0 rise=1
-meas tran tup when v(out)=0.5*vdd rise=1
-meas tran txd when vd=0 fall=1
-meas tran tback when v(out)=0.5*vdd fall=1
-meas tran tup2 when v(out)=0.5*vdd rise=2
+* a failed meas keeps the value set here, which the checks below catch
+let tx = -1
+let tup = -1
+let txd = -1
+let tback = -1
+let tup2 = -1
+meas tran tx when vd=0 rise=1 td=t0
+meas tran tup when v(out)=0.5*vdd rise=1 td=t0
+meas tran txd when vd=0 fall=1 td=t0
+meas tran tback when v(out)=0.5*vdd fall=1 td=t0
+meas tran tup2 when v(out)=0.5*vdd rise=2 td=t0
 meas tran vtrip find vd at=tup2
-meas tran iidle avg i(Vmeter) from=0 to=0.1*t1
-meas tran qwin integ i(Vmeter) from=0 to=t2
-* fail: no trip in the slow pass, or one more than 10 mV off; a trip before the crossing (negative delay)
-* is a negative offset, as mismatch gives
+meas tran iper avg i(Vmeter) from=t0 to=t2
+meas tran iidle avg i(Vmeter) from={t0+10m} to={t0+15m}
+meas tran qup integ i(Vmin) from=t0 to=t1
+meas tran qdn integ i(Vmin) from=t1 to=t2
+* fail: no trip in either pass, or one more than 10 mV off; a trip shortly before the crossing (negative delay) is
+* a negative offset, as mismatch gives
 let fail = 0
-if tup2 < t2
+if tx < 0 or tup < 0 or txd < 0 or tback < 0 or tup2 < t2
   let fail = 1
 end
 let delay_us = (tup - tx)*1e6
+* a trip more than 0.5 ms before the crossing is a false trip, far beyond any offset
+if delay_us < -500
+  let fail = 1
+end
 let release_us = (tback - txd)*1e6
 let trip_mv = vtrip*1e3
 if abs(trip_mv) > 10
   let fail = 1
 end
-* average over one oscillator period: idle current plus the charge drawn near the crossing
-let period = 2*c1*0.5*vdd/iosc
-let iavg_pa = (iidle + (qwin - iidle*t2)/period)*1e12
+let iavg_pa = iper*1e12
 let iidle_pa = iidle*1e12
-print delay_us release_us trip_mv iidle_pa iavg_pa fail
+* input charge over the swing as a capacitance: each 10 fF is 0.08% of the period
+let cin_ff = 0.5*(qup - qdn)/(vth - vbot)*1e15
+print delay_us release_us trip_mv iidle_pa iavg_pa cin_ff fail
 .endc
 .end

@@ -6,9 +6,10 @@
 .param vddl=0.55
 .param tstop=340m
 .param maxstep=50u
-* tight step control: at the default chgtol of 10 fC the comparators' femtofarad nodes are invisible to it,
-* and a long step across a trip ends in 'timestep too small' or an early trip
-.options method=gear reltol=1e-4 abstol=1e-15 chgtol=1e-18 trtol=1
+* step control: at the default chgtol of 10 fC the comparators' femtofarad nodes are invisible to it; steps
+* over 50 us let one step span a comparator trip, and the kit's models then stop the run with
+* 'timestep too small' (docs/notes/oscillator.md)
+.options method=gear reltol=1e-4 abstol=1e-15 chgtol=1e-16
 
 * SUPPLIES
 * VDD rises in 100 us from zero, so the run starts from a defined state without an operating point
@@ -46,6 +47,8 @@ Bt6 l6 0 V=0.75*v(vdd)
 Rt6 l6 t6 300meg
 Bt2 l2 0 V=0.25*v(vdd)
 Rt2 l2 t2 300meg
+* the taps start settled: through 300 MOhm and the comparator gates their own settling takes most of a second
+.ic v(t6)={0.75*vdd} v(t2)={0.25*vdd}
 
 * RESET
 * released after 1 ms with a 1 us edge through 10 kOhm
@@ -66,10 +69,10 @@ Cw_clr clr 0 2f
 Cclk clk 0 1p
 Cclkl clk_l 0 20f
 
-.save v(ramp) v(clk) v(clk_l) v(dir) v(set) v(clr) v(t6) v(t2) i(Vmr) i(Vmh1) i(Vml1) i(Vmq) i(Vmh)
-* C1 at this corner: the two cap_cmim plates of the kit model (area and edge terms) and the 0.13 pF of
-* comparator inputs, switch junctions and wire on the ramp node
-.param c1={2*(cap_carea*64.15*64.15 + 40e-18*4*64.15) + 0.13p}
+.save v(ramp) v(clk) v(clk_l) v(dir) v(set) v(clr) v(t6) v(t2) v(cbias_hi) v(cbias_lo) i(Vmr) i(Vmh1) i(Vml1) i(Vmq) i(Vmh)
+* C1 at this corner: the two cap_cmim plates of the kit model (area and edge terms) and the 0.72 pF of
+* comparator inputs, switch junctions and wire on the ramp node at tt
+.param c1={2*(cap_carea*62.6*62.6 + 40e-18*4*62.6) + 0.72p}
 .csparam c1={c1}
 .csparam iosc={iosc}
 .csparam vdd={vdd}
@@ -86,6 +89,12 @@ if tend < tstop - 10u
   echo "FAIL transient stopped at $&tend s"
   quit 1
 end
+* a failed meas keeps the value set here, which the checks below catch
+let tk1 = -1
+let tk2 = -1
+let tk3 = -1
+let tdr = -1
+let tdf = -1
 meas tran vreset find v(ramp) at=0.9m
 meas tran tk1 when v(clk)=0.5*vdd rise=1
 meas tran tk2 when v(clk)=0.5*vdd rise=2
@@ -113,6 +122,33 @@ meas tran ilatch avg i(Vmq) from=tk2 to=tk3
 meas tran isink avg i(Vmh) from=tk2 to=tk3
 meas tran vtop max v(ramp) from=tk2 to=tk3
 meas tran vbot min v(ramp) from=tk2 to=tk3
+* KICKS ON THE BIAS LINES around the bottom crossing (falling clk), against their values 5 ms before
+let tk0 = tdr - 5m
+let tk9 = tdr + 5m
+meas tran chi0 find v(cbias_hi) at=tk0
+meas tran chimax max v(cbias_hi) from=tk0 to=tk9
+meas tran chimin min v(cbias_hi) from=tk0 to=tk9
+meas tran clo0 find v(cbias_lo) at=tk0
+meas tran clomax max v(cbias_lo) from=tk0 to=tk9
+meas tran clomin min v(cbias_lo) from=tk0 to=tk9
+let kick_hi_up_mv = (chimax - chi0)*1e3
+let kick_hi_down_mv = (chi0 - chimin)*1e3
+let kick_lo_up_mv = (clomax - clo0)*1e3
+let kick_lo_down_mv = (clo0 - clomin)*1e3
+* TIME POINTS within 2 ms of each crossing of the measured period (the step is at most 50 us elsewhere)
+let points_top = 0
+let points_bottom = 0
+let k = 0
+let npts = length(time)
+while k < npts
+  if abs(time[k] - tdf) < 2m
+    let points_top = points_top + 1
+  end
+  if abs(time[k] - tdr) < 2m
+    let points_bottom = points_bottom + 1
+  end
+  let k = k + 1
+end
 let first_edge_ms = tk1*1e3
 let period_ms = (tk3 - tk2)*1e3
 let duty_pct = (tf2 - tk2)/(tk3 - tk2)*100
@@ -133,12 +169,13 @@ let ilatch_pa = ilatch*1e12
 let swing_mv = (vtop - vbot)*1e3
 let ramp_reset_mv = vreset*1e3
 let fail = 0
-if tk3 < tk2
+if tk1 < 0 or tk2 < 0 or tk3 < tk2 or tdr < 0 or tdf < 0
   let fail = 1
 end
 if abs(ramp_reset_mv) > 5
   let fail = 1
 end
-print first_edge_ms period_ms duty_pct isink_pa ceff_pf delay_hi_us delay_lo_us ideal_ms tc_ms tc_crossing_us idd_pa iramp_pa ihi_pa ilo_pa ilatch_pa swing_mv ramp_reset_mv clkl_lag_us fail
+print first_edge_ms period_ms duty_pct isink_pa ceff_pf delay_hi_us delay_lo_us ideal_ms tc_ms tc_crossing_us idd_pa iramp_pa ihi_pa ilo_pa ilatch_pa swing_mv ramp_reset_mv clkl_lag_us
+print kick_hi_up_mv kick_hi_down_mv kick_lo_up_mv kick_lo_down_mv points_top points_bottom fail
 .endc
 .end

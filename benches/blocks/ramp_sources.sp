@@ -12,7 +12,10 @@
 .param tleak=40m
 .param tstep=2m
 .param half={nstep*tstep}
-Vvdd vdd 0 {vdd}
+* VDD rises from zero and the biases settle for tset before the first level: the operating point of the
+* ideal sources is not reliably found
+.param tset=10m
+Vvdd vdd 0 PWL(0 0 100u {vdd})
 Iilive ils 0 {iosc*(1-held+held*other)}
 Vml ilive ils 0
 Dl 0 ils dclamp
@@ -21,20 +24,20 @@ Vmh iheld ihs 0
 Dh 0 ihs dclamp
 * compliance near 0 V for the ideal sources while the biases start
 .model dclamp d(is=1e-20 n=1)
-Vheld helds 0 {held*vdd}
+Vheld helds 0 PWL(0 0 100u {held*vdd})
 Rheld helds held_in 10k
 
 * DIR, RESET
 * dir = 1 for the first staircase, 0 for the second; then dir = 1 with the ramp at 0.75 VDD and dir = 0 with
 * it at 0.25 VDD, tleak each, for the off-source leakage; the clamp stays off (rst_n high)
-Vdir dirs 0 PWL(0 {vdd} {half} {vdd} {half+1u} 0 {2*half} 0 {2*half+1u} {vdd} {2*half+tleak} {vdd} {2*half+tleak+1u} 0)
+Vdir dirs 0 PWL(0 0 100u {vdd} {tset+half} {vdd} {tset+half+1u} 0 {tset+2*half} 0 {tset+2*half+1u} {vdd} {tset+2*half+tleak} {vdd} {tset+2*half+tleak+1u} 0)
 Rdir dirs dir_in 10k
-Vrst rsts 0 {vdd}
+Vrst rsts 0 PWL(0 0 100u {vdd})
 Rrst rsts rst_in 10k
 
 * RAMP PIN
 * held at 19 levels from 0.05 to 0.95 VDD, 2 ms each, through 10 kOhm and a meter
-Bsrc s0 0 V=time<2*half ? vdd*(0.05+0.05*floor((time-half*floor(time/half))/tstep)) : (time<2*half+tleak ? 0.75*vdd : 0.25*vdd)
+Bsrc s0 0 V=time<tset ? 0.05*v(vdd) : (time-tset<2*half ? vdd*(0.05+0.05*floor((time-tset-half*floor((time-tset)/half))/tstep)) : (time-tset<2*half+tleak ? 0.75*vdd : 0.25*vdd))
 Rsrc s0 s1 10k
 Vram s1 ramp 0
 
@@ -46,20 +49,21 @@ Clo cbias_lo 0 10f
 .save v(ramp) i(Vram) i(Vmh) i(Vml) v(ilive) v(iheld) v(cbias_hi) v(cbias_lo) i(Vvdd)
 .save @n.x1.xmpcc.nsg13_hv_pmos[ids] @n.x1.xmndc.nsg13_hv_nmos[ids] @n.x1.xmcl2.nsg13_hv_nmos[ids]
 .csparam half={half}
+.csparam tset={tset}
 .csparam tleak={tleak}
 .csparam tstep={tstep}
 .csparam nstep={nstep}
 .csparam iosc={iosc}
 .csparam vdd={vdd}
 .csparam held={held}
-.tran 10u {2*half+2*tleak} 0 50u
+.tran 10u {tset+2*half+2*tleak} 0 50u uic
 
 .control
 set num_threads=1
 run
 rusage all
 let tend = time[length(time) - 1]
-if tend < 2*half + 2*tleak - 10u
+if tend < tset + 2*half + 2*tleak - 10u
   echo "FAIL transient stopped at $&tend s"
   quit 1
 end
@@ -70,8 +74,8 @@ let idis = vector(nstep)
 let vlev = vector(nstep)
 let k = 0
 while k < nstep
-  let ta = (k + 1)*tstep - 0.1m
-  let tb = half + (k + 1)*tstep - 0.1m
+  let ta = tset + (k + 1)*tstep - 0.1m
+  let tb = tset + half + (k + 1)*tstep - 0.1m
   meas tran ia find i(Vram) at=$&ta
   meas tran ib find i(Vram) at=$&tb
   meas tran ra find i(Vmh) at=$&ta
@@ -117,18 +121,18 @@ while k < nstep
   let k = k + 1
 end
 * LEAKAGE, END OF THE HOLD SEGMENTS
-let tla = 2*half + tleak - 0.1m
-let tlb = 2*half + 2*tleak - 0.1m
+let tla = tset + 2*half + tleak - 0.1m
+let tlb = tset + 2*half + 2*tleak - 0.1m
 meas tran la find @n.x1.xmndc.nsg13_hv_nmos[ids] at=$&tla
-meas tran lc find @n.x1.xmcl2.nsg13_hv_nmos[ids] at=$&tla
 meas tran lb find @n.x1.xmpcc.nsg13_hv_pmos[ids] at=$&tlb
+meas tran lc find @n.x1.xmcl2.nsg13_hv_nmos[ids] at=$&tla
 let leak_off_discharge_fa = abs(la)*1e15
 let leak_off_charge_fa = abs(lb)*1e15
 let leak_clamp_fa = abs(lc)*1e15
-meas tran v_ilive find v(ilive) at=1.9m
-meas tran v_iheld find v(iheld) at=1.9m
-meas tran v_cbias_hi find v(cbias_hi) at=1.9m
-meas tran v_cbias_lo find v(cbias_lo) at=1.9m
+meas tran v_ilive find v(ilive) at={tset+19.9m}
+meas tran v_iheld find v(iheld) at={tset+19.9m}
+meas tran v_cbias_hi find v(cbias_hi) at={tset+19.9m}
+meas tran v_cbias_lo find v(cbias_lo) at={tset+19.9m}
 print charge_ratio discharge_ratio mismatch_pct ch_lo ch_hi dis_lo dis_hi
 * sources within 1% of the reference over the swing, off paths under 0.1% of Iosc
 let fail = 0

@@ -13,8 +13,8 @@ Vvddl vddl 0 {vddl}
 * INPUTS
 * comparator outputs through 10 kOhm: 1 us rising and 20 us falling edges, as the comparators give them;
 * reset released at 3 ms with both inputs active before
-* t (ms):   0 reset, s = r = 1 | 1 r low | 3 release with s high: no set before the first r | 4 s low
-*           5 r high: armed | 6 r low | 7 s high: set | 8 s low | 9 r high: reset | 10 r low
+* t (ms):   0 reset, s = r = 1 | 1 r low | 3 release with s high: no set before s has been low | 4 s low: armed
+*           5 r high | 6 r low | 7 s high: set | 8 s low | 9 r high: reset | 10 r low
 Vs ss 0 PWL(0 {vdd} 4m {vdd} {4m+tslow} 0 7m 0 {7m+tfast} {vdd} 8m {vdd} {8m+tslow} 0)
 Rs ss s 10k
 Vr rs 0 PWL(0 {vdd} 1m {vdd} {1m+tslow} 0 5m 0 {5m+tfast} {vdd} 6m {vdd} {6m+tslow} 0 9m 0 {9m+tfast} {vdd} 10m {vdd} {10m+tslow} 0)

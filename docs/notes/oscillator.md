@@ -10,201 +10,280 @@ bias lines. Every figure below is from a schematic simulation.
 ## Ramp
 
 The selected hold-stage current (ilive with held = 0, iheld with held = 1) is sourced from VDD by a
-wide-swing cascoded PMOS diode, whose gate line is cbias_hi. The unit is W/L = 32/4 um: at
-122 pA and slow_cold its Vsg is 0.44 V, which leaves the hold-stage drain at 0.57 V. The other
-current goes to a dummy diode, so it keeps flowing and its drain stays near the same voltage.
+wide-swing cascoded PMOS diode, whose gate line is cbias_hi. The other current goes to a dummy
+diode, so it keeps flowing and its drain stays near the same voltage.
 
-- Steering is on the drain side, by two series PMOS per path. Each sits in its own n-well tied to
-  its source, because with the wells at VDD they do not conduct at slow_cold.
-- The dummy is half a unit carrying Iosc/2 of its own from cbias_lo. With ilive near zero in hold,
-  it sits at the reference voltage, so the off paths into cbias_hi see almost no voltage.
-- cbias_lo is a cascoded NMOS diode (unit W/L = 5/10 um) fed by a PMOS unit and cascode.
-- Every unit works at Vds = Vx (about 0.1 V) under a cascode. vcn comes from a quarter unit on
-  cbias_hi without cascode and vcp from a copy of it, so the biases start from the forced
-  reference current alone.
-- The charge and discharge sources are a unit and a cascode each, switched by two long, narrow
-  devices in series between the unit and its cascode, where the switch has full gate drive.
-- The reset clamp is two long NMOS in series from the ramp to VSS, on while rst_n is low.
-- C1 is two cap_cmim plates of 64.15 um (12.37 pF). The comparator inputs, junctions and wire add
-  about 0.13 pF, so the ramp node carries the 12.5 pF of the law.
+- Every current is a whole number of equal units in parallel: a PMOS unit of 4/4 um and an NMOS
+  unit of 1/80 um, each at Iosc/8. The reference is eight PMOS units, the same 32/4 device that
+  the hold amplifier's tail copies. Fractions built as series stacks or scaled devices were 0.5
+  to 1% off and moved with corner, so only parallel copies are used.
+- Each unit works at Vds = Vx under a cascode of equal units with L = 16 um, so the drain voltage
+  of the copy (ramp, cbias_lo, reference) does not move Vx through DIBL. Vx comes from weak
+  diodes (vcn, vcp) at Iosc/4 whose current density is 30 (NMOS) and 10 (PMOS) times that of the
+  cascodes. It is small enough that the reference cascode stays saturated at fast_hot, where the
+  unit's Vsg is only 0.17 V.
+- The reference and the cbias_lo branch carry copies of the two on-switches of the charge path,
+  so their units see the same drop as the switched copies. The cbias_lo copies run at a quarter
+  of the current and are four devices of 10 um in series for each switch.
+- cbias_lo is a cascoded diode of two NMOS units fed by two PMOS units (Iosc/4). The NMOS unit
+  has W/L 1/80, so its Vgs is 0.28 V at fast_hot and leaves room for Vx and the cascode.
+- The dummy is two PMOS units carrying Iosc/4 of its own from two NMOS units on cbias_lo, so with
+  ilive near zero in hold it sits at the reference voltage and the off paths see almost no
+  voltage.
+- The charge and discharge sources are eight units and a cascode each, switched by two long,
+  narrow devices in series between the units and their cascode, where the switch has full gate
+  drive. The reset clamp is two long NMOS in series from the ramp to VSS.
+- C1 is two cap_cmim plates of 62.6 um (11.78 pF). The comparator inputs (0.50 and 0.23 pF),
+  junctions and wire bring the ramp node to 12.51 pF at tt, from the slope.
 
 ## Comparators
 
-Both comparators are built the same way, mirrored for the two tap levels. A plain five-transistor
-stage at Iosc needs 0.4 to 0.9 ms at 12 mV/ms, so it has two additions.
+Both comparators are built the same way, mirrored for the two tap levels.
 
-- A small sense pair on the same inputs gives a current that rises as the ramp nears the tap.
-  Three short mirrors multiply it into the main tail, to about 1.5 nA at the crossing. The idle
-  tail is Iosc/4. The sense pair only sets the tail current, so its offset does not reach the
-  threshold.
-- A clamp device holds the high-impedance node o1 (the mirror output) one Vsg above a reference
-  two diode drops from the rail, so o1 rests just short of the trip of the second stage (XM5)
-  instead of at the rail. The four devices are equal, so the trip falls where the mirror's excess
-  current is Ist^2/IL, a few pA, at every corner.
+- Input pair and mirror are sized for the random offset; the pair works in weak inversion. A
+  small sense pair on the same inputs gives a current that rises as the ramp nears the tap, and
+  three short mirrors multiply it by 128 into the main tail (about 1.2 nA at the crossing).
+- A clamp device holds the high-impedance node o1 a few tens of mV short of the trip of the second
+  stage (XM5). The four clamp devices are equal, so the trip falls where the mirror's excess
+  current is Ist^2/IL, about 2 pA. IL flows only while the output is high, so it is large (about
+  Iosc) at no average cost, which keeps this systematic trip near 0.1 mV.
+- Once the output has gone high, a hold-off node (hk, 0.1 pF of cap_cmim charged by the output
+  and discharged by a quarter unit) shorts the input of the boost chain for about 25 ms. The
+  boost then does not run again while the ramp turns back through the tap, which halves its
+  charge per period.
+- Bias lines see only small gates with steady drains. The second-stage load, whose drain swings
+  the rail, is a narrow device (1 um on cbias_lo, 4 um on cbias_hi).
 
-| cell | input pair | tail | out high when | output |
-|---|---|---|---|---|
-| comparator_hi | NMOS, 1.5/20 um | NMOS on ib = cbias_lo | ramp (inp) above t6 (inn) | o2 through two inverters |
-| comparator_lo | PMOS, 2/12 um, wells on the tail | PMOS on ib = cbias_hi | ramp (inp) below t2 (inn) | o2 through three inverters |
-
-The first inverter after o2 has L = 2 um to keep the crowbar small on the slow release edge of o2.
+| cell | input pair | mirror | idle tail | out high when | output |
+|---|---|---|---|---|---|
+| comparator_hi | NMOS, 4/110 um | PMOS, 2/100 um | Iosc/8 (ib = cbias_lo) | ramp (inp) above t6 (inn) | o2 through two inverters |
+| comparator_lo | PMOS, 3/40 um, wells on the tail | NMOS, 2/120 um | Iosc/4 (ib = cbias_hi) | ramp (inp) below t2 (inn) | o2 through three inverters |
 
 ## SR latch
 
-The latch is a NOR3 (q, clk) and an AOI21 (qb, dir) of hv devices with L = 4 um, so a comparator
-output crossing mid-rail in 20 us draws about 9 fC. rst_n low forces dir = 1, clk = 0 and
-clk_l = 0. A second small latch, "armed", is cleared by reset and set by the first r after it, and
-s only acts when it is set. This keeps a comparator that wakes up unbiased from giving a clock edge
-before the ramp has been seen below t2. dir drives an inverter of L = 2 um. clk drives the pin
-(clk follows s within 0.2 to 0.7 us into 1 pF). clk_l is an inverter on VDDL fed from dir: a VDD-level high turns its lv
-PMOS hard off, so no level shifter is needed.
+The latch is a NOR3 (q, clk) and an AOI21 (qb, dir) of hv devices with L = 4 um. rst_n low
+forces dir = 1, clk = 0 and clk_l = 0. A second small latch, "armed", is cleared by reset and set
+once s has been seen low after it, and s only acts when it is set. A comparator_hi that wakes with
+its output high while its bias is still starting (up to 40 ms after power-up) therefore cannot
+give a clock edge. dir drives an inverter of L = 2 um, clk drives the pin, and clk_l is an
+inverter on VDDL fed from dir: a VDD-level high turns its lv PMOS hard off, so no level shifter is
+needed.
 
 | input | function |
 |---|---|
 | s (comparator_hi) | ends charging: dir 0, clk 1 |
-| r (comparator_lo) | ends discharging: dir 1, clk 0; arms s after reset |
-| rst_n low | dir 1, clk 0, clk_l 0 |
+| r (comparator_lo) | ends discharging: dir 1, clk 0 |
+| rst_n low | dir 1, clk 0, clk_l 0, not armed |
 
 ## Results (schematic)
 
 Benches are under benches/blocks and run with `python3 scripts/block.py BENCH --corner C`
-(`--vdd`, `--param NAME=VALUE`, `--seed N` for the mismatch libraries).
+(`--vdd`, `--param NAME=VALUE`, `--seed N` for the mismatch libraries). Crossings are ss 0 C at
+1.32 V (`--corner slow_cold --vdd 1.32`) and ff 70 C at 1.0 V (`--corner fast_hot --vdd 1.0`).
 
-ramp_sources.sp, hold (held = 1, ilive = 0). Currents are against the measured iheld. The usable
-range is where the current stays within 1% of its value at mid-swing; the bench covers 0.05 to
-0.95 VDD.
+ramp_sources.sp with `--param held=1` (hold; the unselected input sinks Iosc as well, as the bench
+sets by default). Currents are against the measured iheld; the usable range is where the current
+stays within 1% of its mid-swing value (the bench covers 0.05 to 0.95 VDD).
 
-| figure | tt | slow_cold | fast_hot |
-|---|---|---|---|
-| charge current / reference | 1.0003 | 0.9993 | 1.0024 |
-| discharge current / reference | 1.0015 | 1.0001 | 1.0049 |
-| charge-discharge mismatch | -0.12% | -0.08% | -0.24% |
-| charge within 1%, V | 0.06 to 1.08 | 0.05 to 0.85 | 0.07 to 1.19 |
-| discharge within 1%, V | 0.12 to 1.14 | 0.15 to 0.95 | 0.20 to 1.25 |
-| charge source off, leak into C1 | 2 fA | 2 fA | 47 fA |
-| discharge source off, leak into C1 | 2 fA | 2 fA | 17 fA |
-| reset clamp off, leak into C1 | 0.04 fA | 0 fA | 14 fA |
-| iheld (selected) / ilive (dummy) drain, V | 0.872 / 0.874 | 0.563 / 0.568 | 1.146 / 1.146 |
-| live mode, unselected iheld at Iosc, V | 0.829 | 0.516 | 1.095 |
+| figure | tt | slow_cold | fast_hot | ss 0 C 1.32 V | ff 70 C 1.0 V |
+|---|---|---|---|---|---|
+| charge current / reference | 0.99998 | 0.99984 | 1.0018 | 0.99999 | 1.0031 |
+| discharge current / reference | 1.00011 | 0.99999 | 1.0014 | 1.00007 | 1.0027 |
+| charge within 1%, V | 0.06 to 1.08 | 0.05 to 0.85 | 0.07 to 1.12 | 0.07 to 1.19 | 0.05 to 0.85 |
+| discharge within 1%, V | 0.12 to 1.14 | 0.10 to 0.95 | 0.13 to 1.25 | 0.13 to 1.25 | 0.15 to 0.95 |
+| charge source off, leak into C1, fA | 4.3 | 3.6 | 108 | 3.5 | 106 |
+| discharge source off, leak into C1, fA | 5.8 | 5.0 | 23 | 4.8 | 24 |
+| reset clamp off, leak into C1, fA | 0.05 | 0.00 | 14 | 0.00 | 15 |
+| iheld drain (selected), V | 0.869 | 0.559 | 1.142 | 0.872 | 0.835 |
 
-Live mode (held = 0) gives the same source ratios within 0.05%. At the crossings the charge and
-discharge ratios are 1.0002 and 1.0015 (slow_cold at 1.32 V) and 1.0031 and 1.0052 (fast_hot at
-1.0 V), and the leaks are at most 47 fA.
+With the unselected ilive at zero, as in hold (`--param other=0`), the dummy sits 3 mV (tt), 7 mV
+(slow_cold) and 3 mV (fast_hot) above the reference, and the ratios at fast_hot are 1.0013 and
+1.0009. At fast_hot the charge source's off leak is 0.07% of Iosc, from the drain junctions of its
+eight cascode units. Live mode (`--param held=0`) gives the same ratios within 0.01% at tt. The
+M1H stack of the hold stage keeps its current within 0.1% down to a drain voltage of 0.20 V at
+slow_cold (a scratch run of its ten units and cascode), so 0.56 V leaves margin.
 
-comparator_hi_ramp.sp and comparator_lo_ramp.sp: ramp through 10 kOhm at Iosc/C1, tap through
-300 MOhm, ib from a unit diode fed with Iosc. The delay runs from the ramp crossing the tap node to
-out at VDD/2. The trip is the static trip at a twentieth of the slope. Average current is over one
-period.
+comparator_hi_ramp.sp and comparator_lo_ramp.sp: the ramp through 10 kOhm runs one period at
+Iosc/C1 (through the tap, 3 mV past it and back), then passes the tap at a twentieth of the slope.
+The tap is 300 MOhm from an ideal ladder and starts settled; ib is a unit diode stand-in fed as in
+the ramp. The delay runs from the ramp crossing the tap node to out at VDD/2. The trip is the
+static trip of the slow pass (offset, + late). cin is the ramp input's charge over the swing as a
+capacitance. Average current is over the period.
 
 | figure | hi tt | hi slow_cold | hi fast_hot | lo tt | lo slow_cold | lo fast_hot |
 |---|---|---|---|---|---|---|
-| delay, us | 37 | 44 | 29 | 49 | 71 | 49 |
-| static trip, mV (+ late) | -0.17 | -0.12 | -0.33 | -0.16 | +0.09 | -0.34 |
-| idle current, pA | 138 | 107 | 208 | 182 | 132 | 362 |
-| average current, pA | 317 | 300 | 388 | 317 | 289 | 512 |
-| release after the ramp recrosses, us | 215 | 212 | 237 | 258 | 277 | 248 |
+| delay, us | 79 | 87 | 77 | 80 | 90 | 86 |
+| static trip, mV | -0.09 | -0.08 | -0.17 | +0.15 | +0.15 | +0.16 |
+| idle current, pA | 97 | 79 | 144 | 144 | 110 | 311 |
+| average current, pA | 158 | 144 | 202 | 222 | 193 | 366 |
+| cin (ramp input), fF | 500 | 508 | 500 | 221 | 209 | 226 |
+| release after the ramp recrosses, us | 113 | 116 | 87 | 37 | 44 | 34 |
 
-At the crossings (slow_cold at 1.32 V, fast_hot at 1.0 V) the delays are 33 and 32 us (hi) and
-43 and 58 us (lo), and the trips stay within 0.4 mV. The input-referred random offset is
-1.9 mV sigma (hi) and 1.4 mV sigma (lo), from ten mismatch seeds at tt (`--seed 1..10`). This
-agrees with Pelgrom from the kit's delvto: 1.95 and 1.5 mV. The largest of the ten was 4.0 mV (hi).
-Each comparator puts 44 to 105 fF (hi, largest near t6 at slow_cold) and 29 to 60 fF (lo) on the ramp.
+At the crossings (ss 0 C 1.32 V, ff 70 C 1.0 V) the delays are 68 and 89 us (hi) and 64 and
+110 us (lo), the trips stay within 0.3 mV, and cin is 487 and 523 fF (hi), 212 and 218 fF (lo).
+cin changes by 0.036 pF (hi) and 0.017 pF (lo) over these five conditions: 0.3% and 0.14% of
+C1. The tap side of comparator_lo is bootstrapped by its well (1 to 3 fF); the t6 side of
+comparator_hi loads the tap with 0.47 pF at tt and 0.50 pF at slow_cold (0.04 pF before), see the
+open problems.
+
+Random offset, 30 mismatch seeds at tt (`--seed 1..30`, trip_mv):
+
+| cell | mean, mV | sigma, mV | 3 sigma, mV | largest, mV |
+|---|---|---|---|---|
+| comparator_hi | +0.06 | 0.64 | 1.91 | 1.51 |
+| comparator_lo | -0.13 | 0.85 | 2.56 | 1.67 |
+
+A sensitivity run of comparator_hi (1 mV on each gate in turn, tt) gives 1.00 mV/mV for the pair,
+0.78 mV/mV for the mirror and under 0.013 mV/mV for every other device; with the kit's delvto
+that is 0.60 mV sigma.
 
 sr_latch_logic.sp, 1 us rising and 20 us falling inputs, 1 pF on clk:
 
 | figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
 | truth table incl. reset and arming | pass | pass | pass |
-| s to dir / clk / clk_l, us | 0.26 / 0.31 / 0.27 | 0.56 / 0.73 / 0.58 | 0.16 / 0.19 / 0.16 |
-| static current set / reset, pA | 0.04 / 1.2 | 0.01 / 0.17 | 92 / 105 |
-| charge on a 20 us falling s, fC | 8.8 | 5.9 | 11 |
+| s to dir / clk / clk_l, us | 0.26 / 0.32 / 0.27 | 0.56 / 0.73 / 0.58 | 0.16 / 0.19 / 0.16 |
+| static current set / reset, pA | 0.04 / 1.2 | 0.01 / 0.17 | 2.5 / 12 |
+| charge on a 20 us falling s, fC | 33 | 16 | 193 |
 
-VDDL at 0.45 V (slow_cold) and 0.75 V (fast_hot) and the crossings pass as well. The
-passives-against-transistors crossing was not run on these blocks (the cap corner only scales C1).
+The falling-s charge is larger than before because the arming now watches s through an inverter;
+193 fC a period is 2 pA at fast_hot. VDDL at 0.45 V (slow_cold) and 0.75 V (fast_hot) passes.
 
 oscillator_period.sp: ramp, both comparators and the latch. Taps from an ideal ladder through
-300 MOhm. Iosc into a cascoded NMOS mirror on iheld (held = 1, ilive sinks nothing). VDDL = 0.55 V.
-VDD rises in 100 us and rst_n is released at 1 ms. The period runs between clock rises 2 and 3.
-tc is the period minus 2 C1 dV / Iosc, with C1 = cap_cmim at the corner + 0.13 pF and Iosc the
-measured sink, so it is the whole period's excess (twice the per-crossing tc of the law).
-The loop delays run from the ramp passing the tap node to the dir edge.
+300 MOhm, started settled. Iosc into a cascoded NMOS mirror on iheld (held = 1, ilive sinks
+nothing). VDDL = 0.55 V. VDD rises in 100 us and rst_n is released at 1 ms. The period runs
+between clock rises 2 and 3. tc is the period minus 2 C1 dV / Iosc, with C1 = cap_cmim at the
+corner + 0.72 pF and Iosc the measured sink, so it is the whole period's excess. The loop delays
+run from the ramp passing the tap node to the dir edge. The kicks are the largest excursions of
+the bias lines within 5 ms of the bottom crossing (falling clk), against their values 5 ms
+before. Points are the accepted time points within 2 ms of a crossing.
 
-| figure | tt | slow_cold | fast_hot |
-|---|---|---|---|
-| first rising clk edge, ms | 81.09 | 91.15 | 71.09 |
-| period, ms | 102.139 | 112.274 | 91.806 |
-| duty cycle | 49.98% | 49.99% | 49.95% |
-| tc (period - 2 C1 dV / Iosc), ms | 0.172 | 0.232 | -0.002 |
-| loop delay at t6 / t2, us | 40 / 60 | 48 / 85 | 30 / 60 |
-| ramp swing, mV | 601.9 | 501.4 | 662.5 |
-| VDD current over a period, nA | 1.147 | 1.015 | 1.489 |
-| of which ramp / hi / lo / latch, pA | 514 / 316 / 303 / 14 | 427 / 298 / 280 / 9 | 573 / 388 / 492 / 36 |
-| ramp during reset, mV | 0.00 | 0.00 | 0.00 |
-| transient: analysis time, timepoints | 30 s, 17455 | 29 s, 16457 | 30 s, 17145 |
+| figure | tt | slow_cold | fast_hot | ss 0 C 1.32 V | ff 70 C 1.0 V |
+|---|---|---|---|---|---|
+| first rising clk edge, ms | 80.17 | 89.61 | 71.31 | 87.95 | 71.82 |
+| period, ms | 102.886 | 112.442 | 93.201 | 112.247 | 93.218 |
+| duty cycle | 49.99% | 49.99% | 50.00% | 49.99% | 50.00% |
+| C1 from the mid-swing slope, pF | 12.510 | 13.684 | 11.336 | 13.666 | 11.343 |
+| tc (period - 2 C1 dV / Iosc), ms | 0.918 | 0.880 | 0.911 | 0.687 | 0.948 |
+| loop delay at t6 / t2, us | 75 / 76 | 91 / 86 | 75 / 82 | 67 / 59 | 89 / 104 |
+| ramp swing, mV | 604.1 | 502.9 | 665.2 | 663.9 | 503.8 |
+| VDD current over a period, pA | 791 | 699 | 1034 | 892 | 820 |
+| of which ramp / hi / lo / latch, pA | 377 / 161 / 250 / 3 | 314 / 150 / 225 / 9 | 418 / 204 / 389 / 24 | 415 / 181 / 285 / 10 | 318 / 162 / 325 / 14 |
+| cbias_hi kick up / down, mV | 0.05 / 3.6 | 0.04 / 2.6 | 0.06 / 4.1 | 0.05 / 3.9 | 0.05 / 2.8 |
+| cbias_lo kick up / down, mV | 0.01 / 2.1 | 0.01 / 0.7 | 0.01 / 3.1 | 0.02 / 2.3 | 0.01 / 1.4 |
+| points within 2 ms of the top / bottom crossing | 536 / 541 | 527 / 547 | 554 / 557 | 550 / 581 | 484 / 490 |
+| CPU time for 340 ms (rusage), s | 22.4 | 22.0 | 21.3 | 21.3 | 18.8 |
+| ramp during reset, mV | 0.00 | 0.00 | 0.02 | 0.00 | 0.04 |
 
-The analysis time is ngspice's `rusage all` for 340 ms of transient with maxstep 50 us, on one
-thread with another run beside it.
+tc spreads by 0.038 ms over tt, slow_cold and fast_hot (0.019 ms per crossing). Most of tc is
+the ramp's turnaround: it passes the tap by the loop delay times the slope (0.9 mV) and then
+rises another 0.8 mV while the charge held in the cascode units of the path that has just been
+switched off flows into C1. Both are steady over corners and taken out by the trim. With the
+old cells the same figures were a period of 102.139 ms at tt, tc 0.172 / 0.232 / -0.002 ms
+(spread 0.23 ms), 1.147 nA from VDD, and cbias_hi +3.2 / -6.3 mV, cbias_lo +3.6 / -10.6 mV
+around the bottom crossing.
+
+A scratch run of this bench with the divider cell in place of the ideal ladder, slow_cold, 1.2 s:
+the periods between clock rises 2 to 12 are 89.95, 90.27, then 90.229 to 90.231 ms from the
+third period on, so t6's larger load settles within the first 0.3 s.
+
+## Simulation speed
+
+Where the time goes at a crossing, oscillator_period.sp at tt with the old cells and options
+(gear order 2, chgtol 1e-18, trtol 1, maxstep 50 us): about 500 points within 1 us of the set
+edge (steps of 0.1 to 3 ns while set, the latch and dir switch), about 370 at the release of set,
+and a few hundred while the nodes disturbed by the edge (cbias_lo and cbias_hi moved by 3 to
+10 mV) relax through picoamp conductances. In all, 1262 to 1454 accepted points within 2 ms of
+each crossing, 17455 accepted and 3374 rejected points in 340 ms, 30.4 s of CPU.
+
+'timestep too small' at events. With gear order 2 and steps of 100 us to 1 ms the oscillator
+stops at an event with NaN node voltages (set ngdebug). It happens when one step spans a
+comparator trip or a wake-up: the Newton iteration does not converge, and the kit's PSP models,
+loaded through OSDI, are evaluated at the last unconverged iterate (ngspice restarts from it,
+and the OSDI load neither predicts nor limits terminal voltages), so every shorter retry starts
+from NaN. What was tried, each to the failing event (kit models unless said):
+
+- copies of the models with impact ionisation, gate current, or both switched off, and with the
+  junctions off as well (diagnosis only): every one still stopped, at another event;
+- rshunt 1e13 and 1e14, KLU, itl4 = 100: still stopped;
+- removing sub-blocks: the comparators alone and the latch alone run with 1 ms steps; the
+  oscillator without its latch stopped at the first trip of comparator_hi; with comparator_hi
+  biased from a stand-in diode instead of cbias_lo it ran, and with a plain (uncascoded) cbias_lo
+  diode it ran. The cause in that case was the cbias_lo branch's switch copies, two devices of
+  0.3/40 um in strong inversion, past the model's range (L up to 10 um): four 0.3/10 um devices
+  in series per switch run, and match as well;
+- with that mend, steps of 200 us and 1 ms still stopped at a trip of comparator_hi or its
+  wake-up. No single device was found behind those; splitting every device longer than 10 um
+  into series pieces did not remove them and made the run several times slower.
+
+Settled options for the oscillator's benches: gear order 2, reltol 1e-4, abstol 1e-15, chgtol
+1e-16, trtol at its default, maxstep 50 us. The old cells stop at 183 ms with these options; the
+new ones run at every corner and crossing above. Checked against one tight run (chgtol 1e-18,
+trtol 1, same cells, tt): period 102.889 against 102.886 ms (0.003%), tc 0.921 against 0.918 ms.
+
+| run, tt, 340 ms | accepted / rejected points | points within 2 ms of a crossing | CPU, s | CPU-s per simulated s |
+|---|---|---|---|---|
+| old cells, old options | 17455 / 3374 | 1262 to 1454 | 30.4 | 89 |
+| new cells, old options (tight run) | 18812 / 3818 | 1434 | 39.3 | 116 |
+| new cells, settled options | 10838 / 1766 | 536 to 541 | 22.4 | 66 |
+| the same at slow_cold / fast_hot | 10210 / 1661, 10584 / 1649 | 527 to 557 | 22.0, 21.3 | 65, 63 |
+
+The slow_cold and fast_hot runs of the old cells took 29 and 30 s; the new ones take 21 to 22 s
+at every corner. Units in parallel are one instance with m (kit devices only), which halved the
+time of the ramp's bench. 6800 of the 10838 points are the 50 us maximum step, so a 100 ms
+period still costs about 6.5 CPU-s, not the few seconds aimed at.
 
 ## Failures and fixes
 
-- Plain five-transistor comparator at Iosc: 0.4 to 0.9 ms of delay. At 12 mV/ms the input is only
-  1 mV past the tap after 0.1 ms, and o1 must still move 0.3 V from the rail on pA. Fix: the
-  approach-sensed tail boost and the clamp on o1 (37 to 85 us now).
-- Cross-coupled PMOS loads for gain kept the losing node at the rail until the ramp was 11 mV past
-  t6. Dropped.
-- A tail boost fed back from the pair's own current (loop gain near 2) either stayed off or ran
-  away to hundreds of nA, depending on corner and series limiters. Replaced by the
-  feed-forward sense pair, which cannot run away.
-- Comparing a copy of the pair current with a fixed sink from ib gave 1 to 8 mV of systematic
-  offset, because the mirror ratios used different channel lengths. The clamp now references the
-  trip to equal devices.
-- A boost mirror of ratio 60 at L = 10 um had 500 fF on an 11 pA node, so the boost lagged by
-  about 1.6 ms. It is now three short mirrors of 8, 8 and 2.
-- Input pairs of 200 um2 added 0.4 pF to the ramp, varying by 45 fF over corners (0.35% of T).
-  They are now 30 um2 (hi) and 24 um2 (lo), and the offset sigma rose from about 1 to 1.9 and
-  1.4 mV.
-- With the steering PMOS wells at VDD, the reference got 17% of Iosc at slow_cold, because the
-  body effect at cbias_hi = 0.57 V turned the switches off. They now have their own n-wells.
-- An NMOS discharge switch on the ramp side has no gate drive at 0.75 VDD and slow_cold. The
-  charge and discharge switches now sit between the unit and its cascode.
-- The charge source leaked 117 to 150 fA into C1 at fast_hot when off. This was the p+/n-well
-  junction of a wide cascode source, not the switch. A 2 um cascode brought it to 47 fA.
-- In the first oscillator runs the operating point failed, and the transient kept inflated
-  conductances: every block drew 3 to 5 times its current and the period was 11% short. The bench
-  now ramps VDD from zero with uic.
-- The oscillator runs stopped with 'timestep too small' on whichever node carried an ideal current
-  source, always at a comparator trip. At the default chgtol (10 fC) the step control does not see
-  the comparators' fF nodes and takes 0.5 ms steps across a trip. chgtol = 1e-18 and trtol = 1 fix
-  it. maxstep 0.5 ms also gave one trip 3.6 mV early, so maxstep is 50 us. The ideal current
-  source on iheld became a cascoded NMOS mirror.
-- At slow_cold the first run gave a clock edge at the reset release. comparator_hi woke with its
-  output high and comparator_lo low, before the bias lines had settled (2 to 4 ms). The arming
-  latch removed it.
-- The ramp bench's clamp diodes on the ideal sources add gmin (1 pA at 1.15 V). The ratios are
-  therefore taken against the measured source current, not the nominal Iosc.
+- Plain five-transistor comparator at Iosc: 0.4 to 0.9 ms of delay. Fix: the approach-sensed
+  tail boost and the clamp on o1.
+- Cross-coupled PMOS loads kept the losing node at the rail until the ramp was 11 mV past t6;
+  a tail boost fed back from the pair's own current stayed off or ran away. Replaced by the
+  feed-forward sense pair.
+- Comparing a copy of the pair current with a fixed sink gave 1 to 8 mV of systematic offset.
+  The clamp now references the trip to equal devices.
+- Offset of 1.9 / 1.4 mV sigma from pairs of 30 / 24 um2. Pairs of 440 / 120 um2 and mirrors of
+  200 / 240 um2 give 0.64 / 0.85 mV (30 seeds).
+- A mirror of 450 um2 (hi) and a boost chain with a sharper onset (long channels, a bleed on the
+  chain input, or a filter capacitor on it) tripped comparator_hi 35 to 50 mV early: the tail
+  boost rose faster than the big mirror gate could follow. Fixes: a 200 um2 mirror, short-channel
+  chain mirrors; comparator_lo tripped 6 ms early at ss 0 C 1.32 V with one tail unit, so it has
+  two.
+- The boost ran again while the ramp turned back through the tap, which doubled its charge:
+  the hold-off node hk.
+- The reference cascode left saturation at fast_hot (tc spread 0.23 ms): the copies' cascodes
+  were 0.5 um long and their drains at different voltages moved Vx by DIBL; the switch drop was
+  not copied into the reference; cbias_lo's NMOS unit had too little Vgs for Vx at fast_hot.
+  Fixes: cascodes of L = 16 um, switch copies in the reference and cbias_lo, NMOS unit W/L 1/80,
+  Vx re-set. Ratios are now within 0.2% at every corner (0.3% at ff 1.0 V).
+- Fractions as series stacks (4 units: 3.958 at tt, 3.95 at ss, 3.97 at ff) or as W- or
+  L-scaled devices (up to 7% off) moved the discharge current by up to 1% between corners. Every
+  current is now a sum of equal parallel units.
+- The ramp's bench failed its operating point at slow_cold with the new biases; it now ramps VDD
+  and waits 10 ms before the first level.
+- Unbiased at power-up, comparator_hi held set high for up to 40 ms while comparator_lo already
+  gave r: the old arming (by r) let that give a clock edge at 2.8 ms. Arming by r with s low
+  deadlocked when hi woke after the ramp had passed t2. Fix: arming once s has been seen low.
+- The comparator benches and the oscillator bench now start their taps settled (.ic): through
+  300 MOhm and the 0.5 pF of comparator_hi's t6 side, the taps took most of a second.
+- In the first oscillator runs the operating point failed and the transient kept inflated
+  conductances; the bench ramps VDD from zero with uic.
 
 ## Open problems
 
-- tc as defined above spreads by 0.23 ms over the three corners. The limit in the architecture's
-  budget table is a 0.05 ms spread and 0.1 ms per crossing. The loop delays themselves meet it
-  (30 to 85 us per crossing, 18 and 25 us spread). What does not is the source accuracy at
-  fast_hot and the parasitic ramp capacitance:
-  - At fast_hot the unit's Vsg is only 0.17 V, so the reference cascode has 0.06 V and leaves
-    saturation. The copies are 0.24% (charge) and 0.49% (discharge) high, which shortens the period
-    by about 0.3 ms. At slow_cold the unit cannot be made weaker without taking the hold-stage
-    drains below 0.5 V. No sizing was found that serves both corners.
-  - The ramp node's parasitic capacitance is bias and corner dependent. It is 0.10 to 0.11 pF at
-    mid-swing (from the slope, with the source ratios taken out) and larger near the taps. Each
-    10 fF is 0.08 ms of the period. Most of it is the comparators' input gates.
-  - Both are constant over time at a given corner, so the trim removes them at 27 C. The
-    temperature part belongs in the "hold and mirror over temperature" share of the trimmed-period
-    budget.
-- Comparator offset: the sigma is 1.9 mV (hi) and 1.4 mV (lo), so a 3-sigma part exceeds the
-  3 mV budget. Larger pairs bring the offset down but add ramp capacitance and its corner
-  variation, which is the trade taken.
-- At fast_hot, sub-pA leakage at the sense node is amplified by the boost chain (about 130), and
-  the idle comparator currents rise to 208 pA (hi) and 362 pA (lo). The latch's hv devices draw
-  about 0.1 nA at 70 C. Neither counts in the hold-power row, which is at tt, where the oscillator
-  takes 1.147 nA.
-- Any deck containing these cells (the whole-macro runs) needs the same transient options: chgtol
-  1e-18, trtol 1, maxstep 50 to 100 us, and a supply ramp or a converged operating point.
+- comparator_hi loads t6 with about 0.47 pF (0.04 pF before). The scratch run with the divider
+  above settles by the third period at slow_cold; a whole-macro start-up run has not been made
+  with these cells.
+- The absolute tc is 0.92 ms a period (0.17 ms before), mostly the turnaround charge of the
+  longer cascode units. It is steady (0.038 ms over corners) and trimmed, but shorter cascodes
+  would cut it at the cost of some ratio accuracy; not tried.
+- Simulation speed: the settled options need maxstep 50 us; larger steps stop at comparator
+  trips for reasons not found (see above). The whole macro has not been run with these cells.
+- Several weak-inversion devices are longer than the 10 um the kit's model states (pairs,
+  mirrors, NMOS units, weak diodes, hold-off sink), as were the old cells'. Splitting them into
+  series pieces was tried for numerics only; its effect on the figures was not measured.
+- comparator_lo's delay at ff 70 C 1.0 V is 104 us in the oscillator (110 us in its bench),
+  past the 0.1 ms per crossing of the budget at that crossing; the three corners meet it.
+- At fast_hot the comparators' idle currents rise (144 and 311 pA) because the boost chain
+  amplifies sub-pA leakage at its input; the hold-power row is at tt, where the oscillator takes
+  0.791 nA.
