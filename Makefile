@@ -3,9 +3,10 @@ SIGNOFF ?= signoff
 CONFIG := signoff/sleep_timer.toml
 
 .PHONY: all tables test signoff check run pending records clean
-all: build/sequencer.spice
+all: build/sequencer.spice build/cosim/sequencer.vvp
 
 include mk/sequencer.mk
+include mk/cosim.mk
 
 # SIZING TABLES (committed; remade by hand when the kit changes)
 tables:
