@@ -1,11 +1,18 @@
 .subckt sleep_timer VDD VSS EN REFRESH TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 CLK READY
+xcore VDD VSS EN REFRESH TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 CLK READY VDDL clk_l rst_l ready_l bias_l p1_l guard_l sleep_timer_core
+xseq clk_l rst_l REFRESH ready_l bias_l p1_l guard_l VDDL VSS sequencer
+.ends sleep_timer
+
+* EVERYTHING BUT THE SEQUENCER'S LOGIC
+* The long benches put the sequencer in co-simulation on these pins (benches/cosim).
+.subckt sleep_timer_core VDD VSS EN REFRESH TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 CLK READY VDDL clk_l rst_l ready_l bias_l p1_l guard_l
 * REFERENCES
 xdiv VDD VSS t7 t6 t5 t4 t3 t2 t1 divider
 xbias VDD VSS bias_en t7 bn TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 bias_loop
 xhold VDD VSS bn t5 cbias_hi ilive iheld p1 guard hold_core
 
 * OSCILLATOR
-xramp VDD VSS ilive iheld held dir rst_n ramp cbias_hi cbias_lo ramp
+xramp VDD VSS ilive iheld guard dir rst_n ramp cbias_hi cbias_lo ramp ; held is the guard phase
 xchi VDD VSS ramp t6 cbias_lo set comparator_hi
 xclo VDD VSS ramp t2 cbias_hi clr comparator_lo
 xlatch VDD VSS VDDL rst_n set clr dir CLK clk_l sr_latch
@@ -14,11 +21,9 @@ xlatch VDD VSS VDDL rst_n set clr dir CLK clk_l sr_latch
 xreg VDD VSS t4 VDDL vddl_reg ; tap 4 = VDD/2: the sequencer's leakage grows with VDDL
 xpor VDD VSS VDDL EN rst_n por
 xrstbuf rst_l rst_n VDDL VSS sg13g2_buf_1 ; kit buffer on VDDL: one lv gate sees rst_n at VDD level, not the 19 reset pins (528 pA of gate tunnelling at tt, docs/notes/vddl.md)
-xseq clk_l rst_l REFRESH ready_l bias_l p1_l p2_l guard_l held_l VDDL VSS sequencer
 xlbias VDD VDDL VSS rst_n bias_l bias_en level_up
 xlp1 VDD VDDL VSS rst_n p1_l p1 level_up
 xlguard VDD VDDL VSS rst_n guard_l guard level_up
-xlheld VDD VDDL VSS rst_n held_l held level_up
 xlready VDD VDDL VSS rst_n ready_l READY level_up
 
 * WIRING
@@ -44,12 +49,9 @@ XCW_cbias_hi cbias_hi VSS cparasitic c=10f ; ramp to comparator_lo and the hold 
 XCW_cbias_lo cbias_lo VSS cparasitic c=5f ; ramp to comparator_hi
 XCW_bias_l bias_l VSS cparasitic c=3f ; sequencer to its level shifter
 XCW_p1_l p1_l VSS cparasitic c=3f
-XCW_p2_l p2_l VSS cparasitic c=2f ; unused output, stub only
 XCW_guard_l guard_l VSS cparasitic c=3f
-XCW_held_l held_l VSS cparasitic c=3f
 XCW_ready_l ready_l VSS cparasitic c=3f
 XCW_bias_en bias_en VSS cparasitic c=5f ; level shifter to the bias loop
 XCW_p1 p1 VSS cparasitic c=5f ; level shifter to the hold stage
-XCW_guard guard VSS cparasitic c=5f
-XCW_held held VSS cparasitic c=10f ; level shifter to the ramp's source selects
-.ends sleep_timer
+XCW_guard guard VSS cparasitic c=10f ; level shifter to the hold stage and the ramp
+.ends sleep_timer_core
