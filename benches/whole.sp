@@ -18,7 +18,7 @@ crdy READY 0 1p
 xdut VDD 0 EN REFRESH TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 CLK READY sleep_timer
 
 .options method=gear maxord=1 reltol=1e-4 abstol=1e-15 chgtol=1e-16 klu
-.save v(VDD) v(CLK) v(READY) i(vsup) v(xdut.bn) v(xdut.xhold.bn2) v(xdut.ramp)
+.save v(VDD) v(CLK) v(READY) i(vsup) v(xdut.xcore.bn) v(xdut.xcore.xhold.bn2) v(xdut.ramp)
 .tran 10u 1.3 0 1m
 
 .control
@@ -36,8 +36,8 @@ meas tran i_hold avg i(vsup) from=$&t9 to=$&t11
 * bn at the end of P1, 1 ms before the P2 edge; bn2 1 ms into hold, clear of the edge
 let t_p1 = t6 - 1m
 let t_hold = t9 + 1m
-meas tran bn_p1 find v(xdut.bn) at=$&t_p1
-meas tran bn2_hold find v(xdut.xhold.bn2) at=$&t_hold
+meas tran bn_p1 find v(xdut.xcore.bn) at=$&t_p1
+meas tran bn2_hold find v(xdut.xcore.xhold.bn2) at=$&t_hold
 let period_ms = (t10 - t9) * 1e3
 let ready_s = t_ready
 let power_nw = -i_hold * vsupply * 1e9
