@@ -18,7 +18,7 @@ crdy READY 0 1p
 xdut VDD 0 EN REFRESH TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 CLK READY sleep_timer
 
 .options method=gear maxord=1 reltol=1e-4 abstol=1e-15 chgtol=1e-16 klu
-.save v(VDD) v(CLK) v(READY) i(vsup) v(xdut.xcore.bn) v(xdut.xcore.xhold.bn2) v(xdut.ramp)
+.save v(VDD) v(CLK) v(READY) i(vsup) v(xdut.xcore.bn) v(xdut.xcore.xhold.bn2) v(xdut.xcore.ramp)
 .tran 10u 1.3 0 1m
 
 .control
