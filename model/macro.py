@@ -17,10 +17,18 @@ EDGE_HOLD = 9        # rising CLK edges from power-up: P1 1..5, P2 6, P3 7, P4a 
 EDGE_REFRESH = 12    # edges after a refresh request: 2 to synchronise, P0, P1 x5, P2, P3, P4a, hold
 STEP_S = 0.1         # the run is stopped and checked this often
 LIMIT_S = 5.0        # no macro run needs longer: a run that gets here has failed
+VDDL_RATIO = 0.5     # VDDL follows divider tap 4; the co-simulated logic's outputs swing to it
+COSIM = ngspice.ROOT / "benches" / "cosim" / "sequencer_cosim.spice"
+COSIM_VVP = ngspice.ROOT / "build" / "cosim" / "sequencer.vvp"
 
 
-def macro_deck(code, header, netlist, top, temp=None, vdd=None, title="macro run"):
-    """The macro at CODE, with pins on DC sources that a session can change."""
+def macro_deck(code, header, netlist, top, temp=None, vdd=None, title="macro run",
+               vvp=COSIM_VVP, enabled=True):
+    """The macro at CODE, with pins on DC sources that a session can change.
+
+    The sequencer is co-simulated: the synthesised netlist runs in Icarus (d_cosim, the compiled
+    VVP), with kit buffers at transistor level on its pins; everything else is transistors.
+    """
     if not 0 <= code < CODES:
         raise MacroError(f"code {code} outside 0..{CODES - 1}")
     lines = [f"{title}: code {code}"]
@@ -38,20 +46,28 @@ def macro_deck(code, header, netlist, top, temp=None, vdd=None, title="macro run
     pins = "\n".join(
         f"vtrim{bit} trim{bit}_s 0 dc {{{'vdd' if (code >> bit) & 1 else 0}}}\n"
         f"rtrim{bit} trim{bit}_s TRIM{bit} 10k" for bit in range(5))
-    lines += [netlist, f".include {top}", f"""
+    lines += [netlist, f".include {top}", f".include {COSIM}",
+              f'.model sequencer_logic d_cosim simulation="ivlng" sim_args=["{vvp}"]', f"""
 vsup VDD vs2 pwl(0 0 1m {{vdd}})
 vstep vs2 0 dc 0
 ren VDD EN 10k
+* EN is pulled low through a bench switch while venoff is high
+sen EN 0 enoff 0 enswitch
+venoff enoff 0 dc {0 if enabled else 1}
+.model enswitch sw vt=0.5 vh=0.1 ron=100 roff=1e15
 {pins}
 vref rs 0 dc 0
 rref rs REFRESH 10k
 cref REFRESH 0 10p
 cclk CLK 0 1p
 crdy READY 0 1p
-xdut VDD 0 EN REFRESH TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 CLK READY sleep_timer
-.options method=gear maxord=1 reltol=1e-4 abstol=1e-15 chgtol=1e-16 klu
+xdut VDD 0 EN REFRESH TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 CLK READY VDDL clk_l rst_l ready_l bias_l p1_l
++ guard_l sleep_timer_core
+xseq clk_l rst_l REFRESH ready_l bias_l p1_l guard_l VDDL 0 sequencer_cosim vddl={{vdd*{VDDL_RATIO}}}
+* gear of order 2: with order 1 ngspice aborts at the end of a run with XSPICE elements
+.options method=gear reltol=1e-4 abstol=1e-15 chgtol=1e-15
 .save v(CLK) v(READY) v(VDD) v(xdut.bn) v(xdut.xhold.bn2)
-.tran 10u {LIMIT_S} 0 1m
+.tran 10u {LIMIT_S} 0 200u
 .end
 """]
     return "\n".join(lines)
@@ -100,6 +116,9 @@ class Run:
     def value(self, node, at):
         return self.session.measure(f"value find v({node}) at={at:.6g}")
 
+    def set_enable(self, high):
+        self.session.command(f"alter venoff dc={0 if high else 1}")
+
     def refresh(self):
         """A 1 ms request on the REFRESH pin; returns its start time."""
         start = self.time
@@ -129,9 +148,11 @@ class Macro:
         self.top = ngspice.ROOT / "cells" / "sleep_timer.spice"
         self.runs = 0
 
-    def start(self, code, temp=None, vdd=None):
+    def start(self, code, temp=None, vdd=None, enabled=True):
+        if not COSIM_VVP.exists():
+            raise MacroError(f"{COSIM_VVP} is missing: run make first")
         self.runs += 1
-        deck = macro_deck(code, self.header, self.netlist, self.top, temp, vdd)
+        deck = macro_deck(code, self.header, self.netlist, self.top, temp, vdd, enabled=enabled)
         session = Session(deck, self.folder, name=f"run{self.runs}_code{code}")
         return Run(session, self.vdd if vdd is None else vdd, code)
 

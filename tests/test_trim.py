@@ -13,11 +13,11 @@ def test_known_answer():
 
 
 def test_known_answer_with_the_delay():
-    # 2 tc = 0.172 ms: Tc = 100.85 ms, exact code 14.97, code 15 gives 100.05 ms
-    assert trim.TC_MS == pytest.approx(0.086)
+    # 2 tc = 0.918 ms: Tc = 100.11 ms, exact code 14.97, code 15 gives 100.06 ms
+    assert trim.TC_MS == pytest.approx(0.459)
     assert trim.choose_code(102.0) == 15
-    tc_period = (102.0 - 0.172) / trim.law(16)
-    assert trim.period(tc_period, 15) == pytest.approx(100.05, abs=0.01)
+    tc_period = (102.0 - 0.918) / trim.law(16)
+    assert trim.period(tc_period, 15) == pytest.approx(100.06, abs=0.01)
 
 
 def test_long_and_short_periods_move_the_code_the_right_way():
