@@ -1,8 +1,10 @@
-"""EN released after power-up, and dropped and raised again close to a clock edge.
+"""EN released after power-up, and dropped and raised again just ahead of a clock edge.
 
-One transient at mid code: the supply ramps with EN low; EN rises RELEASE_S later; in the first
-programming EN falls EARLY_S before the next rising clock edge and rises again OFF_S later. Each
-release must lead to a complete programming: READY rises, and the first hold period is printed.
+The supply ramps with EN low, and EN rises RELEASE_S later: the oscillator must start. A first
+run finds the first two clock edges after that release. A second run, identical up to then, drops
+EN EARLY_S ahead of the third edge, the one that steps P1 on, and raises it OFF_S later: the
+programming must start again and complete, READY rise, and the first hold period after the last
+release is printed. EN's changes are placed before each run starts (model.macro.enable_source).
 """
 
 import argparse
@@ -13,16 +15,15 @@ from model import ngspice
 from model.macro import EDGE_HOLD, Macro, MacroError
 
 MID_CODE = 16
-RELEASE_S = 0.3      # EN low from power-up
-DROP_AFTER_EDGE = 3  # EN is dropped in P1, before the edge that follows this one
-EARLY_S = 1e-3       # how far ahead of the predicted clock edge EN falls
+RELEASE_S = 0.3
+EARLY_S = 1e-3
 OFF_S = 0.1
 
 
 def drop_time(previous_s, last_s, early_s=EARLY_S):
     """When to drop EN: EARLY_S before the edge that follows two edges at PREVIOUS_S and LAST_S."""
     for value in (previous_s, last_s):
-        if value is None or not isinstance(value, (int, float)):
+        if value is None or isinstance(value, bool) or not isinstance(value, (int, float)):
             raise MacroError(f"clock edge not measured: {value!r}")
     period = last_s - previous_s
     if period <= 2 * early_s:
@@ -40,32 +41,36 @@ def ready_after(run, start_s):
         run.advance(0.1)
 
 
+def first_edges(macro):
+    run = macro.start(MID_CODE, enable=[RELEASE_S])
+    try:
+        run.advance(RELEASE_S)
+        while run.edge(2, RELEASE_S) is None:
+            run.advance(0.05)
+        return run.edge(1, RELEASE_S), run.edge(2, RELEASE_S)
+    finally:
+        run.session.close()
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m model.enable")
     parser.add_argument("--corner", help="outside signoff: the corner to run at")
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "build/enable"))
     args = parser.parse_args(argv)
-    run = Macro(args.folder, args.corner).start(MID_CODE, enabled=False)
+    macro = Macro(args.folder, args.corner)
+    edges = first_edges(macro)
+    drop = drop_time(*edges)
+    release = drop + OFF_S
+    run = macro.start(MID_CODE, enable=[RELEASE_S, drop, release])
     try:
-        run.advance(RELEASE_S)
-        run.set_enable(True)
-        first = ready_after(run, RELEASE_S)
-        # the second release: EN low in P1 just ahead of a clock edge
-        while run.edge(DROP_AFTER_EDGE, RELEASE_S) is None:
-            run.advance(0.05)
-        drop = drop_time(run.edge(DROP_AFTER_EDGE - 1, RELEASE_S), run.edge(DROP_AFTER_EDGE, RELEASE_S))
-        if drop <= run.time:
-            raise MacroError(f"the run passed the drop time {drop:.4f} s before EN could fall")
-        run.advance(drop - run.time)
-        run.set_enable(False)
-        run.advance(OFF_S)
-        release = run.time
-        run.set_enable(True)
+        run.advance(release)
+        if run.edge(3, RELEASE_S) is not None and run.edge(3, RELEASE_S) < drop:
+            raise MacroError("the third edge after the release came before EN fell")
         second = ready_after(run, release)
         period = run.period_at(EDGE_HOLD, after=release)
     finally:
         run.session.close()
-    print(f"ready_after_release_s = {first:.4f}")
+    print(f"first_edge_after_release_s = {edges[0] - RELEASE_S:.4f}")
     print(f"ready_after_edge_release_s = {second:.4f}")
     print(f"period_ms = {period:.4f}")
     return 0

@@ -22,8 +22,24 @@ COSIM = ngspice.ROOT / "benches" / "cosim" / "sequencer_cosim.spice"
 COSIM_VVP = ngspice.ROOT / "build" / "cosim" / "sequencer.vvp"
 
 
+def enable_source(changes):
+    """EN's control source: high throughout, or starting low and toggling at each time of CHANGES
+    (seconds, rising first) with 10 us edges. The times are set before the run, so that each
+    edge is a breakpoint: EN changed between steps of a run stopped it at the release."""
+    if changes is None:
+        return "dc 1"
+    points, level, last = ["0 0"], 0, 0.0
+    for time in changes:
+        if not isinstance(time, (int, float)) or time <= last + 10e-6:
+            raise MacroError(f"enable changes must rise in time: {changes!r}")
+        last = time
+        points += [f"{time:.6g} {level}", f"{time + 10e-6:.6g} {1 - level}"]
+        level = 1 - level
+    return f"pwl({' '.join(points)})"
+
+
 def macro_deck(code, header, netlist, top, temp=None, vdd=None, title="macro run",
-               vvp=COSIM_VVP, enabled=True):
+               vvp=COSIM_VVP, enable=None):
     """The macro at CODE, with pins on DC sources that a session can change.
 
     The sequencer is co-simulated: the synthesised netlist runs in Icarus (d_cosim, the compiled
@@ -50,11 +66,11 @@ def macro_deck(code, header, netlist, top, temp=None, vdd=None, title="macro run
               f'.model sequencer_logic d_cosim simulation="ivlng" sim_args=["{vvp}"]', f"""
 vsup VDD vs2 pwl(0 0 1m {{vdd}})
 vstep vs2 0 dc 0
-ren VDD EN 10k
-* EN is pulled low through a bench switch while venoff is high
-sen EN 0 enoff 0 enswitch
-venoff enoff 0 dc {0 if enabled else 1}
-.model enswitch sw vt=0.5 vh=0.1 ron=100 roff=1e15
+* EN follows VDD while ven is 1 and is 0 while it is 0, through 10 kOhm and 10 pF of board and pin
+ben en_s 0 v=v(VDD)*v(enctl)
+ven enctl 0 {enable_source(enable)}
+ren en_s EN 10k
+cen EN 0 10p
 {pins}
 vref rs 0 dc 0
 rref rs REFRESH 10k
@@ -116,9 +132,6 @@ class Run:
     def value(self, node, at):
         return self.session.measure(f"value find v({node}) at={at:.6g}")
 
-    def set_enable(self, high):
-        self.session.command(f"alter venoff dc={0 if high else 1}")
-
     def refresh(self):
         """A 1 ms request on the REFRESH pin; returns its start time."""
         start = self.time
@@ -148,11 +161,11 @@ class Macro:
         self.top = ngspice.ROOT / "cells" / "sleep_timer.spice"
         self.runs = 0
 
-    def start(self, code, temp=None, vdd=None, enabled=True):
+    def start(self, code, temp=None, vdd=None, enable=None):
         if not COSIM_VVP.exists():
             raise MacroError(f"{COSIM_VVP} is missing: run make first")
         self.runs += 1
-        deck = macro_deck(code, self.header, self.netlist, self.top, temp, vdd, enabled=enabled)
+        deck = macro_deck(code, self.header, self.netlist, self.top, temp, vdd, enable=enable)
         session = Session(deck, self.folder, name=f"run{self.runs}_code{code}")
         return Run(session, self.vdd if vdd is None else vdd, code)
 
