@@ -14,7 +14,8 @@ from model.ngspice import CORNERS, corner_header, figures, run  # noqa: E402
 BENCHES = ROOT / "benches" / "blocks"
 
 
-def deck_text(bench, corner, process=None, vdd=None, temp=None, params=None, seed=None):
+def deck_text(bench, corner, process=None, vdd=None, temp=None, params=None, seed=None,
+              passives=None):
     """The bench with the corner header after its title and its includes made absolute.
 
     process swaps the MOS corner only (the crossings: ss at 1.32 V, ff at 1.0 V); a seed
@@ -23,6 +24,8 @@ def deck_text(bench, corner, process=None, vdd=None, temp=None, params=None, see
     header = corner_header(corner, temp=temp, vdd=vdd, seed=seed, mismatch=seed is not None)
     if process:
         header = re.sub(r"mos_(tt|ss|ff)\b", f"mos_{process}", header)
+    if passives:
+        header = re.sub(r"(res|cap)_(typ|bcs|wcs)\b", lambda m: f"{m.group(1)}_{passives}", header)
     text = (BENCHES / bench).read_text()
     text = text.replace("$PDK_ROOT", os.environ.get("PDK_ROOT", "/opt/pdk"))
     text = re.sub(r"^(\.include\s+)\.\./\.\./", lambda m: m.group(1) + str(ROOT) + "/", text, flags=re.M)
@@ -34,13 +37,15 @@ def deck_text(bench, corner, process=None, vdd=None, temp=None, params=None, see
     return f"{title}\n{header}{body}"
 
 
-def run_bench(bench, corner, process=None, vdd=None, temp=None, params=None, seed=None):
+def run_bench(bench, corner, process=None, vdd=None, temp=None, params=None, seed=None,
+              passives=None):
     settings = [f"{key}{value}" for key, value in sorted((params or {}).items())]
-    name = "_".join(filter(None, [bench.removesuffix(".sp"), corner, process,
+    name = "_".join(filter(None, [bench.removesuffix(".sp"), corner, process, passives,
                                   vdd and f"{vdd}V", temp is not None and f"{temp}C",
                                   seed is not None and f"seed{seed}", *settings]))
     folder = ROOT / "build" / "blocks" / bench.split("_")[0] / name
-    log = run(deck_text(bench, corner, process, vdd, temp, params, seed), folder, name="run")
+    log = run(deck_text(bench, corner, process, vdd, temp, params, seed, passives), folder,
+              name="run")
     found = figures(log)
     # rusage all: analysis time and step count of the transient, where the bench prints them
     for label, key in (("Total analysis time (seconds)", "cpu_s"), ("Accepted timepoints", "timepoints")):
@@ -95,20 +100,56 @@ def suite_vddl():
     return 1 if failed else 0
 
 
+# THE CROSSINGS: each settled block's shortest bench at slow and cold at the highest supply, fast
+# and hot at the lowest, and the passives against the transistors (docs/notes/crossings.md)
+CROSSING_CASES = (("slow_cold", 1.32, None), ("fast_hot", 1.0, None),
+                  ("slow_cold", None, "bcs"), ("fast_hot", None, "wcs"))
+CROSSING_BENCHES = (("comparator_hi_ramp.sp", {}), ("comparator_lo_ramp.sp", {}),
+                    ("ramp_sources.sp", {"held": "1"}), ("sr_latch_logic.sp", {}),
+                    ("oscillator_period.sp", {}), ("bias_start.sp", {}), ("stab_bias.sp", {}))
+
+
+def suite_crossings(names=None):
+    """Every crossing of every bench of CROSSING_BENCHES (or of those named); a run that prints no
+    figure, or fail != 0, counts as failed."""
+    failed = 0
+    for bench, params in CROSSING_BENCHES:
+        if names and bench not in names:
+            continue
+        for corner, vdd, passives in CROSSING_CASES:
+            label = " ".join(filter(None, [bench, corner, vdd and f"{vdd} V",
+                                           passives and f"{passives} passives"]))
+            try:
+                found = run_bench(bench, corner, None, vdd, None, params, None, passives)
+            except Exception as exc:  # a run that cannot finish counts as failed
+                print(f"{label}: {exc}", flush=True)
+                failed += 1
+                continue
+            failed += bool(found.get("fail", 0)) or not found
+            shown = ", ".join(f"{k} = {v:.4g}" for k, v in found.items())
+            print(f"{label}: {shown}", flush=True)
+    return 1 if failed else 0
+
+
 def main():
     if sys.argv[1:] == ["--suite-vddl"]:
         return suite_vddl()
+    if sys.argv[1:2] == ["--suite-crossings"]:
+        return suite_crossings(sys.argv[2:])
     parser = argparse.ArgumentParser()
     parser.add_argument("bench", help="file name under benches/blocks, e.g. core_sequence.sp (--suite-vddl: every run of the VDDL tables)")
     parser.add_argument("--corner", default="tt", choices=sorted(CORNERS))
     parser.add_argument("--process", choices=("tt", "ss", "ff", "sf", "fs"))
+    parser.add_argument("--passives", choices=("typ", "bcs", "wcs"),
+                        help="resistor and capacitor corner in place of the corner's own")
     parser.add_argument("--vdd", type=float)
     parser.add_argument("--temp", type=float)
     parser.add_argument("--seed", type=int, help="run with the mismatch libraries and this seed")
     parser.add_argument("--param", action="append", default=[], help="NAME=VALUE")
     args = parser.parse_args()
     params = dict(p.split("=", 1) for p in args.param)
-    found = run_bench(args.bench, args.corner, args.process, args.vdd, args.temp, params, args.seed)
+    found = run_bench(args.bench, args.corner, args.process, args.vdd, args.temp, params, args.seed,
+                      args.passives)
     if not found:
         print(f"{args.bench}: no figure printed", file=sys.stderr)
         return 1

@@ -47,7 +47,8 @@ Chi cbias_hi 0 10f
 Clo cbias_lo 0 10f
 
 .save v(ramp) i(Vram) i(Vmh) i(Vml) v(ilive) v(iheld) v(cbias_hi) v(cbias_lo) i(Vvdd)
-.save @n.x1.xmpcc.nsg13_hv_pmos[ids] @n.x1.xmndc.nsg13_hv_nmos[ids] @n.x1.xmcl2.nsg13_hv_nmos[ids]
+.save @n.x1.xmpcc_0.nsg13_hv_pmos[ids] @n.x1.xmndc_0.nsg13_hv_nmos[ids] @n.x1.xmpcc_1.nsg13_hv_pmos[ids] @n.x1.xmndc_1.nsg13_hv_nmos[ids] @n.x1.xmpcc_2.nsg13_hv_pmos[ids] @n.x1.xmndc_2.nsg13_hv_nmos[ids] @n.x1.xmpcc_3.nsg13_hv_pmos[ids] @n.x1.xmndc_3.nsg13_hv_nmos[ids] @n.x1.xmpcc_4.nsg13_hv_pmos[ids] @n.x1.xmndc_4.nsg13_hv_nmos[ids] @n.x1.xmpcc_5.nsg13_hv_pmos[ids] @n.x1.xmndc_5.nsg13_hv_nmos[ids] @n.x1.xmpcc_6.nsg13_hv_pmos[ids] @n.x1.xmndc_6.nsg13_hv_nmos[ids] @n.x1.xmpcc_7.nsg13_hv_pmos[ids] @n.x1.xmndc_7.nsg13_hv_nmos[ids]
+.save @n.x1.xmcl2.nsg13_hv_nmos[ids]
 .csparam half={half}
 .csparam tset={tset}
 .csparam tleak={tleak}
@@ -123,8 +124,11 @@ end
 * LEAKAGE, END OF THE HOLD SEGMENTS
 let tla = tset + 2*half + tleak - 0.1m
 let tlb = tset + 2*half + 2*tleak - 0.1m
-meas tran la find @n.x1.xmndc.nsg13_hv_nmos[ids] at=$&tla
-meas tran lb find @n.x1.xmpcc.nsg13_hv_pmos[ids] at=$&tlb
+* each source ends in eight cascode units on C1
+let idis = @n.x1.xmndc_0.nsg13_hv_nmos[ids] + @n.x1.xmndc_1.nsg13_hv_nmos[ids] + @n.x1.xmndc_2.nsg13_hv_nmos[ids] + @n.x1.xmndc_3.nsg13_hv_nmos[ids] + @n.x1.xmndc_4.nsg13_hv_nmos[ids] + @n.x1.xmndc_5.nsg13_hv_nmos[ids] + @n.x1.xmndc_6.nsg13_hv_nmos[ids] + @n.x1.xmndc_7.nsg13_hv_nmos[ids]
+let ichg = @n.x1.xmpcc_0.nsg13_hv_pmos[ids] + @n.x1.xmpcc_1.nsg13_hv_pmos[ids] + @n.x1.xmpcc_2.nsg13_hv_pmos[ids] + @n.x1.xmpcc_3.nsg13_hv_pmos[ids] + @n.x1.xmpcc_4.nsg13_hv_pmos[ids] + @n.x1.xmpcc_5.nsg13_hv_pmos[ids] + @n.x1.xmpcc_6.nsg13_hv_pmos[ids] + @n.x1.xmpcc_7.nsg13_hv_pmos[ids]
+meas tran la find idis at=$&tla
+meas tran lb find ichg at=$&tlb
 meas tran lc find @n.x1.xmcl2.nsg13_hv_nmos[ids] at=$&tla
 let leak_off_discharge_fa = abs(la)*1e15
 let leak_off_charge_fa = abs(lb)*1e15
