@@ -2,7 +2,8 @@ stab_bias: loop gain of the bias loop (A0, Mf, R1 and the trim string into M0) i
 .include ../../cells/divider.spice
 .include ../../cells/bias_loop.spice
 .include ../../cells/hold_core.spice
-.options abstol=1e-16 reltol=1e-5
+.options abstol=1e-16 reltol=1e-5 gmin=1e-15
+* gmin at its default takes the divider's 3 pA at slow_cold: Vr read 163 mV for 127
 .param code=31
 
 * SUPPLY, ENABLE AND PHASE PINS THROUGH 10 KOHM

@@ -20,11 +20,15 @@ bench lets that fallback run for 50 ms from zero at the full supply (`optran`), 
 
 | figure (schematic, code 31) | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| bn, mV | 335.8 | 425.9 | 217.9 |
-| A0 offset n1 - t7, mV | 1.36 | 1.40 | 3.31 |
-| loop gain at DC, dB | 41.1 | 41.4 | 41.4 |
-| unity-gain frequency, kHz | 101.9 | 97.3 | 120.7 |
-| phase margin, degrees | 137.6 | 136.9 | 139.3 |
+| bn, mV | 335.8 | 418.1 | 217.9 |
+| Vr = VDD - n1, mV | 149.3 | 127.4 | 161.8 |
+| A0 offset n1 - t7, mV | 1.36 | 1.12 | 3.31 |
+| loop gain at DC, dB | 41.1 | 41.1 | 41.4 |
+| unity-gain frequency, kHz | 101.8 | 74.1 | 120.6 |
+| phase margin, degrees | 137.6 | 140.3 | 139.4 |
+
+The bench sets gmin to 1e-15 S: at the default 1e-12 S the divider's 3 pA at slow_cold leaked
+away and Vr read 163 mV in place of 127 mV.
 
 Codes 0 and 16 (before the start-up fix below) gave 142 to 146 degrees.
 
