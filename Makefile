@@ -9,6 +9,7 @@ all: build/sequencer.spice build/cosim/sequencer.vvp build/layout/hold_core.gds
 include mk/sequencer.mk
 include mk/cosim.mk
 include mk/layout.mk
+include mk/speed.mk
 
 # SIZING TABLES (committed; remade by hand when the kit changes)
 tables:

@@ -12,7 +12,7 @@ XMPO d m VDD VDD sg13_hv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * VDDL DETECTOR
 * d falls once the hv NMOS on VDDL sinks more than the reference
-XMD d VDDL VSS VSS sg13_hv_nmos w=0.3u l=5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; 20 pA at Vgs 0.39, 27 C (gmid_hv_nmos L=5): release 0.40 V tt, 0.43 V ss 0 C
+XMD d VDDL VSS VSS sg13_hv_nmos w=1.5u l=5u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u ; 5x the width of a release at 0.43 V ss 0 C: nUT ln 5 = 50 to 65 mV lower, under the 0.445 V that VDDL reaches at slow_cold (gmid_hv_nmos L=5)
 * d follows a fast VDD ramp through this cap while the pA pull-up cannot
 XCD d VDD cap_cmim w=7u l=7u ; 73 fF against ~5 fF to VSS
 

@@ -18,7 +18,7 @@ xclo VDD VSS ramp t2 cbias_hi clr comparator_lo
 xlatch VDD VSS VDDL rst_n set clr dir CLK clk_l sr_latch
 
 * SEQUENCER ON VDDL
-xreg VDD VSS t4 VDDL vddl_reg ; tap 4 = VDD/2: the sequencer's leakage grows with VDDL
+xreg VDD VSS t3 VDDL vddl_reg ; tap 3 = 3/8 VDD, VDDL settles nUT ln 10 above it: 0.530 V at tt, 0.450 V at slow_cold (vddl_reg_load.sp); the sequencer's leakage grows with VDDL
 xpor VDD VSS VDDL EN rst_n por
 xrstbuf rst_l rst_n VDDL VSS sg13g2_buf_1 ; kit buffer on VDDL: one lv gate sees rst_n at VDD level, not the 19 reset pins (528 pA of gate tunnelling at tt, docs/notes/vddl.md)
 xlbias VDD VDDL VSS rst_n bias_l bias_en level_up
@@ -30,7 +30,7 @@ xlready VDD VDDL VSS rst_n ready_l READY level_up
 XCW_t7 t7 VSS cparasitic c=10f ; divider to A0, the start-up and the hold amplifier's tail
 XCW_t6 t6 VSS cparasitic c=10f
 XCW_t5 t5 VSS cparasitic c=10f
-XCW_t4 t4 VSS cparasitic c=5f ; divider to vddl_reg only
+XCW_t4 t4 VSS cparasitic c=2f ; unused tap, stub only
 XCW_t2 t2 VSS cparasitic c=10f
 XCW_bn bn VSS cparasitic c=10f
 XCW_ilive ilive VSS cparasitic c=10f
@@ -43,7 +43,7 @@ XCW_clk_l clk_l VSS cparasitic c=10f
 XCW_rst_n rst_n VSS cparasitic c=20f ; reaches every block
 XCW_rst_l rst_l VSS cparasitic c=10f ; buffer to the sequencer's reset pins
 XCW_VDDL VDDL VSS cparasitic c=20f
-XCW_t3 t3 VSS cparasitic c=2f ; unused tap, stub only
+XCW_t3 t3 VSS cparasitic c=5f ; divider to vddl_reg only
 XCW_t1 t1 VSS cparasitic c=2f ; unused tap, stub only
 XCW_cbias_hi cbias_hi VSS cparasitic c=10f ; ramp to comparator_lo and the hold amplifier's tail
 XCW_cbias_lo cbias_lo VSS cparasitic c=5f ; ramp to comparator_hi

@@ -8,19 +8,32 @@ XMRD r r VSS VSS sg13_hv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMT s r VSS VSS sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; tail 2x: ~35 pA at tt
 
 * ERROR AMPLIFIER, HV INPUTS
-* tl sees one hv gate and nothing else
-XMI1 o VDDL s VSS sg13_hv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; input, VDDL side; 5 pA/um at Vgs 0.24 (gmid_hv_nmos L=2), leaves 0.2 V for the tail at ss 0 C
-XMI2 dm tl s VSS sg13_hv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; input, tap side, matched to XMI1
+* tl sees hv gates and nothing else. The tap side has ten units against one on the VDDL side, so the
+* loop settles with VDDL = tl + nUT ln 10 (64 mV at 0 C to 94 mV at 70 C): tap 3 (3/8 VDD) alone leaves
+* 0.375 V at slow_cold, where the refresh catch needs 500 ns (sequencer_pulse.sp)
+XMI1 o VDDL s VSS sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; input, VDDL side, one unit; weak inversion at the full tail (gmid_hv_nmos L=2)
+XMI2A dm tl s VSS sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; input, tap side, ten units like XMI1
+XMI2B dm tl s VSS sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; see XMI2A
+XMI2C dm tl s VSS sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; see XMI2A
+XMI2D dm tl s VSS sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; see XMI2A
+XMI2E dm tl s VSS sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; see XMI2A
+XMI2F dm tl s VSS sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; see XMI2A
+XMI2G dm tl s VSS sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; see XMI2A
+XMI2H dm tl s VSS sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; see XMI2A
+XMI2I dm tl s VSS sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; see XMI2A
+XMI2J dm tl s VSS sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; see XMI2A
 * n-well of the mirror tied to VDD
 XMP3 dm dm VDD VDD sg13_hv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; mirror diode, hv for fA leak
 XMP4 o dm VDD VDD sg13_hv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; mirror output, o reaches VDD - 0.1 V
 
 * COMPENSATION
-* o is split about 4:1 between VDD and VSS, so a VDD ramp lifts it near its working point
-* (0.5 VDD plus the follower's Vgs, 0.73 to 0.8 VDD) and VDDL rises with VDD instead of
-* waiting for the tail, which is only ~1 pA at ss 0 C
-XCT o VDD cap_cmim w=16.5u l=16.5u ; 0.41 pF, dominant pole with XCB: UGB 5x below gm(XMF)/C(VDDL) at every corner
-XCB o VSS cap_cmim w=8.5u l=8.5u ; 0.11 pF
+* o is split about 2.2:1 between VDD and VSS, so a VDD ramp lifts it near its working point
+* (3/8 VDD plus the follower's Vgs: 0.56 VDD at fast_hot, 0.72 VDD at slow_cold) and VDDL rises
+* with VDD instead of waiting for the tail, which is only ~1 pA at ss 0 C. The follower cannot
+* pull VDDL down, so the split sits at the slow end: an overshoot at slow_cold would take
+* seconds to leak away through the sequencer's 35 pA.
+XCT o VDD cap_cmim w=15.5u l=15.5u ; 0.36 pF, dominant pole with XCB: UGB 5x below gm(XMF)/C(VDDL) at every corner
+XCB o VSS cap_cmim w=10.3u l=10.3u ; 0.16 pF
 
 * FOLLOWER
 XMF VDD o VDDL VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; lv: the hv Vgs would not fit under 1.0 V; 0.3 uA at Vgs 0.5 for the 0.22 uA fast_hot load
@@ -31,8 +44,8 @@ XCR1 VDDL VSS cap_cmim w=60u l=60u ; 5.4 pF
 XCR2 VDDL VSS cap_cmim w=60u l=60u ; 5.4 pF
 
 * WIRES
-XCW_s s VSS cparasitic c=2f
+XCW_s s VSS cparasitic c=4f ; across the eleven input units
 XCW_r r VSS cparasitic c=1f
-XCW_dm dm VSS cparasitic c=2f
+XCW_dm dm VSS cparasitic c=4f ; across the ten tap-side units
 XCW_o o VSS cparasitic c=3f
 .ends vddl_reg

@@ -1,4 +1,4 @@
-# HOLD CORE LAYOUT: the GDS drawn from cells/hold_core.spice, and the picture in the docs
+# HOLD CORE LAYOUT: the GDS drawn from the hold core's cells, and the picture in the docs
 #   make hold-core-layout   build/layout/hold_core.gds and build/layout/hold_core_lvs.spice (the
 #                           schematic without its XCW_ wire estimates, which LVS compares with)
 #   make hold-core-png      docs/hold_core_layout.png
@@ -8,13 +8,14 @@
 PDK_ROOT ?= /opt/pdk
 PYTHON ?= python3
 HOLD_LAYOUT := build/layout
+HOLD_CELLS := cells/hold_core.spice cells/hold_mirror.spice cells/hold_node.spice cells/hold_amp.spice
 
 .PHONY: hold-core-layout hold-core-png
 hold-core-layout: $(HOLD_LAYOUT)/hold_core.gds
 
-$(HOLD_LAYOUT)/hold_core.gds $(HOLD_LAYOUT)/hold_core_lvs.spice &: cells/hold_core.spice \
+$(HOLD_LAYOUT)/hold_core.gds $(HOLD_LAYOUT)/hold_core_lvs.spice &: $(HOLD_CELLS) \
 		scripts/layout/hold_core.py scripts/layout/pcells.py
-	PDK_ROOT=$(PDK_ROOT) $(PYTHON) scripts/layout/hold_core.py --netlist cells/hold_core.spice \
+	PDK_ROOT=$(PDK_ROOT) $(PYTHON) scripts/layout/hold_core.py --netlist $(HOLD_CELLS) \
 		--out $(HOLD_LAYOUT)
 
 hold-core-png: docs/hold_core_layout.png

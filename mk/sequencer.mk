@@ -21,15 +21,16 @@ sequencer-tb: benches/blocks/sequencer_tb.sv rtl/sequencer.sv
 	grep -q "failures = 0$$" build/sequencer/tb.log
 
 # TRANSISTOR-LEVEL RUNS (kit cell SPICE): make -j3 -f mk/sequencer.mk sequencer-spice
-# build/sequencer/runs/NAME.log, NAME = BENCH-CORNER-VDDL[-CLOCK], runs benches/blocks/sequencer_BENCH.sp
+# build/sequencer/runs/NAME.log, NAME = BENCH-CORNER-VDDL[-CLOCK-EDGES], runs benches/blocks/sequencer_BENCH.sp;
+# EDGES: clock edges spent in P4 before the leakage is taken (0, or 18 for a typical counter state)
 # logic, pulse and state run on the kit's models with swigate=0 (models_noig), leak on the kit's own
 SEQ_RUNS := build/sequencer/runs
 SEQ_NOIG := build/sequencer/models_noig
-SEQ_VDDL := 0.45 0.5 0.6 0.7
-SEQ_CORNERS := tt fast_hot slow_cold
-SEQ_LOGS := $(SEQ_RUNS)/logic-tt-0.5.log $(SEQ_RUNS)/logic-slow_cold-0.45.log \
-	$(SEQ_RUNS)/logic-slow_cold-0.25.log $(SEQ_RUNS)/pulse-slow_cold-0.45.log \
-	$(foreach c,$(SEQ_CORNERS),$(foreach v,$(SEQ_VDDL),$(SEQ_RUNS)/leak-$(c)-$(v)-lo.log))
+# VDDL as the regulator sets it from tap 3 (3/8 VDD plus its offset, vddl_reg_load.sp): 0.53 V at tt,
+# 0.45 V at slow_cold, 0.59 V at fast_hot
+SEQ_LOGS := $(SEQ_RUNS)/logic-tt-0.53.log $(SEQ_RUNS)/logic-slow_cold-0.45.log \
+	$(SEQ_RUNS)/pulse-slow_cold-0.45.log \
+	$(foreach r,tt-0.53 slow_cold-0.45 fast_hot-0.59,$(foreach c,lo hi,$(SEQ_RUNS)/leak-$(r)-$(c)-18.log))
 
 $(SEQ_RUNS)/init/.spiceinit:
 	$(PYTHON) -c 'from model.ngspice import spiceinit; spiceinit("$(SEQ_RUNS)/init")'
@@ -39,27 +40,33 @@ $(SEQ_NOIG)/.done:
 	sed -i 's/swigate       =  1.0/swigate       =  0.0/' $(SEQ_NOIG)/sg13g2_moslv_parm.lib
 	grep -q 'swigate       =  0.0' $(SEQ_NOIG)/sg13g2_moslv_parm.lib && touch $@
 
-# header: corner lines, vddl, optional models folder (1), clock level and state (2)
+# header: corner (1), vddl (2), models folder (3), into file (4)
 seq_header = $(PYTHON) -c 'import sys; from model.ngspice import corner_header; print(corner_header(sys.argv[1]))' $(1) \
 	| sed 's|$(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models|$(3)|' > $(4); echo ".param vddl=$(2)" >> $(4)
 seq_check = if grep -q "FAIL\|logic_fail = [1-9]\|too small\|^Error" $(1).tmp; then grep "FAIL\|logic_fail\|too small\|^Error" $(1).tmp; exit 1; fi; mv $(1).tmp $(1)
 
-$(SEQ_RUNS)/logic-%.log $(SEQ_RUNS)/pulse-%.log: build/sequencer.spice $(SEQ_RUNS)/init/.spiceinit $(SEQ_NOIG)/.done
-	name=$(notdir $(basename $@)); set -- $$(echo $$name | tr - ' '); \
+# one pattern each: a rule with two pattern targets would make both from one recipe
+seq_edges = name=$(notdir $(basename $@)); set -- $$(echo $$name | tr - ' '); \
 	$(call seq_header,$$2,$$3,$(CURDIR)/$(SEQ_NOIG),$(SEQ_RUNS)/$$name.hdr); \
 	SPICE_USERINIT_DIR=$(SEQ_RUNS)/init ngspice -b $(SEQ_RUNS)/$$name.hdr benches/blocks/sequencer_$$1.sp > $@.tmp 2>&1; \
 	$(call seq_check,$@)
 
-$(SEQ_RUNS)/state-%/p4_lo.ic: build/sequencer.spice $(SEQ_RUNS)/init/.spiceinit $(SEQ_NOIG)/.done
+$(SEQ_RUNS)/logic-%.log: benches/blocks/sequencer_logic.sp build/sequencer.spice $(SEQ_RUNS)/init/.spiceinit $(SEQ_NOIG)/.done
+	$(seq_edges)
+
+$(SEQ_RUNS)/pulse-%.log: benches/blocks/sequencer_pulse.sp build/sequencer.spice $(SEQ_RUNS)/init/.spiceinit $(SEQ_NOIG)/.done
+	$(seq_edges)
+
+$(SEQ_RUNS)/state-%/p4_lo.ic: benches/blocks/sequencer_state.sp build/sequencer.spice $(SEQ_RUNS)/init/.spiceinit $(SEQ_NOIG)/.done
 	dir=$(dir $@); set -- $$(echo $* | tr - ' '); mkdir -p $$dir; \
-	$(call seq_header,$$1,$$2,$(CURDIR)/$(SEQ_NOIG),$$dir/run.hdr); \
+	$(call seq_header,$$1,$$2,$(CURDIR)/$(SEQ_NOIG),$$dir/run.hdr); echo ".param p4edges=$$3" >> $$dir/run.hdr; \
 	cd $$dir && SPICE_USERINIT_DIR=$(CURDIR)/$(SEQ_RUNS)/init ngspice -b run.hdr $(CURDIR)/benches/blocks/sequencer_state.sp > run.log.tmp 2>&1; \
 	$(call seq_check,run.log)
 
 .SECONDEXPANSION:
-$(SEQ_RUNS)/leak-%.log: $(SEQ_RUNS)/init/.spiceinit \
-		$(SEQ_RUNS)/state-$$(word 1,$$(subst -, ,$$*))-$$(word 2,$$(subst -, ,$$*))/p4_lo.ic
-	name=$(notdir $(basename $@)); set -- $$(echo $$name | tr - ' '); state=$(SEQ_RUNS)/state-$$2-$$3; \
+$(SEQ_RUNS)/leak-%.log: benches/blocks/sequencer_leak.sp $(SEQ_RUNS)/init/.spiceinit \
+		$(SEQ_RUNS)/state-$$(word 1,$$(subst -, ,$$*))-$$(word 2,$$(subst -, ,$$*))-$$(word 4,$$(subst -, ,$$*))/p4_lo.ic
+	name=$(notdir $(basename $@)); set -- $$(echo $$name | tr - ' '); state=$(SEQ_RUNS)/state-$$2-$$3-$$5; \
 	$(call seq_header,$$2,$$3,$(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models,$(SEQ_RUNS)/$$name.hdr); \
 	if [ $$4 = hi ]; then echo ".param clkv=$$3" >> $(SEQ_RUNS)/$$name.hdr; else echo ".param clkv=0" >> $(SEQ_RUNS)/$$name.hdr; fi; \
 	awk '/^\.ic/{printf ".nodeset %s = %.9g\n", $$2, $$4 * 0.999999 + 1e-9}' $$state/p4_$$4.ic >> $(SEQ_RUNS)/$$name.hdr; \

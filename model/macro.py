@@ -1,6 +1,7 @@
 """Whole-macro transients in steps: power-up, pins changed between steps, edges counted."""
 
 import os
+import re
 from pathlib import Path
 
 from model import ngspice
@@ -14,11 +15,22 @@ class MacroError(ValueError):
 
 
 EDGE_HOLD = 9        # rising CLK edges from power-up: P1 1..5, P2 6, P3 7, P4a 8, hold from 9
-EDGE_REFRESH = 12    # edges after a refresh request: 2 to synchronise, P0, P1 x5, P2, P3, P4a, hold
+EDGE_WAKE = 2        # edges after a refresh request: 1 to synchronise, then P0
+EDGE_REFRESH = 11    # edges after a refresh request: 1 to synchronise, P0, P1 x5, P2, P3, P4a, hold
 STEP_S = 0.1         # the run is stopped and checked this often
 LIMIT_S = 5.0        # no macro run needs longer: a run that gets here has failed
-VDDL_RATIO = 0.5     # VDDL follows divider tap 4; the co-simulated logic's outputs swing to it
 COSIM = ngspice.ROOT / "benches" / "cosim" / "sequencer_cosim.spice"
+
+
+def vddl_ratio(path=COSIM):
+    """VDDL / VDD for the bridges, from its one place: the .param line of sequencer_cosim.spice."""
+    found = re.findall(r"^\.param\s+vddl_ratio\s*=\s*([0-9.]+)\s*$", Path(path).read_text(), re.M)
+    if len(found) != 1:
+        raise MacroError(f"{path}: needs one '.param vddl_ratio=...' line")
+    return float(found[0])
+
+
+VDDL_RATIO = vddl_ratio()   # 0.44: 0.530 V at 1.2 V, tt; the co-simulated logic's outputs swing to it
 COSIM_VVP = ngspice.ROOT / "build" / "cosim" / "sequencer.vvp"
 
 

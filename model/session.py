@@ -1,12 +1,15 @@
 """An interactive ngspice run that can stop, change a source and resume."""
 
 import os
+import re
 import subprocess
 from pathlib import Path
 
 from model import ngspice
 
 DONE = "__session_done__"
+REVERSAL = re.compile(r"^error: time reversal \(([-+0-9.eE]+)->([-+0-9.eE]+)\) in icarus shim vpi!$", re.I)
+MAX_REVERSAL_S = 10e-9   # a step back shorter than the bridges' 10 ns output edge is let through
 
 
 class Session:
@@ -24,7 +27,18 @@ class Session:
             ["stdbuf", "-oL", "ngspice", "-p"], cwd=self.folder, env=env, text=True,
             stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, bufsize=1)
         self.timeout = timeout
+        self.reversals = 0       # Icarus time reversals let through (reversal_s)
         self.command(f"source {name}.sp")
+
+    @staticmethod
+    def reversal_s(line):
+        """The step back of an 'Error: time reversal (T1->T2) in Icarus Shim VPI!' line, in s, or
+        None for any other line. d_cosim steps Icarus once a time point converges; when ngspice
+        then rejects that point and retries a little earlier, Icarus cannot go back."""
+        found = REVERSAL.match(line.strip())
+        if not found:
+            return None
+        return float(found.group(1)) - float(found.group(2))
 
     def command(self, text, allow_error=False):
         """Run one command and return its output lines."""
@@ -43,6 +57,11 @@ class Session:
             low = line.lower()
             if "timestep too small" in low or "simulation(s) aborted" in low or "fatal" in low:
                 raise ngspice.SpiceError(f"{text}: {line.strip()}")
+            back = self.reversal_s(line)
+            if back is not None and 0 <= back < MAX_REVERSAL_S:
+                # the logic's inputs change only at clock, reset and refresh edges, ms apart
+                self.reversals += 1
+                continue
             if not allow_error and low.startswith("error"):
                 raise ngspice.SpiceError(f"{text}: {line.strip()}")
         return lines

@@ -5,7 +5,7 @@ import os
 import sys
 
 from model import ngspice
-from model.macro import EDGE_HOLD, EDGE_REFRESH, Macro, MacroError
+from model.macro import EDGE_HOLD, EDGE_REFRESH, EDGE_WAKE, Macro, MacroError
 
 LOW_V = 1.0
 HIGH_V = 1.32
@@ -31,8 +31,8 @@ def main(argv=None):
         run.advance(SETTLE_S)
         request = run.refresh()
         high = run.period_at(EDGE_REFRESH, after=request)
-        # the hold node around the refresh: before P0 (3rd edge) and after P4a (12th)
-        wake = run.edge(3, request)
+        # the hold node around the refresh: before P0 (EDGE_WAKE) and after P4a (EDGE_REFRESH)
+        wake = run.edge(EDGE_WAKE, request)
         hold = run.edge(EDGE_REFRESH, request)
         before = run.value("xdut.xhold.bn2", wake)
         after = run.value("xdut.xhold.bn2", hold)

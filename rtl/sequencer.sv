@@ -6,15 +6,12 @@ module sequencer (
     output logic ready,
     output logic bias_on,
     output logic p1,
-    output logic p2,
-    output logic guard,
-    output logic held
+    output logic guard     // also the ramp's held select
 );
 
   // STATE ENCODING
   // Gray cycle P1 P2 P3 P4A P4 P0; every legal step flips one bit and every
   // output is a unate function of the state, so none glitches on an edge.
-  // p2 is the state bit s[2] itself.
   localparam logic [2:0] RESET = 3'b000;
   localparam logic [2:0] P1    = 3'b001;  // program, 5 cycles
   localparam logic [2:0] P2    = 3'b011;  // equalise
@@ -24,77 +21,83 @@ module sequencer (
   localparam logic [2:0] P0    = 3'b101;  // wake
   // 3'b010 is illegal and returns to RESET
 
-  localparam int unsigned PROG_CYCLES = 5;
-  localparam int unsigned HOLD_CYCLES = 1200;
-  localparam int unsigned CW = $clog2(HOLD_CYCLES);
+  // COUNTER PATTERNS
+  // 11-bit LFSR, taps 11, 4, 2, 1, XNOR feedback, from all zeros. Step 4 is the first with
+  // bit 3 set. Step 1199 is the first with every bit of HOLD_MASK set; the lock-up state
+  // (all ones) matches it too, so an upset counter still ends the hold.
+  localparam logic [10:0] HOLD_MASK = 11'b010_1111_1111;
 
-  logic [2:0]      state, state_nx;
-  logic [CW-1:0]   cnt, cnt_nx;
-  logic            wake_q;     // registered: state is P0
-  logic            req_q;      // refresh edge caught
-  logic [1:0]      req_sync;   // req_q on clk
-  logic            req_rst_n;
-  logic            clk_a, clk_b;  // buffered clock
+  logic [2:0]  state, state_nx;
+  logic [10:0] count;
+  logic        counting;   // P1 or P4; the counter is held at zero in every other phase
+  logic        prog_done, hold_done;
+  logic        wake;       // state is P0
+  logic        req_q;      // refresh edge caught
+  logic        req_sync;   // req_q on clk
+  logic        req_rst_n;
+  logic        clk_b;      // buffered clock
 
   // CLOCK BUFFER
-  // The timer's clock edge is slow (about 1 us): two kit buffers make it 5 ns at tt, 0.5 V,
-  // so that threshold mismatch between flip-flops cannot skew them past a 5 ns counter path.
+  // The timer's clock edge is slow (about 1 us): one kit buffer sharpens it for every flip-flop.
 `ifdef SYNTHESIS
-  sg13g2_buf_1 u_clk_buf1 (.A(clk), .X(clk_a));
-  sg13g2_buf_2 u_clk_buf2 (.A(clk_a), .X(clk_b));
+  sg13g2_buf_1 u_clk_buf (.A(clk), .X(clk_b));
 `else
-  assign clk_a = clk;
-  assign clk_b = clk_a;
+  assign clk_b = clk;
 `endif
 
   // REFRESH CATCH
   // Clocked by refresh itself, D high; cleared by reset and while in P0.
-  // Minimum refresh pulse: 100 ns at ss 0 C, VDDL 0.45 V; 50 ns is missed (sequencer_pulse.sp).
-  assign req_rst_n = rst_n & ~wake_q;
+  assign wake      = (state == P0);
+  assign req_rst_n = rst_n & ~wake;
 
   always_ff @(posedge refresh or negedge req_rst_n)
     if (!req_rst_n) req_q <= 1'b0;
     else            req_q <= 1'b1;
 
+  // one stage: the request is used a full clock period (100 ms) after it is sampled
   always_ff @(posedge clk_b or negedge rst_n)
-    if (!rst_n) req_sync <= 2'b00;
-    else        req_sync <= {req_sync[0], req_q};
+    if (!rst_n) req_sync <= 1'b0;
+    else        req_sync <= req_q;
+
+  // CYCLE COUNTER
+  // Cleared asynchronously by the phase decode; the state does not change inside P1 or P4, so
+  // counting never glitches low while a count is under way.
+  assign counting = (state == P1) || (state == P4);
+
+  always_ff @(posedge clk_b or negedge counting)
+    if (!counting) count <= '0;
+    else           count <= {count[9:0], ~(count[10] ^ count[3] ^ count[1] ^ count[0])};
+
+  assign prog_done = count[3];
+  assign hold_done = &(count | ~HOLD_MASK);
 
   // NEXT PHASE
-  always_comb begin
+  always_comb
     case (state)
       RESET:   state_nx = P1;
-      P1:      state_nx = (cnt == CW'(PROG_CYCLES - 1)) ? P2 : P1;
+      P1:      state_nx = prog_done ? P2 : P1;
       P2:      state_nx = P3;
       P3:      state_nx = P4A;
       P4A:     state_nx = P4;
-      P4:      state_nx = (req_sync[1] || cnt == CW'(HOLD_CYCLES - 1)) ? P0 : P4;
+      P4:      state_nx = (req_sync || hold_done) ? P0 : P4;
       P0:      state_nx = P1;
       default: state_nx = RESET;
     endcase
-    // one counter: cycles spent in the present phase
-    cnt_nx = (state_nx == state) ? cnt + 1'b1 : '0;
-  end
 
   always_ff @(posedge clk_b or negedge rst_n)
     if (!rst_n) begin
-      state  <= RESET;
-      cnt    <= '0;
-      wake_q <= 1'b0;
-      ready  <= 1'b0;
+      state <= RESET;
+      ready <= 1'b0;
     end else begin
-      state  <= state_nx;
-      cnt    <= cnt_nx;
-      wake_q <= (state_nx == P0);
-      ready  <= ready | (state_nx == P4A);
+      state <= state_nx;
+      // state[2] is first set in P3, so READY rises with P4A
+      ready <= ready | state[2];
     end
 
   // OUTPUTS
   // Illegal states decode as RESET: bias on, nothing held.
   assign bias_on = (state != P4);
   assign p1      = (state == P1);
-  assign p2      = state[2];
   assign guard   = state[2] & ~(state[1] & state[0]);
-  assign held    = guard;
 
 endmodule

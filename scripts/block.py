@@ -104,23 +104,36 @@ def suite_vddl():
 # and hot at the lowest, and the passives against the transistors (docs/notes/crossings.md)
 CROSSING_CASES = (("slow_cold", 1.32, None), ("fast_hot", 1.0, None),
                   ("slow_cold", None, "bcs"), ("fast_hot", None, "wcs"))
+# VDDL at each case, as vddl_reg_load.sp gave it there (3/8 VDD plus 73 to 92 mV, its vddl_v in
+# this suite); the level shifter's switching runs at it. A param given as a dict takes its value
+# from the case.
+CROSSING_VDDL = dict(zip(CROSSING_CASES, (0.570, 0.467, 0.449, 0.586)))
 CROSSING_BENCHES = (("comparator_hi_ramp.sp", {}), ("comparator_lo_ramp.sp", {}),
                     ("ramp_sources.sp", {"held": "1"}), ("sr_latch_logic.sp", {}),
-                    ("oscillator_period.sp", {}), ("bias_start.sp", {}), ("stab_bias.sp", {}))
+                    ("oscillator_period.sp", {}), ("bias_start.sp", {}), ("stab_bias.sp", {}),
+                    ("vddl_reg_load.sp", {}), ("por_threshold.sp", {}), ("level_up_floor.sp", {}),
+                    ("level_up_switch.sp", {"vddl": CROSSING_VDDL}), ("hold_mirror.sp", {}))
 
 
 def suite_crossings(names=None):
     """Every crossing of every bench of CROSSING_BENCHES (or of those named); a run that prints no
     figure, or fail != 0, counts as failed."""
+    unknown = sorted(set(names or ()) - {bench for bench, _ in CROSSING_BENCHES})
+    if unknown:  # a bench named but not in the list would run nothing and pass
+        print(f"not in CROSSING_BENCHES: {' '.join(unknown)}", flush=True)
+        return 1
     failed = 0
     for bench, params in CROSSING_BENCHES:
         if names and bench not in names:
             continue
-        for corner, vdd, passives in CROSSING_CASES:
+        for case in CROSSING_CASES:
+            corner, vdd, passives = case
+            settings = {k: v[case] if isinstance(v, dict) else v for k, v in params.items()}
             label = " ".join(filter(None, [bench, corner, vdd and f"{vdd} V",
-                                           passives and f"{passives} passives"]))
+                                           passives and f"{passives} passives",
+                                           *[f"{k}={v}" for k, v in settings.items()]]))
             try:
-                found = run_bench(bench, corner, None, vdd, None, params, None, passives)
+                found = run_bench(bench, corner, None, vdd, None, settings, None, passives)
             except Exception as exc:  # a run that cannot finish counts as failed
                 print(f"{label}: {exc}", flush=True)
                 failed += 1

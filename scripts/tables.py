@@ -26,6 +26,12 @@ TUNNEL_SIDES = {"lv_pmos": (10.0, 10.0), "hv_nmos": (10.0, 10.0)}
 # absolute tolerance of the sweep: the thick hv oxide's current lies below 1e-18 A on 100 um2, and
 # at 1e-21 each of its points takes minutes at gmin 1e-18, so its rows read the 1e-18 A floor
 TUNNEL_ABSTOL = {"lv_pmos": "1e-21", "hv_nmos": "1e-18"}
+# shapes of the tunnelling element: the leak near zero volts follows the gate edge, the programming
+# current the area, so both are swept against width and length at the two ends that size Mc
+SHAPES = ((0.15, 5.0), (0.15, 20.0), (0.15, 100.0), (0.15, 300.0), (0.15, 500.0), (0.15, 1000.0),
+          (0.3, 20.0), (0.5, 20.0), (1.0, 20.0), (0.5, 5.0))
+SHAPE_CORNERS = (("ff", 70), ("tt", 70), ("tt", 27), ("ss", 0))
+SHAPE_VOLTS = (-0.001, 0.001, 0.3, 0.4, 0.5, 0.6, 0.75, 0.95)
 
 
 def lib_lines(process="tt", res="typ"):
@@ -162,6 +168,36 @@ def tunnel_rows(device, process, temp, work):
     return sorted(rows, key=lambda r: float(r[5]))
 
 
+# TUNNELLING ELEMENT SHAPES: CURRENT AGAINST THE TIED SIDE MINUS THE GATE
+def shape_deck(process, temp):
+    lines = [f"tunnelling element shapes {process} T={temp}", lib_lines(process), f".temp {temp}",
+             ".options abstol=1e-21 reltol=1e-6 gmin=1e-20"]
+    for k, (w, l) in enumerate(SHAPES):
+        lines.append(f"v{k} b{k} 0 0")
+        lines.append(f"xm{k} b{k} 0 b{k} b{k} sg13_lv_pmos w={w}u l={l}u ng=1 as={0.34 * w:.4g}p ad={0.34 * w:.4g}p "
+                     f"ps={2 * w + 0.68:.4g}u pd={2 * w + 0.68:.4g}u")
+    lines.append(".control")
+    for volts in SHAPE_VOLTS:
+        lines += [f"alter v{k} dc = {volts}" for k in range(len(SHAPES))]
+        lines.append("op")
+        for k in range(len(SHAPES)):
+            lines += [f"let i{k} = 0 - v{k}#branch", f"print i{k}"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def shape_rows(process, temp, work):
+    log = run(shape_deck(process, temp), work / f"shapes_{process}_{temp}", timeout=600)
+    values = [float(line.split("=")[1]) for line in log.splitlines() if line.startswith("i") and " = " in line]
+    if len(values) != len(SHAPES) * len(SHAPE_VOLTS):
+        raise RuntimeError(f"shapes {process} {temp}: expected {len(SHAPES) * len(SHAPE_VOLTS)} values, read {len(values)}")
+    rows = []
+    for j, volts in enumerate(SHAPE_VOLTS):
+        for k, (w, l) in enumerate(SHAPES):
+            rows.append(("lv_pmos", process, temp, w, l, volts, f"{values[j * len(SHAPES) + k]:.4e}"))
+    return rows
+
+
 # RESISTORS AGAINST TEMPERATURE
 def resistor_deck(res):
     temps = " ".join(str(t) for t in range(0, 71, 10))
@@ -213,10 +249,19 @@ def main():
     parser.add_argument("--out", default="tables")
     parser.add_argument("--work", default="build/tables")
     parser.add_argument("--jobs", type=int, default=3)
+    parser.add_argument("--only", choices=("shapes",), help="remake one table alone")
     args = parser.parse_args()
     out, work = Path(args.out), Path(args.work)
     out.mkdir(parents=True, exist_ok=True)
     gen = "scripts/tables.py (make tables)"
+
+    if args.only == "shapes":
+        with ThreadPoolExecutor(args.jobs) as pool:
+            jobs = [pool.submit(shape_rows, p, t, work) for p, t in SHAPE_CORNERS]
+            rows = [r for job in jobs for r in job.result()]
+        write(out / "tunnel_shapes.csv", ["device", "process", "temp_c", "w_um", "l_um", "vox_v", "i_a"], rows, gen)
+        print(f"tables written to {out}")
+        return
 
     jobs = {}
     with ThreadPoolExecutor(args.jobs) as pool:
@@ -231,6 +276,8 @@ def main():
                     jobs[("tunnel", device, process, temp)] = pool.submit(tunnel_rows, device, process, temp, work)
         for res in ("typ", "bcs", "wcs"):
             jobs[("res", res)] = pool.submit(resistor_rows, res, work)
+        for process, temp in SHAPE_CORNERS:
+            jobs[("shapes", process, temp)] = pool.submit(shape_rows, process, temp, work)
         results = {key: job.result() for key, job in jobs.items()}
 
     for device in LENGTHS:
@@ -240,6 +287,8 @@ def main():
               [r for k, v in results.items() if k[0] == "leak" and k[1] == device for r in v], gen)
     write(out / "tunnel.csv", ["device", "process", "temp_c", "w_um", "l_um", "vox_v", "i_per_area_a_um2"],
           [r for k, v in results.items() if k[0] == "tunnel" for r in v], gen)
+    write(out / "tunnel_shapes.csv", ["device", "process", "temp_c", "w_um", "l_um", "vox_v", "i_a"],
+          [r for k, v in results.items() if k[0] == "shapes" for r in v], gen)
     write(out / "resistors.csv", ["resistor", "corner", "temp_c", "r_ohm_w1_l100", "r_per_square_ohm"],
           [r for k, v in results.items() if k[0] == "res" for r in v], gen)
     print(f"tables written to {out}")

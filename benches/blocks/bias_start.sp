@@ -2,6 +2,9 @@ bias_start: bias loop settling after enable, from power-up and again after a hol
 .include ../../cells/divider.spice
 .include ../../cells/bias_loop.spice
 .include ../../cells/hold_core.spice
+.include ../../cells/hold_mirror.spice
+.include ../../cells/hold_node.spice
+.include ../../cells/hold_amp.spice
 .options method=gear maxord=1 reltol=1e-4 abstol=1e-15 chgtol=1e-16
 
 * SUPPLIES

@@ -5,6 +5,9 @@ hold mirror: M0 (20 units) against M1H (10 in series) with bn2 at bn, the hold c
 * Figures: ratio_held = Iref / I(iheld) (the row), ratio_live = Iref / I(ilive), bn_mv, and
 * bn2_minus_bn_uv (how well the preset held).
 .include ../../cells/hold_core.spice
+.include ../../cells/hold_mirror.spice
+.include ../../cells/hold_node.spice
+.include ../../cells/hold_amp.spice
 .options method=gear maxord=1 reltol=1e-4 abstol=1e-15 chgtol=1e-16 gmin=1e-15
 
 * Iref at code 16 (architecture: 29 nA, Iosc = Iref / 200 = 147 pA)

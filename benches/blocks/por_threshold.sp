@@ -3,10 +3,10 @@
 .options gmin=1e-15 abstol=1e-16 reltol=1e-4 method=gear maxord=1 chgtol=1e-16
 
 * SUPPLY, VDDL TRIANGLE, EN
-* VDDL rises 0 to 0.6 VDD in 400 ms, holds at VDD/2 (the tap) for 30 ms, falls to 50 mV in 400 ms;
+* VDDL rises 0 to 0.6 VDD in 400 ms, holds at 0.44 VDD (the regulator's level) for 30 ms, falls to 50 mV in 400 ms;
 * slow, because the detector moves d with a few pA and lags a faster ramp
 Vvdd vdd 0 {vdd}
-Vvddl vddls 0 PWL(0 0 400m {0.6*vdd} 401m {0.5*vdd} 430m {0.5*vdd} 830m 0.05)
+Vvddl vddls 0 PWL(0 0 400m {0.6*vdd} 401m {0.44*vdd} 430m {0.44*vdd} 830m 0.05)
 Rvddl vddls vddl 10k
 Cvddl vddl 0 1p
 * EN low from 415 ms to 422 ms
@@ -14,7 +14,7 @@ Ven ens 0 PWL(0 {vdd} 415m {vdd} 415.001m 0 422m 0 422.001m {vdd})
 Ren ens en 10k
 
 X1 vdd 0 vddl en rst_n por
-* reset pins of the sequencer, six level shifters and the clamp, with wire
+* the reset buffer, four level shifters, the ramp and the latch, with wire
 Crst rst_n 0 100f
 
 .csparam vdd_v={vdd}

@@ -16,18 +16,17 @@ Vvddl vddl 0 {vddl}
 Vrst rst_n 0 {vddl}
 Vclk clks 0 {clkv}
 Rclk clks clk 10k
-Vref refresh 0 0
+Vref refs 0 0
+Rref refs refresh 10k
 
-X1 clk rst_n refresh ready bias_on p1 p2 guard held vddl 0 sequencer
+X1 clk rst_n refresh ready bias_on p1 guard vddl 0 sequencer
 
 Cready ready 0 5f
 Cbias bias_on 0 5f
 Cp1 p1 0 5f
-Cp2 p2 0 5f
-Cguard guard 0 5f
-Cheld held 0 5f
+Cguard guard 0 10f ; two level shifters (guard and held)
 
-.save v(bias_on) v(p2) v(vddl) i(Vvddl) i(Vclk) i(Vrst)
+.save v(bias_on) v(guard) v(vddl) i(Vvddl) i(Vclk) i(Vrst)
 
 .control
 set num_threads=1
@@ -40,7 +39,7 @@ if tend < 100m
 end
 meas tran vdl find v(vddl) at=1m
 meas tran b_end find v(bias_on) at=100m
-meas tran c_end find v(p2) at=100m
+meas tran c_end find v(guard) at=100m
 if (b_end > 0.1 * vdl) | (c_end < 0.9 * vdl)
   echo "FAIL not in P4"
   quit 1

@@ -1,5 +1,5 @@
 * sequencer: phases and refresh at transistor level (schematic, kit cell SPICE)
-* Run after a header with the corner's .lib lines, .temp and .param vddl:
+* Run after a header with the corner's .lib lines, .temp, .param vdd and .param vddl:
 *   ngspice -b HEADER benches/blocks/sequencer_logic.sp
 * The header's models are the kit's with the lv gate-current switch off (swigate=0):
 * with it on, ngspice stops at a random clock edge with NaN node voltages (see
@@ -13,24 +13,25 @@
 * SUPPLY AND STIMULUS
 Vvddl vddl 0 {vddl}
 * reset released at 20 ms
-Vrst rst_n 0 PWL(0 0 20m 0 20.001m {vddl})
+Vrst rsts 0 PWL(0 0 20m 0 20.001m {vddl})
+Rrst rsts rst_n 10k
 * clock: 100 ms period, 1 us edges through 10 kOhm; edge k at 50 ms + (k-1) 100 ms
 Vclk clks 0 PULSE(0 {vddl} 50m 1u 1u 50m 100m)
 Rclk clks clk 10k
 * refresh: 100 us pulse in P4, after edge 9
-Vref refresh 0 PWL(0 0 900m 0 900.0001m {vddl} 900.1m {vddl} 900.1001m 0)
+* the REFRESH pin reaches the sequencer at VDD level
+Vref refs 0 PWL(0 0 900m 0 900.0001m {vdd} 900.1m {vdd} 900.1001m 0)
+Rref refs refresh 10k
 
-X1 clk rst_n refresh ready bias_on p1 p2 guard held vddl 0 sequencer
+X1 clk rst_n refresh ready bias_on p1 guard vddl 0 sequencer
 
 * level shifter inputs
 Cready ready 0 5f
 Cbias bias_on 0 5f
 Cp1 p1 0 5f
-Cp2 p2 0 5f
-Cguard guard 0 5f
-Cheld held 0 5f
+Cguard guard 0 10f ; two level shifters (guard and held)
 
-.save v(clk) v(rst_n) v(refresh) v(ready) v(bias_on) v(p1) v(p2) v(guard) v(held) v(vddl) i(Vvddl)
+.save v(clk) v(rst_n) v(refresh) v(ready) v(bias_on) v(p1) v(guard) v(vddl) i(Vvddl) v(x1.clk_b)
 
 .control
 set num_threads=1
@@ -44,11 +45,10 @@ end
 meas tran vdl find v(vddl) at=1m
 
 * EXPECTED, sampled before edge 1 (k = 0) and 75 ms after edges 1..13
-* RESET, P1 x5, P2, P3, P4a, P4, P4, P4 (request in synchroniser), P0, P1
-compose ebias  values 1 1 1 1 1 1 1 1 1 0 0 0 1 1
-compose ep1    values 0 1 1 1 1 1 0 0 0 0 0 0 0 1
-compose ep2    values 0 0 0 0 0 0 0 1 1 1 1 1 1 0
-compose eguard values 0 0 0 0 0 0 0 0 1 1 1 1 1 0
+* RESET, P1 x5, P2, P3, P4a, P4, P4 (request in the synchroniser), P0, P1, P1
+compose ebias  values 1 1 1 1 1 1 1 1 1 0 0 1 1 1
+compose ep1    values 0 1 1 1 1 1 0 0 0 0 0 0 1 1
+compose eguard values 0 0 0 0 0 0 0 0 1 1 1 1 0 0
 compose eready values 0 0 0 0 0 0 0 0 1 1 1 1 1 1
 
 let nfail = 0
@@ -62,18 +62,14 @@ while k < 14
   end
   meas tran vb find v(bias_on) at=$&ts
   meas tran va find v(p1) at=$&ts
-  meas tran vc find v(p2) at=$&ts
   meas tran vg find v(guard) at=$&ts
-  meas tran vh find v(held) at=$&ts
   meas tran vr find v(ready) at=$&ts
   let bad = abs(vb - ebias[k] * vdl) gt 0.1 * vdl
   let bad = bad + (abs(va - ep1[k] * vdl) gt 0.1 * vdl)
-  let bad = bad + (abs(vc - ep2[k] * vdl) gt 0.1 * vdl)
   let bad = bad + (abs(vg - eguard[k] * vdl) gt 0.1 * vdl)
-  let bad = bad + (abs(vh - eguard[k] * vdl) gt 0.1 * vdl)
   let bad = bad + (abs(vr - eready[k] * vdl) gt 0.1 * vdl)
   if bad > 0
-    echo "FAIL sample $&k at $&ts s: bias_on $&vb p1 $&va p2 $&vc guard $&vg held $&vh ready $&vr"
+    echo "FAIL sample $&k at $&ts s: bias_on $&vb p1 $&va guard $&vg ready $&vr"
   end
   let nfail = nfail + bad
   * GLITCH: an output that keeps its level across edge k moves at most this far
@@ -85,12 +81,8 @@ while k < 14
     meas tran bmax max v(bias_on) from=$&t0 to=$&t1
     meas tran amin min v(p1) from=$&t0 to=$&t1
     meas tran amax max v(p1) from=$&t0 to=$&t1
-    meas tran cmin min v(p2) from=$&t0 to=$&t1
-    meas tran cmax max v(p2) from=$&t0 to=$&t1
     meas tran gmin min v(guard) from=$&t0 to=$&t1
     meas tran gmax max v(guard) from=$&t0 to=$&t1
-    meas tran hmin min v(held) from=$&t0 to=$&t1
-    meas tran hmax max v(held) from=$&t0 to=$&t1
     let j = k - 1
     if ebias[k] = ebias[j]
       let dev = ebias[k] * (vdl - bmin) + (1 - ebias[k]) * bmax
@@ -100,14 +92,8 @@ while k < 14
       let dev = ep1[k] * (vdl - amin) + (1 - ep1[k]) * amax
       let worst = worst + (dev - worst) * (dev gt worst)
     end
-    if ep2[k] = ep2[j]
-      let dev = ep2[k] * (vdl - cmin) + (1 - ep2[k]) * cmax
-      let worst = worst + (dev - worst) * (dev gt worst)
-    end
     if eguard[k] = eguard[j]
       let dev = eguard[k] * (vdl - gmin) + (1 - eguard[k]) * gmax
-      let worst = worst + (dev - worst) * (dev gt worst)
-      let dev = eguard[k] * (vdl - hmin) + (1 - eguard[k]) * hmax
       let worst = worst + (dev - worst) * (dev gt worst)
     end
   end
@@ -115,6 +101,14 @@ while k < 14
 end
 
 let glitch_pct = 100 * worst / vdl
+
+* BUFFERED CLOCK: 10 to 90 % rise time at edge 1, which every flip-flop sees
+let v10 = 0.1 * vdl
+let v90 = 0.9 * vdl
+meas tran tc10 when v(x1.clk_b)=v10 rise=1
+meas tran tc90 when v(x1.clk_b)=v90 rise=1
+let clk_rise_ns = (tc90 - tc10) * 1e9
+echo "clk_rise_ns = $&clk_rise_ns"
 echo "vddl = $&vdl"
 echo "logic_fail = $&nfail"
 echo "glitch_pct = $&glitch_pct"

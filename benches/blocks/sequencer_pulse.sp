@@ -1,5 +1,5 @@
 * sequencer: shortest refresh pulse that is caught (schematic, kit cell SPICE)
-* Run after a header with the corner's .lib lines, .temp and .param vddl:
+* Run after a header with the corner's .lib lines, .temp, .param vdd and .param vddl:
 *   ngspice -b HEADER benches/blocks/sequencer_pulse.sp
 * The header's models are the kit's with swigate=0, as in sequencer_logic.sp.
 * One transient for each width: reset released, a refresh pulse, clock held low; caught
@@ -17,17 +17,17 @@ Vvddl vddl 0 {vddl}
 Vrst rst_n 0 PWL(0 0 0.2m 0 0.201m {vddl})
 Vclk clks 0 0
 Rclk clks clk 10k
-* refresh: 1 ns edges, WIDTH between the 50 % points, at 0.5 ms
-Vref refresh 0 PWL(0 0 0.5m 0 {0.5m + 1n} {vddl} {0.5m + width} {vddl} {0.5m + width + 1n} 0)
+* refresh: the REFRESH pin reaches the sequencer at VDD level (cells/sleep_timer.spice), 1 ns edges,
+* WIDTH between the 50 % points, at 0.5 ms, through 10 kOhm
+Vref refs 0 PWL(0 0 0.5m 0 {0.5m + 1n} {vdd} {0.5m + width} {vdd} {0.5m + width + 1n} 0)
+Rref refs refresh 10k
 
-X1 clk rst_n refresh ready bias_on p1 p2 guard held vddl 0 sequencer
+X1 clk rst_n refresh ready bias_on p1 guard vddl 0 sequencer
 
 Cready ready 0 5f
 Cbias bias_on 0 5f
 Cp1 p1 0 5f
-Cp2 p2 0 5f
-Cguard guard 0 5f
-Cheld held 0 5f
+Cguard guard 0 10f ; two level shifters (guard and held)
 
 .save v(refresh) v(x1.req_q) v(vddl)
 

@@ -6,28 +6,28 @@ module sequencer_tb;
   localparam real T = 100.0;  // clock period, scaled down from 100 ms
 
   logic clk = 1'b0, rst_n = 1'b0, refresh = 1'b0;
-  logic ready, bias_on, p1, p2, guard, held;
+  logic ready, bias_on, p1, guard;
   int   failures = 0;
   int   edges = 0;
 
-  sequencer dut (.clk, .rst_n, .refresh, .ready, .bias_on, .p1, .p2, .guard, .held);
+  sequencer dut (.clk, .rst_n, .refresh, .ready, .bias_on, .p1, .guard);
 
-  // PHASE TABLE: {bias_on, p1, p2, guard, held}
+  // PHASE TABLE: {bias_on, p1, guard}
   typedef enum {RST, W0, PR1, EQ2, PH3, G4A, H4} ph_t;
-  function automatic logic [4:0] vec(ph_t ph);
+  function automatic logic [2:0] vec(ph_t ph);
     case (ph)
-      RST: return 5'b10000;
-      W0:  return 5'b10111;
-      PR1: return 5'b11000;
-      EQ2: return 5'b10000;
-      PH3: return 5'b10100;
-      G4A: return 5'b10111;
-      H4:  return 5'b00111;
+      RST: return 3'b100;
+      W0:  return 3'b101;
+      PR1: return 3'b110;
+      EQ2: return 3'b100;
+      PH3: return 3'b100;
+      G4A: return 3'b101;
+      H4:  return 3'b001;
     endcase
   endfunction
 
-  function automatic logic [4:0] outs();
-    return {bias_on, p1, p2, guard, held};
+  function automatic logic [2:0] outs();
+    return {bias_on, p1, guard};
   endfunction
 
   task automatic fail(string what);
@@ -108,17 +108,34 @@ module sequencer_tb;
     expect_phase(W0, 1, 1'b1, "timeout wake");
     programming("timeout");
 
-    // SHORT PULSE DURING P4: two more hold cycles, then P0
+    // SHORT PULSE DURING P4: one more hold cycle (synchroniser), then P0
     expect_phase(H4, 10, 1'b1, "hold before pulse");
     #(T / 4) pulse(0.001);
-    expect_phase(H4, 2, 1'b1, "hold, request in synchroniser");
+    expect_phase(H4, 1, 1'b1, "hold, request in synchroniser");
     expect_phase(W0, 1, 1'b1, "short pulse wake");
     programming("short pulse");
+
+    // REQUEST JUST BEFORE AND JUST AFTER AN EDGE: one synchroniser stage, so P0 follows at the
+    // second or third edge
+    expect_phase(H4, 3, 1'b1, "hold before late pulse");
+    #(T / 2 - 2) pulse(1.0);
+    expect_phase(H4, 1, 1'b1, "pulse 1 ns before the edge");
+    expect_phase(W0, 1, 1'b1, "wake after a late pulse");
+    programming("late pulse");
+    expect_phase(H4, 3, 1'b1, "hold before early pulse");
+    #(T / 2) clk = 1'b1;
+    edges++;
+    #1 pulse(1.0);
+    #(T / 2 - 2) clk = 1'b0;
+    check(H4, 1'b1, "pulse 1 ns after the edge");
+    expect_phase(H4, 1, 1'b1, "early pulse in the synchroniser");
+    expect_phase(W0, 1, 1'b1, "wake after an early pulse");
+    programming("early pulse");
 
     // PULSE DURING P1: waits, P4 lasts one cycle
     expect_phase(H4, 5, 1'b1, "hold");
     pulse(1.0);
-    expect_phase(H4, 2, 1'b1, "hold, request in synchroniser");
+    expect_phase(H4, 1, 1'b1, "hold, request in synchroniser");
     expect_phase(W0, 1, 1'b1, "wake");
     expect_phase(PR1, 2, 1'b1, "P1 before pulse");
     pulse(T / 10);
@@ -136,7 +153,7 @@ module sequencer_tb;
     // HELD HIGH: exactly one refresh
     expect_phase(H4, 3, 1'b1, "hold");
     #(T / 4) refresh = 1'b1;
-    expect_phase(H4, 2, 1'b1, "held high, synchroniser");
+    expect_phase(H4, 1, 1'b1, "held high, synchroniser");
     expect_phase(W0, 1, 1'b1, "held high wake");
     programming("held high");
     expect_phase(H4, 1200, 1'b1, "held high, full hold");
@@ -147,7 +164,7 @@ module sequencer_tb;
     // PULSE DURING P0: merged into the refresh under way
     expect_phase(H4, 4, 1'b1, "hold");
     pulse(1.0);
-    expect_phase(H4, 2, 1'b1, "synchroniser");
+    expect_phase(H4, 1, 1'b1, "synchroniser");
     expect_phase(W0, 1, 1'b1, "wake");
     #(T / 4) pulse(1.0);
     programming("pulse in P0");
@@ -160,12 +177,35 @@ module sequencer_tb;
     programming("after reset", 1'b0);
     expect_phase(H4, 3, 1'b1, "hold");
 
+    // RESET IN P4, MID-COUNT: the counter starts again from zero, so P1 and the next hold are full.
+    // After 700 hold edges the count ends in 0111, which would end P1 at its second edge if kept.
+    expect_phase(H4, 697, 1'b1, "hold before reset");
+    reset();
+    programming("after reset in P4", 1'b0);
+    expect_phase(H4, 1200, 1'b1, "full hold after reset in P4");
+    expect_phase(W0, 1, 1'b1, "timeout wake after reset in P4");
+    programming("after reset in P4, timeout");
+    expect_phase(H4, 3, 1'b1, "hold");
+
     // ILLEGAL STATE: decodes as reset, returns to RESET, then P1
     #(T / 4) force dut.state = 3'b010;
     #1 release dut.state;
     check(RST, 1'b1, "illegal state");
     expect_phase(RST, 1, 1'b1, "illegal to RESET");
     expect_phase(PR1, 5, 1'b1, "after illegal");
+    expect_phase(EQ2, 1, 1'b1, "after illegal");
+    expect_phase(PH3, 1, 1'b1, "after illegal");
+    expect_phase(G4A, 1, 1'b1, "after illegal");
+
+    // COUNTER LOCK-UP (all ones) IN P4: the hold ends at the next edge
+    expect_phase(H4, 7, 1'b1, "hold before upset");
+    #(T / 4) force dut.count = '1;
+    #1 release dut.count;
+    expect_phase(W0, 1, 1'b1, "lock-up ends the hold");
+    programming("after lock-up");
+    expect_phase(H4, 1200, 1'b1, "full hold after lock-up");
+    expect_phase(W0, 1, 1'b1, "timeout wake");
+    expect_phase(PR1, 1, 1'b1, "P1");
 
     // REFRESH DURING RESET: caught by nothing
     rst_n = 1'b0;

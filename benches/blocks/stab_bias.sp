@@ -2,6 +2,9 @@ stab_bias: loop gain of the bias loop (A0, Mf, R1 and the trim string into M0) i
 .include ../../cells/divider.spice
 .include ../../cells/bias_loop.spice
 .include ../../cells/hold_core.spice
+.include ../../cells/hold_mirror.spice
+.include ../../cells/hold_node.spice
+.include ../../cells/hold_amp.spice
 .options abstol=1e-16 reltol=1e-5 gmin=1e-15
 * gmin at its default takes the divider's 3 pA at slow_cold: Vr read 163 mV for 127
 .param code=31

@@ -5,7 +5,7 @@
 .include ../../build/sequencer.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .param tramp=10u
-.param tap=4
+.param tap=3
 .param period=10m
 .options gmin=1e-15 abstol=1e-15 reltol=1e-4 method=gear maxord=1 chgtol=1e-16
 
@@ -29,20 +29,17 @@ Rclk clks clkr 10k
 Xcb1 clkb clkr vddl 0 sg13g2_inv_1
 Xcb2 clk clkb vddl 0 sg13g2_inv_2
 
-* LOAD: SEQUENCER AND ITS SIX LEVEL SHIFTERS
-Xseq clk rst_n 0 ready bias_on p1 p2 guard held vddl 0 sequencer
+* LOAD: SEQUENCER BEHIND THE TOP'S RESET BUFFER AND ITS FOUR LEVEL SHIFTERS
+Xrstbuf rst_l rst_n vddl 0 sg13g2_buf_1
+Xseq clk rst_l 0 ready bias_on p1 guard vddl 0 sequencer
 Xl1 vdd vddl 0 rst_n ready o1 level_up
 Xl2 vdd vddl 0 rst_n bias_on o2 level_up
 Xl3 vdd vddl 0 rst_n p1 o3 level_up
-Xl4 vdd vddl 0 rst_n p2 o4 level_up
-Xl5 vdd vddl 0 rst_n guard o5 level_up
-Xl6 vdd vddl 0 rst_n held o6 level_up
+Xl4 vdd vddl 0 rst_n guard o4 level_up
 Co1 o1 0 10f
 Co2 o2 0 10f
 Co3 o3 0 10f
-Co4 o4 0 10f
-Co5 o5 0 10f
-Co6 o6 0 10f
+Co4 o4 0 20f ; guard feeds the hold stage and the ramp
 
 .csparam tramp_v={tramp}
 .csparam vdd_v={vdd}
@@ -55,15 +52,23 @@ set num_threads=1
 let t_edge = tramp_v + 40m
 let t_stop = t_edge + 2 * period_v
 tran 20u $&t_stop
-let target = tap_v * vdd_v / 8
+rusage time trantime tranpoints
+let tap_level = tap_v * vdd_v / 8
+
+* FINAL VALUE: THE LAST MILLISECOND BEFORE THE FIRST EDGE; the amplifier sets VDDL above the tap
+let t_b = t_edge - 1m
+let v_pre = -1
+meas tran v_pre avg v(vddl) from=$&t_b to=$&t_edge
+let target = v_pre
+* still moving? the same average 5 ms earlier
+let t_b5 = t_b - 5m
+let t_e5 = t_edge - 5m
+meas tran v_pre5 avg v(vddl) from=$&t_b5 to=$&t_e5
 
 * START-UP, TIMED FROM THE END OF THE RAMP
 let t_valid = -1
 let v90 = 0.9 * target
 meas tran t_valid when v(vddl)=v90 rise=1
-let t_b = t_edge - 1m
-let v_pre = -1
-meas tran v_pre avg v(vddl) from=$&t_b to=$&t_edge
 meas tran v_max max v(vddl) from=0 to=$&t_b
 * settled: the last point before the first edge that is more than 20 mV off target
 let error = abs(v(vddl) - target)
@@ -108,7 +113,8 @@ if t_valid < 0 | v_pre < 0 | v_min_r < 0 | v_min_f < 0 | v_min_r2 < 0
   let fail = 1
 end
 let vddl_v = v_pre
-let vddl_error_mv = (v_pre - target) * 1000
+let offset_mv = (v_pre - tap_level) * 1000
+let drift_5ms_mv = (v_pre - v_pre5) * 1000
 let startup_ms = (t_valid - tramp_v) * 1000
 let settle_ms = (t_last - tramp_v) * 1000
 let overshoot_mv = (v_max - target) * 1000
@@ -119,7 +125,8 @@ let own_na = (i_vdd_reg - i_out) * 1e9
 let load_na = i_out * 1e9
 let tap_pa = i_tap * 1e12
 echo "vddl_v = $&vddl_v"
-echo "vddl_error_mv = $&vddl_error_mv"
+echo "offset_mv = $&offset_mv"
+echo "drift_5ms_mv = $&drift_5ms_mv"
 echo "startup_ms = $&startup_ms"
 echo "settle_ms = $&settle_ms"
 echo "overshoot_mv = $&overshoot_mv"

@@ -3,7 +3,12 @@
 * driven by a kit cell as it is with the sequencer in transistors. Only the buffers draw current
 * from VDDL: the logic's own leakage is not in these runs. The deck that instantiates it defines
 * the model sequencer_logic (d_cosim, simulation "ivlng", the compiled vvp file as its argument).
-.subckt sequencer_cosim clk rst_n refresh ready bias_on p1 guard VDDL VSS vddl=0.6
+
+* VDDL / VDD, the one place it is set: 0.530 V at 1.2 V, tt (vddl_reg_load.sp: tap 3 plus the
+* regulator's offset). The bridges' threshold and output swing follow it; model/macro.py reads it here.
+.param vddl_ratio=0.44
+
+.subckt sequencer_cosim clk rst_n refresh ready bias_on p1 guard VDDL VSS vddl={vdd*vddl_ratio}
 
 * INPUTS
 xbclk clk_b clk VDDL VSS sg13g2_buf_1

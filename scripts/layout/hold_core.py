@@ -1,25 +1,31 @@
 #!/usr/bin/env python3
 """Layout of the hold core (cells/hold_core.spice, subckt hold_core), drawn from the netlist.
 
-    python3 scripts/layout/hold_core.py [--netlist cells/hold_core.spice] [--out build/layout]
+    python3 scripts/layout/hold_core.py [--netlist FILE ...] [--out build/layout]
 
 Reads the devices and their sizes from the netlist at run time and places them by role, so a
-resized device moves its row and its neighbours but keeps its place in the plan. Rows, bottom
-to top:
+resized device moves its row and its neighbours but keeps its place in the plan. The netlist is
+hierarchical (hold_core holds xmir: hold_mirror, xnode: hold_node, xamp: hold_amp); it is
+flattened while read, a device in xamp named xamp/XMP1 and an inner net xamp/ta, as Magic and
+netgen name them; nets on a subcircuit's ports take the instance's nets (bn2, bn1, g2). Roles
+go by the device's own name. Rows, bottom to top:
 
     role        devices (by name)          placement
-    pmirror     XMQ1, XMQ2                 equal parallel parts, point-symmetric rows (a
-                                           checkerboard), with the other hv PMOS of their well
-                                           (XMT, XMQ2E) at the end of the first row, in
-                                           parallel parts no taller than the mirror's
-    pair        XMP1, XMP2                 parts in one row, A B A B B A B A
-    nmirror     XMN1..XMN4                 halves, rows [1 2] [3 4] [4 3] [2 1]
+    pmirror     XMQ1, XMQ2                 equal parallel parts, point-symmetric (one row:
+                                           Q1 Q2 Q1 Q2 Q2 Q1 Q2 Q1), a dummy at each end, then
+                                           the other hv PMOS of their well (XMT, XMTB, XMQ2E,
+                                           the local logic) in parts no taller than the mirror's
+    pair        XMP1, XMP2                 quarters in one row, A B A B B A B A, dummies at the
+                                           ends
+    nmirror     XMN1..XMN4                 halves in two rows, 1 2 3 4 over 4 3 2 1 (common
+                                           centroid), dummies at the ends
     mirror      XM0_*, XM1L_*, XM1H_*      one array of equal units in two rows, point-symmetric
                                            (common centroid in x and y), a dummy at each row
                                            end; the series stacks follow a snake, so each inner
-                                           node is a short jump; beside it the lv logic and the
-                                           other hv NMOS (cascodes, switches, enables)
-    tunnel      XMC                        its own row, in a well of its body net
+                                           node is a short jump; beside it the other hv NMOS
+                                           (cascodes, switches, enables, XME1/XME2, logic)
+    tunnel      XMC                        its own row, in a well of its body net; at 500 um it
+                                           sets the cell's width, which the matched rows fill
     hold_cap    XCH*                       cap_cmim in a grid over the rows (Metal5 bottom plate
                                            on bn2, TopMetal1 top plate on VSS), a Metal4 comb on
                                            VSS under it as a shield
@@ -84,11 +90,13 @@ STRIP_H = 0.44       # its Activ height
 STRIP_PITCH = 9.0    # contacts along it (LU.d: 6 um at most from Activ to a Cont)
 WELL_BOTTOM = STRIP_TOP + STRIP_H + 0.66   # NWell below the band where a strip runs
 CH_MARGIN_WELL = WELL_BOTTOM - 0.5        # first track of a well row: below the strip's Metal1
+DUMMY_L = 4.0        # um: the dummies at the ends of the matched rows (pair, mirrors)
+TM1_SPACE = 1.64     # TM1.b: TopMetal1 space or notch
 SHIELD_STRIP = 28.0  # Metal4 shield under the hold capacitor: strips (Slt.c: 30 um without slits)
 SHIELD_GAP = 1.0     # between strips (Mn.f: 0.6 um beside wide metal)
 SHIELD_SPINE = 4.0   # the bar that joins them
 SHIELD_MARGIN = 3.0  # beyond the bottom plate
-ROW_BUDGET = 300.0   # um: matched groups take as many rows as keep them about this wide
+ROW_BUDGET = 560.0   # um: matched groups take as many rows as keep them about this wide (Mc alone is 504)
 
 MOS_PCELL = {"sg13_hv_nmos": ("nmosHV", "n", True), "sg13_hv_pmos": ("pmosHV", "p", True),
              "sg13_lv_nmos": ("nmos", "n", False), "sg13_lv_pmos": ("pmos", "p", False)}
@@ -116,48 +124,89 @@ def um(value_m):
 # ---------------------------------------------------------------------------------------------
 # NETLIST
 
-def read_netlist(path, cell="hold_core"):
-    """Ports and devices of one subcircuit: [{name, model, nets, params}] in file order."""
-    lines, cont = [], None
-    for raw in open(path):
-        line = raw.split(";")[0].rstrip()
-        if line.startswith("+") and cont is not None:
-            lines[-1] += " " + line[1:]
-            continue
-        lines.append(line)
-        cont = line
-    ports, devices, inside = None, [], False
+# the hold core and the three cells that it instantiates, one block a file
+HOLD_FILES = ["cells/hold_core.spice", "cells/hold_mirror.spice", "cells/hold_node.spice",
+              "cells/hold_amp.spice"]
+
+
+def read_subckts(paths):
+    """{name: (ports, [token lists])} of every subcircuit in the files, continuations joined."""
+    lines = []
+    for path in paths:
+        for raw in open(path):
+            line = raw.split(";")[0].rstrip()
+            if line.startswith("+") and lines:
+                lines[-1] += " " + line[1:]
+                continue
+            lines.append(line)
+    subckts, name = {}, None
     for line in lines:
         tok = line.split()
         if not tok or tok[0].startswith("*"):
             continue
-        if tok[0].lower() == ".subckt" and tok[1] == cell:
-            ports, inside = tok[2:], True
+        if tok[0].lower() == ".subckt":
+            name = tok[1]
+            subckts[name] = (tok[2:], [])
             continue
-        if tok[0].lower() == ".ends" and inside:
-            break
-        if not inside:
+        if tok[0].lower() == ".ends":
+            name = None
             continue
-        if not tok[0].upper().startswith("X"):
-            raise SystemExit("hold_core.py: only subcircuit instances are drawn: %s" % line)
-        pos = [t for t in tok[1:] if "=" not in t]
-        params = dict(t.split("=", 1) for t in tok[1:] if "=" in t)
-        if {k.lower(): v for k, v in params.items()}.get("m", "1") != "1":
-            raise SystemExit("hold_core.py: m= is not drawn; repeat the instance: %s" % tok[0])
-        devices.append({"name": tok[0], "model": pos[-1], "nets": pos[:-1],
-                        "params": {k.lower(): v for k, v in params.items()}})
-    if ports is None:
-        raise SystemExit("hold_core.py: no subckt %s in %s" % (cell, path))
+        if name is not None:
+            subckts[name][1].append(tok)
+    return subckts
+
+
+def read_netlist(paths, cell="hold_core"):
+    """Ports and devices of one subcircuit, flattened: [{name, model, nets, params}] in file
+    order. A device inside instance xmir is named xmir/XM0_0 and an inner net xmir/l1, as
+    Magic and netgen name them when they flatten; nets on a subcircuit's ports take the
+    instance's nets, so bn2 stays bn2 in every cell that it reaches."""
+    subckts = read_subckts(paths)
+    if cell not in subckts:
+        raise SystemExit("hold_core.py: no subckt %s in %s" % (cell, " ".join(paths)))
+    devices = []
+
+    def expand(name, netmap, prefix, depth):
+        ports, body = subckts[name]
+        for tok in body:
+            if not tok[0].upper().startswith("X"):
+                raise SystemExit("hold_core.py: only subcircuit instances are drawn: %s"
+                                 % " ".join(tok))
+            pos = [t for t in tok[1:] if "=" not in t]
+            params = {k.lower(): v for k, v in (t.split("=", 1) for t in tok[1:] if "=" in t)}
+            if params.get("m", "1") != "1":
+                raise SystemExit("hold_core.py: m= is not drawn; repeat the instance: %s" % tok[0])
+            nets = [netmap.get(n, prefix + n) for n in pos[:-1]]
+            model = pos[-1]
+            if model in subckts:
+                sub_ports = subckts[model][0]
+                if len(sub_ports) != len(nets) or depth > 8:
+                    raise SystemExit("hold_core.py: %s%s does not fit subckt %s"
+                                     % (prefix, tok[0], model))
+                expand(model, dict(zip(sub_ports, nets)), prefix + tok[0] + "/", depth + 1)
+                continue
+            devices.append({"name": prefix + tok[0], "model": model, "nets": nets,
+                            "params": params})
+
+    ports = subckts[cell][0]
+    expand(cell, {n: n for n in ports}, "", 0)
     return ports, devices
 
 
-def lvs_netlist(path, out):
-    """The schematic without its estimated wire capacitances (XCW_ cparasitic lines)."""
+def leaf(name):
+    """XM0_0 of xmir/XM0_0."""
+    return name.rsplit("/", 1)[-1]
+
+
+def lvs_netlist(paths, out):
+    """The schematic, every file of it in one, without its estimated wire capacitances (XCW_
+    cparasitic lines)."""
     with open(out, "w") as f:
-        for line in open(path):
-            if re.match(r"\s*XCW_", line, re.I):
-                continue
-            f.write(line)
+        for path in paths:
+            for line in open(path):
+                if re.match(r"\s*XCW_", line, re.I):
+                    continue
+                f.write(line)
 
 
 # ---------------------------------------------------------------------------------------------
@@ -428,15 +477,15 @@ def role_of(name):
     for pat, role in ((r"XM0_\d+", "mirror"), (r"XM1L_\d+", "mirror"), (r"XM1H_\d+", "mirror"),
                       (r"XMP[12]", "pair"), (r"XMQ[12]", "pmirror"), (r"XMN[1-4]", "nmirror"),
                       (r"XMC", "tunnel"), (r"XCH\d+", "hold_cap"), (r"XCW_.*", "estimate")):
-        if re.fullmatch(pat, name, re.I):
+        if re.fullmatch(pat, leaf(name), re.I):
             return role
     return None
 
 
-def mos_key(dev, w=None):
+def mos_key(dev, w=None, l=None):
     pcell, _, _ = MOS_PCELL[dev["model"]]
     w = spice_value(dev["params"]["w"]) if w is None else w
-    l = spice_value(dev["params"]["l"])
+    l = spice_value(dev["params"]["l"]) if l is None else l
     ng = int(dev["params"].get("ng", "1"))
     name = "%s_w%s_l%s_ng%d" % (pcell, ("%g" % (w * 1e6)).replace(".", "p"),
                                 ("%g" % (l * 1e6)).replace(".", "p"), ng)
@@ -517,8 +566,8 @@ class Plan:
         self.specs = {}
         self.parts = []            # (item name, device name, pcell name)
 
-    def key(self, dev, w=None):
-        name, spec = mos_key(dev, w)
+    def key(self, dev, w=None, l=None):
+        name, spec = mos_key(dev, w, l)
         self.specs[name] = spec
         return name
 
@@ -616,14 +665,25 @@ class Plan:
         byname = {d["name"]: d for d in devs}
         rows = []
         well = None
+        # a dummy at each end of each row: as tall as the parts, DUMMY_L long, gate, source and
+        # drain on the body net (shorted, so LVS drops it), so that the end parts see a gate
+        # and the well's edge at the same distance as the inner ones
+        dummy = None
+        if n:
+            d0 = devs[0]
+            wpart = max(spice_value(d["params"]["w"]) for d in devs) / split
+            dl = min(DUMMY_L * 1e-6, min(spice_value(d["params"]["l"]) for d in devs))
+            dummy = (self.key(d0, wpart, dl), None, [d0["nets"][3]] * 3)
         for r in range(nrows):
-            items = []
+            items = [dummy] if dummy else []
             for c in range(cols):
                 d = byname[grid[r][c]]
                 w = spice_value(d["params"]["w"]) / split
                 items.append((self.key(d, w), d["name"], d["nets"][:3]))
                 if MOS_PCELL[d["model"]][1] == "p":
                     well = d["nets"][3]
+            if dummy:
+                items.append(dummy)
             if r == 0 and extra:
                 # the row's other devices, in parallel parts no taller than the matched ones
                 hmax = max([spice_value(d["params"]["w"]) / split for d in devs] + [0])
@@ -803,9 +863,9 @@ def build(netlist, outdir):
         span = sorted(order[c] for c in where[n])
         lo, hi = span[0], span[-1]
         x0 = xs[len(xs) // 2] + SPINE_PITCH / 2
-        for k in range(400):
+        for k in range(2 * int(width // SPINE_PITCH) + 4):   # nearest the pins first, any x
             x = snap(x0 + (k + 1) // 2 * SPINE_PITCH * (1 if k % 2 else -1))
-            if x > x_rows and all(abs(x - ox) >= SPINE_PITCH or h2 < lo or l2 > hi
+            if x > x_rows and x < x_rows + width + 2.0 and all(abs(x - ox) >= SPINE_PITCH or h2 < lo or l2 > hi
                                   for ox, l2, h2 in local) and \
                     all(not (ga <= x <= gb) or c1 < lo or c0 > hi for c0, c1, ga, gb in guarded):
                 break
@@ -896,17 +956,30 @@ def build(netlist, outdir):
             cx = x_cap + (i % ncols) * pitch_x - m5[0]
             cy = 1.0 + (i // ncols) * pitch_y - m5[1]
             top.add(gdstk.Reference(cell, (snap(cx), snap(cy))))
-        # top plates joined on TopMetal1 across the gaps; bottom plates abut on Metal5
+        # top plates joined on TopMetal1 across the gaps; bottom plates abut on Metal5. An 8 um
+        # bridge leaves a notch the width of the gap on each side of it, so where the PCell's
+        # gap is under TM1.b (58 um plates: 1.24 um) the whole gap is filled, corners too.
         tx0 = x_cap - m5[0] + tm1[0]
         tw = tm1[2] - tm1[0]
         th = tm1[3] - tm1[1]
+        fill = min(pitch_x - tw, pitch_y - th) < TM1_SPACE
         for i in range(len(caps)):
             c, r = i % ncols, i // ncols
             bx = tx0 + c * pitch_x
             by = 1.0 - m5[1] + tm1[1] + r * pitch_y
-            if c + 1 < ncols and i + 1 < len(caps):
+            right = c + 1 < ncols and i + 1 < len(caps)
+            up = i + ncols < len(caps)
+            if fill:
+                corner = right and up and i + ncols + 1 < len(caps)
+                if right:
+                    dw.rect("TM1", bx + tw - 1, by, bx + pitch_x + 1,
+                            by + (pitch_y if corner else th))
+                if up:
+                    dw.rect("TM1", bx, by + th - 1, bx + tw, by + pitch_y + 1)
+                continue
+            if right:
                 dw.rect("TM1", bx + tw - 1, by + th / 2 - 4, bx + pitch_x + 1, by + th / 2 + 4)
-            if i + ncols < len(caps):
+            if up:
                 dw.rect("TM1", bx + tw / 2 - 4, by + th - 1, bx + tw / 2 + 4, by + pitch_y + 1)
         cap_y0 = 1.0
         # top plate (VSS): TopMetal1 to a Metal5 island left of the plates, down to Metal3
@@ -949,7 +1022,16 @@ def build(netlist, outdir):
                 y1 = snap(max(slots)) if slots else y + SHIELD_STRIP
             comb.append(gdstk.rectangle((sx0, y), (sx1, y1)))
             y = y1 + SHIELD_GAP
-        cut = [gdstk.rectangle((sx0 - 1.0, yb - 3.0), (xb + 3.0, yb + 3.0))]
+        # the opening for bn2's strap; where a strip's edge lies within 1 um of it, the opening
+        # takes that edge, so that no sliver of Metal4 is left (M4.a)
+        c0, c1 = yb - 3.0, yb + 3.0
+        for p in comb[1:]:
+            (_, e0), (_, e1) = p.bounding_box()
+            if 0 < c0 - e0 < 1.0:
+                c0 = e0
+            if 0 < e1 - c1 < 1.0:
+                c1 = e1
+        cut = [gdstk.rectangle((sx0 - 1.0, c0), (xb + 3.0, c1))]
         for poly in gdstk.boolean(gdstk.boolean(comb, [], "or"), cut, "not",
                                   layer=LAY["M4"][0], datatype=LAY["M4"][1]):
             top.add(poly)
@@ -993,7 +1075,8 @@ def build(netlist, outdir):
 
 def main():
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    ap.add_argument("--netlist", default="cells/hold_core.spice")
+    ap.add_argument("--netlist", nargs="+", default=HOLD_FILES,
+                    help="the hold core's cell files, hold_core first")
     ap.add_argument("--out", default="build/layout")
     args = ap.parse_args()
     os.makedirs(args.out, exist_ok=True)

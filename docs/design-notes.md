@@ -60,6 +60,94 @@ Cmc/Chold of that. core_program.sp: tt +99 uV at the end of P1, +38 uV after P2,
 P4a; slow_cold -7 uV, -259 uV, -293 uV. The slow_cold step is ten times the 0.03 mV budget.
 Not fixed yet.
 
+## Hold
+
+The resized hold core (cells/hold_core.spice and its cells hold_mirror, hold_node and hold_amp;
+docs/notes/hold.md). Schematic block benches,
+`python3 scripts/block.py BENCH --corner C`; the run is named in each note.
+
+**The 18/4 um mirror unit left 1.36 mV of offset at bn2 at 3 sigma** (hold_offset.sp, 30 seeds,
+tt), against the 1.3 mV budget. Cause: 72 um2 a unit, 0.31 mV sigma measured. Fix: 27/8 um
+units (216 um2), whose bn stays within 3.2 mV of the 20/1 um unit that A0's tail and the start-up
+copy. Same bench after the fix: 1.01 mV at 3 sigma, the mirror's part 0.18 mV sigma.
+
+**Chold's top plate on bn2 made mV of drift with no leak.** The kit puts 55 mOhm in series with
+the top plate, which left about 1 fA of rounding noise a step at bn2. Fix: the plates turned over,
+top plate on VSS. The droop bench puts the rest on Mc's gate resistance (0.02 Ohm) and takes its
+figure from the charge through the conducting paths, with 1 nF of ideal capacitance holding the
+point: bn2's own voltage moved -3.0 to -3.6 mV in 240 s in every case, leak or none.
+
+**A wide pair gave the follower a 3.4 mV guard offset at ff 70 C.** Cause: at W/L 100 MP2's Vsg
+was 66 mV, and its drain sits at its gate in the follower. W/L 10 gave 0.14 V and +0.49 mV. Fix:
+72/24 um (W/L 3).
+
+**x1 and x2 sat 80 mV apart** (W/L 1 NMOS mirror, -0.2 mV of guard offset at ff 70 C). Fix: W/L
+0.44, M0's current density at the 2 Iosc tail. The area went from 4050 to 8100 um2 for the
+guard's random offset, but the 30 seeds give 0.24 mV sigma against 0.26 mV before: the pair and
+not the mirror carries most of it.
+
+**MQ2's drain on bn1 put 1.8 pA into bn1 at ff 70 C** (+0.59 mV of guard offset, hold_offset.sp),
+since the follower's output is about 0.5 GOhm. Fix: only the 0.3/10 um enables, the 1/1 um guard
+switch and the 0.3/2 um equaliser touch bn1.
+
+**The lv local logic drew 126 pA from VDD in hold at tt** (hold_offset.sp, hold_vdd_pa), mostly
+the inverter's off leakage and gate current. Fix: hv gates. The whole hold core now draws 322 pA
+in hold at tt (0.39 nW).
+
+**One tail unit could not close 64 pF within P1 at slow_cold.** Fix: two units (2 Iosc). The
+first programming from 0 V at slow_cold is then within 1 mV of bn 0.28 s into P1 and moves
+2.2 uV in its last 100 ms (core_program.sp).
+
+**Mc of 0.5/20 um leaked 2.1 fA per mV at ff 70 C** (tables/tunnel_shapes.csv), against 20.2 pF.
+Cause: near zero volts the leak follows the gate edge (the width), while the programming current
+follows the area. Fix: 0.15/500 um, 1.1 fA/mV at ff 70 C and 30 pA at 0.5 V and ss 0 C (4.8 pA
+for 0.5/20 um), with ten plates (64 pF) for the drift.
+
+**The stability benches found no crossover** (stab_prog.sp and stab_guard.sp, first runs). Causes:
+the bias loop's operating point fell into its zero-current state (as in stab_bias.sp), and bn1 and
+bn2, fixed at DC only by femtosiemens, were left where the transient that finds the operating point
+ended (bn2 0.59 V at tt with gmin 1e-12, 394 mV below bn at slow_cold in stab_prog, 234 mV below
+bn in stab_guard). Fix: the 50 ms transient for the operating point, gmin 1e-18, and resistors
+with an AC value of their own that pin bn2 (and in stab_prog bn1) for the operating point and open
+for the AC runs. Margins 78 to 83 degrees at the three corners.
+
+**core_program.sp stopped at the fall of en at slow_cold** ('timestep too small' at 0.850 s,
+trouble with node p1). Fix: backward Euler (maxord 1), as the other core benches.
+
+**Not fixed: droop over 240 s at fast_hot.** hold_droop.sp, ff 70 C, guard offset forced to
+3 sigma (0.72 mV): 1.54 mV in 120 s (within the 5% of the period that the drift row allows,
+1.9 mV at n = 1.3) and 3.08 mV in 240 s, against the 1.2 mV budget and the 240 s stretch row.
+Cause: Mc's 1.13 fA/mV times 0.75 mV over 65.9 pF. The guard offset moves 1.01 mV per mV of
+threshold in MP1 or MP2 and 1.13 mV per mV in MN1 or MN2 (stab_guard.sp's P4a point at tt with
+delvto altered on each device in turn), so the mirror carries about as much as the pair. The
+budget needs the guard's sigma times 65.9 pF over Chold under about 0.09 mV. Proposed, not applied:
+the pair at four times its area (144/48 um, W/L 3) and MN1 and MN2 each as four 60/135 um units
+(two in series, two in parallel: W/L 0.44 kept), 0.12 mV sigma if the spread scales with area,
+and thirteen plates (about 85 pF): 1.2 mV in 240 s, no margin, with the first programming at
+slow_cold near 0.37 s into P1 and the x1 and gn2 poles lower in both loops, to be run on
+hold_offset.sp, hold_droop.sp, stab_guard.sp and core_program.sp.
+
+**Not fixed: programming residue at tt and slow_cold.** core_sequence.sp: bn2 - bn after P2 is
+-420 uV (tt), -670 uV (slow_cold) and +16 uV (fast_hot), the refresh the same within 12 uV,
+against 30 uV. Causes: A1's systematic offset (-105, -177, +68 uV at the end of P1), and the P2
+step. The loop holds bn2 in P1, so bn1 relaxes towards bn2 only as Mc's tunnelling current
+discharges Mc's own capacitance (seconds near zero volts at tt and ss 0 C): bn1 is still 139 mV
+(tt), 267 mV (slow_cold) and 7 mV (fast_hot) above bn2 at the end of P1, and P2 takes it to bn,
+which steps bn2 by about 2.3e-3 of that. Proposed, not applied: P2 equalises bn1 to bn2 through
+the guard instead of to bn, which removes the step only when bn1 is near bn2, so with it a last P1
+cycle in which A1 drives bn1 towards bn2 within a few mV; and a smaller systematic A1 offset (the
+drains of MN1 and MN3, MN2 and MN4, MQ1 and MQ2 at matching voltages).
+
+**Open: the programming loop's margin at slow_cold depends on bn1 - bn2.** stab_prog.sp at
+slow_cold gives 78.2 degrees with bn1 pinned 1 mV above bn, 12.5 degrees at 10 mV and -33 degrees
+at 267 mV (the end of P1), with a second low pole near 0.05 Hz; at tt and fast_hot the margin stays
+at 79 to 83 degrees from 1 to 140 mV. The transients at slow_cold (first programming and refresh)
+settle without overshoot. Not yet explained.
+
+**Open: core_a1.sp overshoots by 23.5 mV at tt.** With bn an ideal source from t = 0, bn2 passes
+bn while x2 is still lifting MN2's and MN4's 16200 um2 of gate on the 294 pA tail, and ends P1 at
+bn + 23.5 mV with A1's output at its low end. The full sequences do not overshoot.
+
 ## Bias loop
 
 **The start-up stayed half on at code 31 and fast_hot.** stab_bias at fast_hot, code 31, found no
@@ -81,15 +169,38 @@ zero at the full supply (optran), which reaches the working point at every corne
 ## Oscillator
 
 The ramp, comparator and latch notes, each with cause and fix, are in docs/notes/oscillator.md;
-in short:
+in short (all schematic simulations, block benches named there):
 
-- Comparators at Iosc alone needed 0.4 to 0.9 ms: a sense pair now boosts the tail near the
+- Comparators at Iosc alone needed 0.4 to 0.9 ms: a sense pair boosts the tail near the
   crossing, and a clamp parks o1 just short of the second-stage trip.
-- A spurious clock edge at reset release at slow_cold (comparators still unbiased): the latch
-  has an arming bit set by the first reset-side input.
-- The reference cascode leaves saturation at fast_hot and shortens the period by about 0.3 ms
-  (tc spread 0.23 ms against 0.05 ms). Open.
-- Comparator random offset is about 5.7 and 4.2 mV (3 sigma) against 3 mV. Open.
+- **Comparator random offset was 5.7 and 4.2 mV at 3 sigma.** Cause: pairs of 30 and 24 um2.
+  Fix: pairs of 440 um2 (hi) and 120 um2 (lo), mirrors of 200 and 240 um2; 30 mismatch seeds at
+  tt give 1.91 and 2.56 mV at 3 sigma (comparator_*_ramp.sp, trip_mv). The ramp input grows to
+  0.50 and 0.23 pF, steady within 0.036 pF over corners and crossings; C1's plates shrink to keep
+  12.5 pF.
+- **A big mirror tripped comparator_hi 35 to 50 mV early.** Cause: the tail boost rose faster than
+  a 450 um2 mirror gate could follow (also with long-channel chain mirrors or a bleed on the chain
+  input). Fix: 200 um2 mirror, short-channel chain. comparator_lo tripped 6 ms early at ss 0 C
+  1.32 V for the same reason; two tail units fix it.
+- **The reference cascode left saturation at fast_hot; tc spread 0.23 ms.** Causes: 0.5 um
+  cascodes whose drains at different voltages moved Vx by DIBL, no copy of the switch drop in the
+  reference, too little NMOS Vgs for Vx at fast_hot, and fractional copies (series stacks,
+  scaled devices) that moved 0.5 to 1% with corner. Fix: equal parallel units everywhere,
+  16 um cascodes, switch copies, NMOS unit 1/80. Ratios within 0.2% at every corner; tc spread
+  0.038 ms (oscillator_period.sp).
+- **Hold power 1.147 nA.** Fix: cbias_lo, dummy and bias branches at Iosc/4 from parallel units;
+  comparator boost held off for 25 ms after each trip; smaller idle currents. 0.791 nA at tt.
+- **Spurious clock edge at power-up.** Cause: unbiased comparator_hi held s high for up to 40 ms
+  while r already armed the latch. Arming by r with s low deadlocked. Fix: armed once s has been
+  seen low after reset.
+- **'timestep too small' at comparator events with gear order 2.** Cause found in one case: the
+  cbias_lo switch copies as single 0.3/40 um devices in strong inversion, past the model's 10 um;
+  four 0.3/10 um in series fix that case. With steps over 50 us the oscillator still stops at a
+  trip; model switches, rshunt, KLU and itl4 did not help. Settled: maxstep 50 us, chgtol 1e-16,
+  trtol default, checked against a tight run (0.003%). Points per crossing 1262 to 1454 before,
+  527 to 557 after; 89 before, 63 to 66 CPU-s per simulated second after.
+- Open: tc is 0.92 ms a period (turnaround charge of the longer cascodes), trimmed; t6 carries
+  0.47 pF of comparator_hi; the whole macro has not been run with these cells.
 
 ## Sequencer and VDDL domain
 
@@ -98,11 +209,31 @@ in short:
   copy of the models with that switch off; its leakage runs use the kit's models without edges.
 - At reltol 1e-4, flip-flops flipped with the clock low, which is numerical: the sequencer's
   benches with edges run at reltol 1e-5.
-- The timer's 1 us clock edge let flip-flops sample apart: two clock buffers give 5 ns edges.
-- Hold current of the synthesised sequencer at tt, 27 C: 3.89 nA at VDDL 0.45 V and 4.7 nA at
-  0.6 V (benches/blocks/sequencer_leak.sp, kit cell SPICE), 4.7 to 5.6 nW against the 2.0 nW
-  share of the hold budget. Not fixed: it needs fewer cells or a lower VDDL, and the hold power
-  row is pending.
+- The timer's 1 us clock edge let flip-flops sample apart with the binary counter: two clock
+  buffers gave 5 ns edges. With the LFSR, whose next values are one gate from the flip-flops, one
+  buffer remains; the transistor logic runs at tt 0.53 V and slow_cold 0.45 V pass with it
+  (docs/notes/sequencer.md).
+- **Hold power: the sequencer's leakage took most of the 6 nW.** Cause: every kit cell leaks
+  at VDDL in hold, flip-flops most (one sg13g2_dfrbpq_1 and each small gate measured at VDDL by
+  sequencer_cells.sp), and VDDL is a follower from VDD, so the power is I(VDDL) times VDD.
+  Attempts, each a leakage run of the synthesised sequencer in P4 at tt (sequencer_leak.sp,
+  schematic, kit cell SPICE; docs/notes/sequencer.md):
+  1. As landed: 19 flip-flops, binary counter, two clock buffers, any kit cell, VDDL 0.60 V:
+     4.7 nA (5.6 nW); the whole macro drew 8.31 nW at tt.
+  2. Fewer cells: wake decoded from the state, one synchroniser stage (the request is used a
+     100 ms clock period after it is sampled), an 11-bit LFSR cleared by the phase decode,
+     p2 and held dropped, one clock buffer, only the smallest inverting kit cells: 17
+     flip-flops, 47 cells. At VDDL 0.60 V: 3.58 nA (leak-tt-0.6-lo-18), 24% less.
+  3. Lower VDDL: tap 3 (3/8 VDD) with an offset of nUT ln 10 in the regulator's pair, so
+     slow_cold keeps 0.45 V for the refresh catch: VDDL 0.53 V at tt, 3.29 nA (3.95 nW,
+     leak-tt-0.53-lo-18). The hold power row is judged on the whole macro (`whole.power_nw`);
+     the sequencer alone is still about twice the architecture's 2.0 nW share.
+- **POR released too late for tap 3 at slow_cold.** With the detector sized for VDD/2, release
+  (0.43 V at ss 0 C) sat above a VDDL of 0.45 V less its dip. Fix: detector 5x wider; release
+  0.359 V at slow_cold (por_threshold.sp). Its cost: the assert level fell to 0.263 V at
+  slow_cold, under the level shifter's 0.30 V floor (listed, por_assert_slow_cold), and at
+  fast_hot with a 100 ms ramp rst_n still rises while VDDL is under the shifters' floor
+  (por_powerup.sp, 558 mV; listed, por_release_fast_hot). docs/notes/vddl.md.
 
 ## Simulation of the whole macro
 
@@ -133,3 +264,108 @@ signoff run of CI the deck finished at tt (57 minutes) and at fast_hot (74 minut
 81.55 ms, READY 0.641 s), and stopped at slow_cold at 0.10 s with 'timestep too small' (trouble
 reported at the REFRESH pin's node; the first clock edge there is due near 0.09 s); startup and function_every_corner stay pending
 for slow_cold.
+
+**`whole` with gear of order 2 stopped at the reset release at slow_cold.** With the options of
+the co-simulated deck (gear order 2, reltol 1e-4, abstol 1e-15, chgtol 1e-15, maxstep 200 us)
+the present netlist stopped at 2.33 ms with 'timestep too small'; with `set ngdebug` every node
+is NaN at the failing step (the first one listed is the pin EN, hence 'trouble with node en').
+The last accepted points (`.save all`) put the step at the POR decision: the detector node d
+falling through 0.5 V and `valid` just leaving 0 V, crossed in one 200 us step, after which
+the resistor models of the bias string report voltages beyond their vmax (Newton running
+away). Blocks out one at a time: without the sequencer (sleep_timer_core, its outputs tied low)
+it stops at the same event (2.28 ms); with the lv models' gate current off (swigate = 0, a copy
+of the models) at 2.40 ms; with maxstep 20 us it ran through to 0.11 s. The event is also
+sensitive to the step history: the same deck with a `stop when time > 2.5m` breakpoint ran past
+it. Cause, as far as these runs show: a step of maxstep length across the POR's regenerative
+decision, from which Newton runs away to NaN (the OSDI device models limit no voltage steps). Not fixed: `whole` keeps
+backward Euler (maxord 1, maxstep 1 ms), which ran the present netlist at slow_cold through the
+first 0.3 s (801 CPU-s, 23970 of 50244 points rejected); the earlier stop at 0.10 s did not
+recur. Runs: benches/whole.sp with model.ngspice.corner_header("slow_cold") in place of
+signoff's header, run in batch with the options named (schematic; scratch decks, not kept).
+
+**The co-simulated trim check stopped on a time reversal at slow_cold.** `signoff sim
+signoff/sleep_timer.toml trimmed --corner slow_cold --at vdd=1.0 --at temp=0` found the code
+(mid period 124.853 ms, code 6) and then stopped 74.7 ms into its second run: 'Error: time
+reversal (0.07466722879->0.07466722823) in Icarus Shim VPI!'. Cause: d_cosim steps Icarus when a
+time point has converged; ngspice then rejected that point and retried 0.56 ns earlier, and
+Icarus cannot step back. The shim prints the line as an error, and model/session.py fails a run
+on any line that starts with 'error'. The batch deck (benches/cosim/macro.sp, slow_cold) printed
+three such lines, at 92.2 ms, 917.6 ms and 1037.9 ms, at clock and phase edges, and ran to the
+end. With `irreversible=0` on the d_cosim model the line went away, but the first 0.12 s took
+1514 accepted points against 3714, which suggests that the logic is no longer stepped at all:
+not a fix. Open; see docs/notes/simulation.md.
+
+## Hold core layout
+
+Drawn by scripts/layout/hold_core.py; checks from `signoff run signoff/hold_core.toml`
+(docs/notes/hold_layout.md).
+
+- **LVS refused the schematic.** cells/hold_core.spice holds the XCW_ wire estimates, ideal
+  cparasitic elements that no layout can match. Fix: the generator writes a copy without them,
+  build/layout/hold_core_lvs.spice, and the configuration compares with that.
+- **LU.a: P+ Activ more than 20 um from a well tie.** The deck counts the channel of a long PMOS
+  as P+ Activ: the middle of MQ1/MQ2 (L = 50 um) and of Mc (L = 300 um), and the top of parts
+  25 and 36 um wide, lay beyond reach of the tap columns. Fix: an n+ tie strip along the bottom
+  of every PMOS band, contacted every 9 um (LU.d: 6 um of Activ at most beyond a contact) between
+  the Metal1 stubs, and PMOS parts at most 18 um wide (MQ and the pair in quarters).
+- **LU.b: a dummy with no substrate tap.** The last tap of each row was never drawn, so the
+  dummy at the right end of a mirror row had none within 20 um. Fix: a tap at both ends.
+- **V4.b1: Via4 arrays of 4 by 4 at 0.22 um spacing.** Arrays over 3 by 3 need 0.29 um. Fixed in
+  the via helper.
+- **Cnt.g, CntB.a1: tie strip contacts.** A contact shifted off a short strip to clear a stub
+  left the Activ, and one whose centre was off the 5 nm grid came out 0.165 um wide, which the
+  deck reads as a contact bar. Fix: positions kept on the strip, centres snapped before sizing.
+- **p1b coupled 2.6 fF into bn2.** MQ2E's gate track ran under Chold's bottom plate: a 71 uV step
+  on 44 pF at each P1 edge, against the 30 uV residue budget. Fix: a Metal4 shield on VSS under
+  the plate. It first failed Slt.c (Metal4 wider than 30 um needs slits), so it is a comb; then
+  sq2's track lay under one of the comb's gaps (0.85 fF) and p1b's spine crossed the pair's
+  bn2 gates (1.2 fF). Now the gaps lie inside device bands and no spine crosses a bn2 gate:
+  p1b 0.42 fF, sq2 0.19 fF with six plates; with ten, 0.24 and 0.16 fF, eq 0.23 fF. The shield
+  adds about 3.7 pF from bn2 to VSS (2.0 pF with six plates), about 5% more Chold.
+- **The generator stopped at the hierarchical netlist** ("no layout for model hold_mirror
+  (xmir)"): it read hold_core's own lines only, where xmir, xnode and xamp are subcircuits. Fix:
+  the netlist is flattened while read (devices xmir/XM0_0, inner nets xamp/ta, as Magic and
+  netgen name them; port nets such as bn2 keep their names), roles go by the device's own name;
+  the LVS copy keeps all four subcircuits, which netgen flattens.
+- **No room for bn1's spine.** Mc (0.15/500 um, gate on bn2) spans most of its row, no spine may
+  cross a bn2 gate, and the search looked only 140 um either side of bn1's pins. Fix: the search
+  covers the cell's width; bn1's spine runs past Mc's right end.
+- **Half the first drawing was empty**: 514 x 298 um (153,026 um2), the 500 um Mc beside rows
+  of at most 300 um and the NMOS mirror in four rows. Fix: matched groups take rows up to 560 um,
+  so the NMOS mirror is 1 2 3 4 over 4 3 2 1 and the PMOS mirror one row; 577 x 210 um
+  (121,170 um2) with the end dummies.
+- **TM1.b, 8 places (CI, the committed netlist and layout).** Its 58 um cap_cmim PCell draws
+  the TopMetal1 plate 57.96 um wide at a 59.2 um pitch: 1.24 um between plates, and each 8 um
+  bridge across that gap left a notch on either side (4 bridges). Fix: where the PCell's gap is
+  under 1.64 um the whole gap is filled, corners too; the 70 um plates have 1.9 um gaps and keep
+  the bridges. The committed netlist drawn by the new generator: 0 violations (`signoff run
+  signoff/hold_core.toml --only drc` in a checkout of that commit).
+- **held_mirror_ratio 209.95 at slow_cold (CI, the committed netlist).** Not the layout's: the
+  schematic of that netlist gives 209.98 there (`python3 scripts/block.py hold_mirror.sp
+  --corner slow_cold`); extracted 204.45 tt, 209.95 slow_cold, 198.18 fast_hot, all with the
+  20/1 um hv unit. The netlist's 27/8 um unit: 197.39 schematic, 197.38 extracted at slow_cold.
+- **M4.a: a 35 nm sliver of the shield.** Once the end dummies moved the rows, a comb strip's
+  edge fell just beside the opening for bn2's strap (at 22.593, 45.565). Fix: the opening takes
+  any strip edge within 1 um of it.
+- Not fixed, a tool trait: Magic's IHP deck extracts about 0.0955 fF per um2 of gate area as
+  poly-to-body capacitance, by that rate about 4.9 pF of the 11.2 pF of wiring, on top of the
+  model's own gate capacitance (x1 and gn2 about 1.5 pF each, q1 0.48 pF).
+
+## Crossings
+
+The four crossings (ss 0 C 1.32 V, ff 70 C 1.0 V, ss with bcs passives, ff with wcs passives) of
+each settled block's shortest bench, schematic, `python3 scripts/block.py --suite-crossings`
+(docs/notes/crossings.md, where the table and the runs are).
+
+- **comparator_lo slower than 0.1 ms at ff 70 C 1.0 V.** 110.3 us in comparator_lo_ramp.sp,
+  103.0 us loop delay at t2 in oscillator_period.sp. Cause not traced; the ramp's slope falls with
+  VDD (Iosc proportional to VDD), and a delay that follows 1/slope would go from 86 us at fast_hot
+  to 114 us. Fix: none yet, listed.
+- **POR asserts below the level shifter's floor at ss 0 C 1.32 V.** Assert at VDDL 0.322 V
+  (por_threshold.sp), floor 0.34 V (level_up_floor.sp: 0.32 V does not flip within 1 ms; scratch
+  level_up_switch.sp runs at 0.33 and 0.322 V flip neither edge). Cause: the limiter PMOS has
+  Vsg = VDD - VDDL, so its pull-up grows with VDD while the lv pull-downs see VDDL only; at ss 0 C
+  the floor rises 80 mV from 1.0 to 1.32 V, the assert level 55 mV. Fix: none yet, listed.
+- **A0's offset changes by 0.91 mV from 1.32 to 1.0 V at ff 70 C.** stab_bias.sp, code 31:
+  3.28 mV at fast_hot, 4.19 mV at 1.0 V, against the 0.3 mV change budget (R10), whose own run
+  is core_sequence.sp at tt; 0.27 mV at ss 0 C. Cause not traced. Fix: none yet, listed.

@@ -5,12 +5,14 @@
 | item | value | reason |
 |---|---|---|
 | state | 3 bits, Gray: RESET 000, P1 001, P2 011, P3 111, P4a 110, P4 100, P0 101, illegal 010 -> RESET | every legal step flips one bit, and every output is a unate function of the state (the only such code of the seven phases), so no output can glitch on an edge |
-| outputs | bias_on = !(s == 100), p1 = (s == 001), p2 = s[2], guard = held = s[2] & !(s[1] & s[0]) | one gate each (p2 is the flip-flop itself); held has its own buffer |
-| counter | one 11-bit binary counter, cleared on every phase change | P1 ends at count 4, P4 at count 1199 or on a request |
-| refresh | catch flip-flop clocked by refresh (D high), cleared by rst_n and by wake_q; two flip-flops on the clock | wake_q is registered: high exactly while the state is P0 |
-| flip-flops | 19 sg13g2_dfrbpq_1 (3 state, 11 count, wake_q, ready, catch, 2 synchroniser) | limit 20 |
-| clock | sg13g2_buf_1 then sg13g2_buf_2 on clk | the timer's clock edge is about 1 us; see F3 |
-| netlist | 79 cells, 968 transistors (the 19 flip-flops are 608 of them) | build/sequencer.spice |
+| outputs | bias_on = !(s == 100), p1 = (s == 001), guard = s[2] & !(s[1] & s[0]) | one gate each; guard is also the ramp's held select, so p2 and held are gone (nothing in the macro used p2; held equalled guard) |
+| counter | 11-bit LFSR (taps 11, 4, 2, 1, XNOR feedback, from all zeros), cleared asynchronously by the phase decode `counting` = P1 or P4 | P1 ends when bit 3 is first set (step 4), P4 at step 1199, the first pattern with every bit of HOLD_MASK set; the lock-up pattern (all ones) also matches, so an upset counter still ends the hold. The state never changes inside P1 or P4, so the clear cannot glitch during a count |
+| refresh | catch flip-flop clocked by refresh (D high), cleared by rst_n and while the state is P0 (decoded); one synchroniser flip-flop on the clock | the request is used a full clock period (100 ms) after it is sampled, so one stage leaves the resolution time of the 10 Hz clock to spare |
+| ready | set once state[2] is set (P3), so READY rises with P4a | no decode of its own |
+| flip-flops | 17 sg13g2_dfrbpq_1 (3 state, 11 count, ready, catch, 1 synchroniser) | was 19: wake_q and the second synchroniser stage are gone |
+| cells | only the smallest inverting kit cells (synth/sequencer.ys: no and, or, mux, inverted-input, _2 or larger cells) | at VDDL each of those leaks about as much as the two simple cells it replaces (sequencer_cells.sp) |
+| clock | one sg13g2_buf_1 on clk | was buf_1 then buf_2 (F3); one cell less in hold. The transistor-level logic runs below, with the timer's 1 us clock edge, pass with it |
+| netlist | 47 cells (build/sequencer.spice, from `make build/sequencer.spice`) | |
 
 The proposal's P3 = 010 makes p2 = s0 ? s2 : s1, which is binate in s0: the mux that ABC maps it
 to may glitch low on P4a -> P4, when the bias loop switches off. The code above has none.
@@ -20,12 +22,14 @@ A refresh edge during P0 is cleared with the wake phase it falls in: the program
 
 ## RTL CHECK (Icarus, benches/blocks/sequencer_tb.sv)
 
-4944 edges, 0 failures: power-up forced into P4 then reset, first programming and 1200-cycle
+8105 edges, 0 failures (`make sequencer-tb`): power-up forced into P4 then reset, first programming and 1200-cycle
 hold, timeout wake, short pulse (1 ns) in P4, pulse in P1 that waits, refresh held high (one
 refresh, then a full hold), pulse in P0 (merged), reset in P1, illegal state, pulse during
-reset. A Gray monitor checks one state bit at most per edge. The synthesised netlist passes the
-same bench with the kit's Verilog models, except the forced-illegal-state step, which forces a
-net that the netlist drives.
+reset. A Gray monitor checks one state bit at most per edge. The synthesised netlist
+(build/sequencer.v) with the kit's Verilog models (sg13g2_stdcell.v, sg13g2_udp.v) in Icarus passes
+the same bench through its first 6865 edges; the steps after that force the state register into
+the illegal code and the counter into lock-up, nets that the netlist drives, and fail there (29
+failures from edge 6866), as forcing a driven net in a gate netlist does.
 
 ## TRANSISTOR LEVEL (schematic, kit cell SPICE)
 
@@ -34,61 +38,48 @@ build/sequencer/runs). Clock: 1 us edges through 10 kOhm; outputs loaded with 5 
 abstol 1e-15, chgtol 1e-16, reltol 1e-5 where there are edges (F4), 1e-4 in the leakage runs.
 
 Function (sequencer_logic.sp: reset, 13 edges at 100 ms, RESET -> P1 x5 -> P2 -> P3 -> P4a ->
-P4, a 100 us refresh pulse in P4, two synchroniser cycles, P0, P1; levels sampled 75 ms after
+P4, a 100 us refresh pulse in P4, one synchroniser cycle, P0, P1; levels sampled 75 ms after
 each edge, within 10 % of the rails; glitch = worst excursion of an output that keeps its level
-across an edge, in the 5 ms after it):
+across an edge, in the 5 ms after it). VDDL is the regulator's at each corner (docs/notes/vddl.md).
 
-| run (schematic, kit cell SPICE, swigate = 0) | VDDL | failures | glitch | CPU |
+| run (schematic, kit cell SPICE, swigate = 0) | VDDL | failures | glitch | analysis time |
 |---|---|---|---|---|
-| logic, tt 27 C | 0.50 V | 0 | 2.7 % | 429 s (wall) |
-| logic, slow_cold (ss 0 C) | 0.45 V | 0 | 2.5 % | - |
-| logic, slow_cold | 0.40 V | 0 | 2.6 % | - |
-| logic, slow_cold | 0.35 V | 0 | 2.8 % | - |
-| logic, slow_cold | 0.30 V | 0 | 3.3 % | 376 s |
-| logic, slow_cold | 0.25 V | 0 | 4.1 % | 317 s |
-| logic, slow_cold | 0.20 V | 6 (the refresh of 100 us is not taken: P4 stays) | - | 229 s |
+| logic-tt-0.53 (tt, 27 C) | 0.53 V | 0 | 2.4 % | 317 s |
+| logic-slow_cold-0.45 (ss, 0 C) | 0.45 V | 0 | 1.6 % | 322 s |
 
-Lowest VDDL at slow_cold with the 1 us clock edge: 0.25 V (0.20 V fails). The VDDL floor of
-the macro is the level shifters' (R7), not the sequencer's. fast_hot was not run through the
-logic bench: at 0.75 V (reltol 1e-4) it took 3 us steps between edges and had not passed 25 ms
-after 12 minutes; the leakage table covers it.
+Run names are the logs of `make -j2 -f mk/sequencer.mk sequencer-spice`. fast_hot was not run
+through the logic bench (at 0.75 V on the earlier netlist it took 3 us steps between edges and
+had not passed 25 ms after 12 minutes); the leakage table covers it. The earlier netlist (19
+flip-flops) also passed at slow_cold down to VDDL 0.25 V and failed at 0.20 V (refresh not
+taken); that sweep was not repeated.
 
 The glitch column is capacitive kick from the edge, not a logic glitch: the decoded outputs are
 one gate from the state flip-flops and the code is unate (DESIGN).
 
-Refresh pulse (sequencer_pulse.sp, slow_cold, VDDL 0.45 V, 1 ns edges, clock low): 100 ns is
-caught, 50 ns is not; the RTL states 100 ns.
+Refresh pulse (pulse-slow_cold-0.45: sequencer_pulse.sp, ss 0 C, VDDL 0.45 V, 1 ns edges, clock
+low): 1 us down to 50 ns are caught, 20 ns and shorter are not; the RTL states 100 ns.
 
 Hold current (sequencer_leak.sp): VDDL current in P4, averaged over 60 to 100 ms of a run with
-no edge, clock held low, after the operating point found from the node voltages of a P4 state
-(sequencer_state.sp). The current is flat: 20 to 60 ms and 60 to 100 ms agree to the printed
-digits, and the state is still P4 at the end. Power is the
-current times the corner's VDD (1.2 V tt, 1.32 V fast_hot, 1.0 V slow_cold), since VDDL is a
-follower from VDD.
+no edge, clock held low (lo) or high (hi), after the operating point found from the node
+voltages of a P4 state reached after 18 hold edges (sequencer_state.sp, a typical counter
+state). Power is the current times the corner's VDD (1.2 V tt, 1.32 V fast_hot, 1.0 V
+slow_cold), since VDDL is a follower from VDD.
 
-| run: leak (schematic, kit cell SPICE, kit models) | VDDL 0.45 V | 0.50 V | 0.60 V | 0.70 V |
-|---|---|---|---|---|
-| tt, 27 C: I(VDDL) | 3.89 nA | 4.14 nA | 4.7 nA | 5.38 nA |
-| tt, 27 C: I x VDD (1.2 V) | 4.67 nW | 4.96 nW | 5.64 nW | 6.46 nW |
-| fast_hot (ff, 70 C): I(VDDL) | 200 nA | 209 nA | 228 nA | 249 nA |
-| fast_hot (ff, 70 C): I x VDD (1.32 V) | 264 nW | 276 nW | 302 nW | 328 nW |
-| slow_cold (ss, 0 C): I(VDDL) | 0.0618 nA | 0.0743 nA | 0.119 nA | 0.191 nA |
-| slow_cold (ss, 0 C): I x VDD (1.0 V) | 0.0618 nW | 0.0743 nW | 0.119 nW | 0.191 nW |
+| run: leak-CORNER-VDDL-lo/hi-18 (schematic, kit cell SPICE, kit models) | clock low | clock high | x VDD, clock low |
+|---|---|---|---|
+| tt, 27 C, VDDL 0.53 V | 3.29 nA | 3.18 nA | 3.95 nW |
+| slow_cold (ss, 0 C), VDDL 0.45 V | 0.0427 nA | 0.0418 nA | 0.043 nW |
+| fast_hot (ff, 70 C), VDDL 0.59 V | 177 nA | 172 nA | 234 nW |
 
-Clock high instead of low: tt 0.45 V 3.81 nA (3.89 low), tt 0.50 V 4.05 nA (4.14 low). The clock
-and reset pins draw 0.2 and 1.7 to 2.7 pA more from their drivers.
+The earlier netlist (19 flip-flops, two clock buffers, every kit cell allowed) drew 3.89 nA at
+0.45 V and 4.7 nA at 0.60 V at tt (4.7 and 5.6 nW). Against the architecture's share of 2.0 nW
+(1.67 nA at 1.2 V) the present 3.29 nA is still twice over; the hold power row judges the whole
+macro (`whole.power_nw`). 17 flip-flops is the least the function allows with an 11-bit count,
+three state bits, the request catch, its synchroniser and READY.
 
-Against the budget (2.0 nW at tt, 27 C, 1.2 V, that is 1.67 nA): 3.89 nA at VDDL 0.45 V is
-4.7 nW, 2.3 times over, and VDDL higher only adds. The Liberty split at 1.2 V is 59 % flip-flops,
-41 % logic. What is within the block's reach: an 11-bit LFSR in place of the binary counter
-(same 19 flip-flops) synthesises to 844 transistors against 968, about 15 % less leakage; the
-rest needs fewer flip-flops than the function allows (the counter alone is 11), a lower VDDL
-(the sequencer works down to 0.25 V at slow_cold; the level shifters set the floor) or a new
-split of the hold budget.
-
-CPU: about 5 ms a Newton iteration for this netlist alone (slow_cold 0.30 V logic run: 27529
-time points, 71231 iterations, 376 s for 1.33 s and 13 edges). A quiet leakage run of 100 ms
-takes 10 to 15 s. The whole-macro transient carries this cost at every iteration.
+CPU: about 5 ms a Newton iteration for the earlier netlist alone; a logic run of 13 edges takes
+about 320 s. The whole-macro transient carries this cost at every iteration, which is why the long
+benches co-simulate the logic (docs/notes/simulation.md).
 
 ## DESIGN FAILURES
 

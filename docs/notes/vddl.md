@@ -1,13 +1,59 @@
 # VDDL domain: regulator, power-on reset, level shifter
 
-The sequencer runs from VDDL, a supply at half of VDD taken from tap 4 of the divider (VDD/2,
-so 0.50 V at 1.0 V, 0.60 V at 1.2 V and 0.66 V at 1.32 V). Three cells serve it. `vddl_reg`
+The sequencer runs from VDDL, a supply taken from tap 3 of the divider (3/8 VDD) and set
+nUT ln 10 above it by the regulator's unequal input pair: 0.530 V at tt, 0.450 V at slow_cold
+and 0.586 V at fast_hot (vddl_reg_load.sp, schematic, below). Three cells serve it. `vddl_reg`
 copies the tap onto a reservoir capacitor, `por` holds the logic in reset until VDDL is high
-enough, and six `level_up` cells bring the sequencer's outputs back to VDD.
+enough, and four `level_up` cells bring the sequencer's outputs back to VDD.
 
-Tap 4, the lowest one offered, is used because the sequencer's leakage grows with VDDL and
-the level shifter still flips at 0.30 V at ss 0 C, so the 0.50 V at slow_cold leaves room for
-the reset threshold and the dip of a clock edge.
+VDDL was VDD/2 (tap 4) at first. The sequencer's hold current grows with VDDL, and VDDL is a
+follower from VDD, so every nanoamp of it costs VDD times that in hold power: lowering VDDL is
+one of the hold-power attempts (docs/design-notes.md, "Sequencer and VDDL domain"). Tap 3 by
+itself would leave 0.375 V at slow_cold, where a refresh pulse must last 500 ns to be caught
+(sequencer_pulse.sp); the offset of about 80 mV keeps slow_cold at 0.45 V, where 100 ns is
+caught, and keeps the reset's release above the level shifter's floor.
+
+## Present design: tap 3 (schematic runs)
+
+`python3 scripts/block.py vddl_reg_load.sp --corner C` (tap parameter 3; the whole VDDL load:
+synthesised sequencer, reset buffer, four level shifters, clock buffer):
+
+| figure (schematic) | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| VDDL, V | 0.5299 | 0.4504 | 0.5857 |
+| above the tap (3/8 VDD), mV | 79.9 | 75.4 | 90.7 |
+| load current before the first clock edge (sequencer, shifters, buffer) | 2.88 nA | 0.042 nA | 151.6 nA |
+| own current of the regulator | 52 pA | 1.0 pA | 0.37 nA |
+| dip at the first rising / falling clock edge, mV | 12.2 / 6.9 | 8.9 / 5.2 | 18.9 / 12.2 |
+| start-up after a 10 us ramp / settled within 20 mV, ms | 0.004 / 1.35 | 0.94 / 2.46 | 0.000 / 0.05 |
+| overshoot, mV | 42 | 10 | 32 |
+
+At slow_cold VDDL still falls 1.5 mV in the last 5 ms before the first edge: the follower cannot
+pull VDDL down, so the 10 mV overshoot leaks away through the 42 pA load.
+
+`python3 scripts/block.py por_powerup.sp --corner C` (VDD ramps of 10 us and 100 ms with EN high,
+VDDL from vddl_reg on tap 3, rst_n through the top's reset buffer into the sequencer and four
+level shifters; floor = the VDDL from which two replica level shifters give right outputs;
+margin = VDDL at release minus that floor):
+
+| figure (schematic) | tt 10 us | tt 100 ms | slow_cold 10 us | slow_cold 100 ms | fast_hot 10 us | fast_hot 100 ms |
+|---|---|---|---|---|---|---|
+| floor of the level shifters, VDDL, V | 0.384 | 0.156 | 0.320 | 0.156 | 0.287 | 0.263 |
+| VDDL at release, V | 0.510 | 0.278 | 0.420 | 0.368 | 0.538 | 0.334 |
+| release margin, mV | 126 | 122 | 100 | 212 | 251 | 70 |
+| highest rst_n while VDDL is under the floor, mV | 33 | 10 | 42 | 15 | 22 | 558 |
+| sequencer in its reset state at release | yes | yes | yes | yes | yes | yes |
+| fail (the bench's own criteria) | 0 | 0 | 0 | 0 | 0 | 0 |
+
+The floor is found per run, from the replica shifters' outputs, so it moves with the ramp. At fast_hot with the 100 ms ramp rst_n
+follows VDD up to 558 mV while VDDL is still under the floor of 0.263 V: the detector's
+5x-wide hv NMOS (widened so that slow_cold releases under its 0.45 V) outruns the tunnelling
+reference at ff and 70 C at that VDD. The bench's release (rst_n passing half the final VDD) then
+comes 70 mV above the floor, but rst_n is already high for the VDD of the moment. The case stays
+listed (por_release_fast_hot in signoff/pending).
+
+The tables from here on were run with VDDL at VDD/2 on the earlier regulator (equal input pair)
+and POR (1/5 the detector width); the level shifter's own figures do not depend on the tap.
 
 ## Design
 
@@ -162,19 +208,23 @@ At tt a shifter takes 32 to 42 pA in all, so the six take about 0.25 nA and, wit
 ### Margins
 
 The reset must assert before VDDL falls below the level shifter's floor, and release below
-the lowest VDDL that the regulator gives after a clock edge.
+the lowest VDDL that the regulator gives after a clock edge. Present design: POR thresholds from
+`python3 scripts/block.py por_threshold.sp --corner C`, VDDL and its dip from vddl_reg_load.sp
+(tap 3), the floor from level_up_floor.sp (unchanged cell, run at VDD/2); all schematic.
 
 | corner | floor of level_up | POR assert | POR release | VDDL minus rising-edge dip |
 |---|---|---|---|---|
-| tt | 0.24 | 0.344 | 0.394 | 0.585 |
-| slow_cold | 0.30 | 0.331 | 0.429 | 0.491 |
-| fast_hot | 0.16 | 0.304 | 0.339 | 0.635 |
-| ss 1.32 V 0 C | 0.34 | 0.390 | 0.462 | 0.645 |
-| ff 1.0 V 70 C | 0.16 | 0.261 | 0.298 | 0.485 |
+| tt | 0.24 | 0.273 | 0.322 | 0.518 |
+| slow_cold | 0.30 | 0.263 | 0.359 | 0.441 |
+| fast_hot | 0.16 | 0.229 | 0.265 | 0.567 |
 
-The tightest margin is at slow_cold: the reset asserts 31 mV above the level shifter's floor.
-At 0.33 V and ss 0 C the synthesised sequencer still steps correctly from reset through P1
-into P2 (a short transient outside the benches), and a level shifter flips in 15 us there.
+Release lies 82 to 302 mV under the working VDDL at every corner. At slow_cold the reset now
+asserts 37 mV under the level shifter's floor: the detector widened five times (so that the
+release falls under slow_cold's 0.45 V) moved the assert level down with it. A VDD that sags
+until VDDL sits between 0.263 and 0.30 V at ss 0 C (VDD near 0.7 V, under the specification's
+supply range) leaves the level shifters unable to flip while the sequencer is not in reset. Listed
+(por_assert_slow_cold in signoff/pending). The crossings (ss 1.32 V 0 C, ff 1.0 V 70 C) of these
+figures are in docs/notes/crossings.md.
 
 ## Failures and fixes
 

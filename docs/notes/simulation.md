@@ -1,0 +1,128 @@
+# Simulation of the whole macro: options, speed and run times
+
+All figures here are schematic simulations (no layout is extracted into these benches), on the
+kit's models as they are, one ngspice thread a run. Each names its run. "Batch" runs are the
+deck with model.ngspice.corner_header(CORNER) in place of signoff's header, the project's cells
+and the kit's standard cells included, run with `ngspice -b`; CPU time is the ngspice child's
+user plus system time (wait4). `signoff sim` times are user plus system of the whole command
+(/usr/bin/time), wall time beside them.
+
+## The two decks and the command benches
+
+- `whole` (benches/whole.sp): everything in transistors, the synthesised sequencer too (694
+  transistors in 47 kit cells, against about 340 in the analog blocks). It carries the hold-power
+  row, so the sequencer's own leakage must be in it.
+- The co-simulated deck (benches/cosim/macro.sp) and the command benches (supply, trim, trimmed,
+  en_release; model/macro.py): the sequencer's logic in Icarus through d_cosim, kit buffers in
+  transistors on its pins. The logic's own leakage is not in these runs.
+- VDDL / VDD for the bridges is set in one place, `.param vddl_ratio=0.44` in
+  benches/cosim/sequencer_cosim.spice (0.530 V at 1.2 V, tt, vddl_reg_load.sp). macro.sp uses it
+  directly and model/macro.py reads it from there (VDDL_RATIO).
+
+## Options and why
+
+| deck | options | why |
+|---|---|---|
+| `whole` | gear, maxord 1, reltol 1e-4, abstol 1e-15, chgtol 1e-16, KLU, maxstep 1 ms (unchanged) | gear of order 2 stops at the POR decision at slow_cold (below) |
+| co-simulated (macro.sp, model/macro.py) | gear (order 2), reltol 1e-4, abstol 1e-15, chgtol 1e-15, maxstep 200 us | with maxord 1 ngspice aborts at the end of a run with XSPICE elements; reltol 1e-3 stopped at 0.23 s and maxstep of 500 us or more stopped (earlier netlist, tt) |
+
+Robustness on the present netlist (runs of this note):
+
+- `whole`, gear order 2 with the co-simulated deck's options, slow_cold: 'timestep too small' at
+  2.33 ms, every node NaN (`set ngdebug`), at the POR decision (d falling through 0.5 V, valid
+  leaving 0 V) crossed in one 200 us step. Same event without the sequencer (2.28 ms) and with
+  the lv gate current off (2.40 ms); ran through with maxstep 20 us (to 0.11 s, where the run was stopped unfinished).
+  Details in docs/design-notes.md, "Simulation of the whole macro". Not fixed.
+- `whole`, landed options, slow_cold, batch, first 0.3 s: finished (801 CPU-s, 26274 accepted
+  and 23970 rejected points). The earlier stop at 0.10 s did not recur on this netlist.
+- Co-simulated deck, slow_cold, batch, full 1.3 s: finished. period_ms 120.648, ready_s 0.9176,
+  power_nw 0.933 (buffers only, no logic leakage), 274.0 CPU-s, 22506 accepted and 7689 rejected
+  points. Three 'Error: time reversal ... in Icarus Shim VPI!' lines (92.2 ms, 917.6 ms,
+  1037.9 ms), which this batch run survives and a command bench does not (next item).
+- trimmed (command bench), slow_cold at 1.0 V, 0 C: stopped by such a line 74.7 ms into its
+  second run (docs/design-notes.md). Open.
+- Not run on the present netlist: `whole` and the co-simulated deck at tt and fast_hot over their
+  full span, and the command benches other than trim and trimmed. Nothing here is verified at
+  all three corners.
+
+Tight-run comparison: not repeated on the present netlist. The co-simulated options were checked
+before on the earlier netlist at tt (period within 0.003% of a run at maxstep 50 us). No option
+was changed in this work, so there is no new comparison to make; a new option set must be
+checked against one tight run (period within 0.05%, READY within 1 ms, hold power within 1%)
+before it is used.
+
+## Speed: `make speed`
+
+`make speed` (mk/speed.mk, scripts/speed.py) runs each deck from power-up over 0.3 s at tt,
+slow_cold and fast_hot, two runs at a time, and judges the slowest corner against its goal
+(co-simulated 100, `whole` 500 CPU-s per simulated second), with the ratio to the landed `whole`
+deck's 3,440. Output of the one run made (present netlist, schematic; build/speed/speed.log):
+
+    cosim fast_hot: 0.3 s simulated in 78.7 CPU-s: 262 CPU-s per simulated s, 13.1x faster than the landed 3440; 6970 accepted and 2386 rejected points, 27776 iterations
+    cosim slow_cold: 0.3 s simulated in 91.1 CPU-s: 304 CPU-s per simulated s, 11.3x faster than the landed 3440; 6495 accepted and 2431 rejected points, 26080 iterations
+    cosim tt: 0.3 s simulated in 71.2 CPU-s: 237 CPU-s per simulated s, 14.5x faster than the landed 3440; 6731 accepted and 2335 rejected points, 26787 iterations
+
+The co-simulated deck's slowest corner is slow_cold at 304 CPU-s per simulated second over the
+first 0.3 s (goal 100: missed; 11.3 times faster than 3,440). The `whole` runs of the same
+`make speed` had not finished when this note was written: at fast_hot the deck (landed options)
+had reached 0.104 s after 8 minutes of CPU, creeping through each comparator crossing, which is
+about 4,700 CPU-s per simulated second; at slow_cold it was still in the power-up (2.7 ms after
+7 minutes). The batch run of the same deck at slow_cold over 0.3 s took 800.9 CPU-s, 2,670 CPU-s
+per simulated second. The goal of 500 is not met, and the verdict lines of `make speed` are not
+recorded here. Over the whole 1.3 s the co-simulated deck runs at 211 CPU-s per simulated second
+at slow_cold (274.0 CPU-s, batch): the first 0.3 s, with the power-up, cost more than a hold
+period.
+
+## Run times of the whole-macro benches
+
+| bench | corner (at) | simulated s | CPU s | wall s | finished | figures printed | run |
+|---|---|---|---|---|---|---|---|
+| trim | slow_cold (27 C, 1.2 V) | 2.60 | 543.9 | 545 | yes | mid_period_ms 124.853, code 6, trimmed_period_ms 100.987, residual_pct 0.987 | `signoff sim signoff/sleep_timer.toml trim --corner slow_cold --samples 0 -j 1` |
+| trimmed | slow_cold (0 C, 1.0 V) | 1.30 + 0.075 | 323.6 | 324 | no: 'time reversal' 74.7 ms into the second run | mid_period_ms 124.853, code 6 | `signoff sim ... trimmed --corner slow_cold --at vdd=1.0 --at temp=0 --samples 0 -j 1` |
+| supply | | | | | not run | | |
+| en_release | | | | | not run | | |
+| whole (landed options) | slow_cold | 0.30 | 800.9 | 801 | yes (span cut to 0.3 s) | none: the edges come later | batch, benches/whole.sp, `.tran` stop 0.3 |
+| whole (landed options) | tt / fast_hot | 1.30 | about 3,420 / 4,440 | 57 / 74 min | yes | period 104.84 / 81.55 ms, READY 0.813 / 0.641 s | signoff run of CI, earlier netlist (README) |
+| co-simulated deck | slow_cold | 1.30 | 274.0 | 275 | yes (3 time reversals, survived) | period_ms 120.648, ready_s 0.9176, power_nw 0.933 | batch, benches/cosim/macro.sp |
+
+In the command benches the run is stopped every 0.1 s to count edges (model/macro.py), so each
+costs more than a batch run of the same span: trim took 209 CPU-s per simulated second at
+slow_cold against 211 for the batch co-simulated deck over 1.3 s.
+
+## CI budget
+
+What CI would spend on these benches at the present rates (CPU seconds; one thread a run):
+
+| bench | runs in the spec | CPU s a run | total CPU s | basis |
+|---|---|---|---|---|
+| whole | 3 corners | 3,420 / 3,470 / 4,440 (tt / slow_cold / fast_hot) | 11,330 | CI times of the earlier netlist; slow_cold from the 0.3 s batch rate |
+| trim | 3 corners + 10 mismatch samples | 544 | 7,070 | trim at slow_cold, measured (above) |
+| trimmed | 3 corners x 4 of supply and temperature | about 545 | 6,540 | first run measured (1.3 s), second run of similar span |
+| supply | 3 | about 565 | 1,700 | estimate: about 2.7 s simulated at 209 CPU-s/s |
+| en_release | 3 | about 480 | 1,440 | estimate: about 2.3 s simulated over two runs |
+| total | | | about 28,000 (7.8 core-hours) | against a budget of 3 core-hours |
+
+Where the time goes: `whole` 40%, trim 25%, trimmed 23%, the other two 11%. Ways to cut it
+without easing a limit, none applied yet:
+
+1. A `whole` deck at 500 CPU-s per simulated second or less (goal of `make speed`): 11,330 to
+   about 2,000 CPU-s. It needs a way across the POR decision at slow_cold with gear of order 2;
+   maxstep 20 us carried it through in one run, so a bench that holds the step short only around
+   the reset release (breakpoints from a bench source in the first milliseconds) is the next
+   thing to try, checked against one tight run.
+2. trimmed repeats, for each of the 4 supply and temperature points of a corner, the same trim at
+   27 C, 1.2 V (1.3 s simulated): finding the code once per corner saves 9 of 12 such runs,
+   about 2,450 CPU-s. This is a change to model/trim.py's flow (not its law).
+3. The co-simulated benches at their goal of 100 CPU-s per simulated second would halve trim,
+   trimmed, supply and en_release: about 14,300 to 7,150 CPU-s after item 2.
+4. model/macro.py stops the run every 0.1 s and counts edges afterwards, so each measured period
+   overshoots its edge by 0.05 s on average, and each resume starts the integration again.
+   Running to just past the predicted edge (the previous period known) saves a few percent.
+
+With items 1 to 3, about 9,200 CPU-s (2.5 core-hours); without item 1 or item 3 the budget is
+not met.
+
+Proposed `minutes` limits, measured wall time with about 1.5 times margin where a run was
+measured: trim 15 (9.1 measured at slow_cold). The others are estimates until measured: trimmed
+15, supply 15, en_release 15; `whole` with the landed deck 110 (74 measured at fast_hot on the
+earlier netlist), 20 once a deck at the 500 goal exists.
