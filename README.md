@@ -14,8 +14,8 @@ is off and a 200:1 mirror runs the oscillator from the held voltage.
          │            │    │   └─ t2 ─► comparator_lo ─┐
          │            │    └────── t6 ─► comparator_hi ─┼─► sr_latch ─► CLK, clk_l ─► sequencer (VDDL)
          │            │                  ramp (C1) ◄────┘        ▲                    │ level_up
-         │            └─ t4 ─► vddl_reg ─► VDDL ─► por ─► rst_n ─┘                    ▼
-         └──────────────────────────────────────────────── bias_on, p1, guard, held, READY
+         │            └─ t3 ─► vddl_reg ─► VDDL ─► por ─► rst_n ─┘                    ▼
+         └──────────────────────────────────────────────────── bias_on, p1, guard, READY
 
 ## Pins
 
@@ -30,23 +30,31 @@ is off and a 200:1 mirror runs the oscillator from the held voltage.
 
 ## Results
 
-Every figure names the run that made it; all are from schematic simulations (no layout is drawn
-yet). The signed-off figures are those of `signoff run signoff/sleep_timer.toml`; the rest are
-block runs (`scripts/block.py BENCH --corner C`).
+Every figure names the run that made it and says what it was simulated on. The signed-off figures
+are those of `signoff run signoff/sleep_timer.toml` (the README's test command, below), which
+simulates the drawn hold core from its extraction and every other block from its schematic; its
+figures are in build/signoff/sleep_timer/report.json and spec/values.csv of that run. The rest are
+block runs (`python3 scripts/block.py BENCH --corner C`), all schematic. The review table,
+docs/review.md, names the run behind each review finding.
 
-| figure | value | limit | run (all schematic; no layout is drawn yet) |
+| figure | value | limit | run |
 |---|---|---|---|
-| untrimmed period at start of hold, mid code, tt 27 C 1.2 V | 104.84 ms | 75 to 125 ms | `whole`, tt: `signoff sim ... whole --corner tt`, 63 minutes |
-| READY from the start of the VDD ramp, tt | 0.813 s | 1.2 s | `whole`, tt (signoff) |
-| hold power, tt 27 C 1.2 V | 8.31 nW (missed) | 6 nW | `whole`, tt (signoff) |
-| bn2 - bn after P2, first programming / refresh, tt / slow_cold / fast_hot | +55.9 / +56.3, -179 / +30.8, +422 / +422 uV (missed) | 30 uV (project rows) | `program` (benches/blocks/core_sequence.sp) in the signoff run of CI |
-| `whole` at slow_cold (1.0 V, 0 C) | stops at 0.10 s, 'timestep too small' | | `whole`, slow_cold, in the signoff run of CI |
-| first hold period and READY at fast_hot (1.32 V, 70 C) | 81.55 ms, 0.641 s | 78 to 143 ms, 1.2 s | `whole`, fast_hot, in the signoff run of CI (74 minutes of transient) |
-| oscillator period with ideal taps, tt / slow_cold / fast_hot | 102.14 / 112.27 / 91.81 ms | 78 to 143 ms at mid code | oscillator_period.sp (docs/notes/oscillator.md) |
-| sequencer current from VDDL in hold, tt, VDDL 0.6 V | 4.7 nA (5.6 nW from VDD) | share 2.0 nW | sequencer_leak.sp (docs/notes/sequencer.md) |
-| VDDL, tt / slow_cold / fast_hot | 0.600 / 0.502 / 0.660 V | above the POR release, 0.34 to 0.46 V | vddl_reg_load.sp (docs/notes/vddl.md) |
-| A0 offset (n1 - t7), tt at 1.0 / 1.2 / 1.32 V | 1.196 / 1.348 / 1.449 mV | change 0.3 mV | core_sequence.sp |
-| trim unit, typ at 0 / 27 / 70 C | 98.04 / 98.02 / 98.13 kOhm | | resistor_unit.sp |
+| hold core drawn: DRC, LVS, extraction | 0 errors, match (79 devices), 11.2 pF of wiring; 577.1 x 210.0 um | 0, match | `signoff run signoff/hold_core.toml`: SIGNOFF PASS (extracted layout; docs/notes/hold_layout.md) |
+| held mirror ratio, tt / slow_cold / fast_hot | 196.95 / 197.38 / 196.49 | 195 to 205 | the same run (extracted layout) |
+| untrimmed period at start of hold, mid code, tt | 102.67 ms | 75 to 125 ms | co-simulated deck benches/cosim/macro.sp at tt, 1.3 s batch (schematic hold core, logic in Icarus); `whole` in CI |
+| READY from the start of the VDD ramp, tt / slow_cold | 0.788 / 0.918 s | 1.2 s | the co-simulated deck at tt and slow_cold (docs/notes/simulation.md); `whole` in CI |
+| trim residual at slow_cold | +0.987% (code 6) | 1.5% | `signoff sim signoff/sleep_timer.toml trim --corner slow_cold` (co-simulated, schematic hold core) |
+| hold current of the sequencer, tt, VDDL 0.53 V | 3.29 nA (3.95 nW from VDD) | share 2.0 nW | sequencer_leak.sp (docs/notes/sequencer.md) |
+| hold power, tt | CI (`whole.power_nw`); about 5.8 nW from the co-simulated deck's 2.16 nW with the sequencer's leakage added | 6 nW | `whole` in CI |
+| offset at bn2, A1 with the mirror, 3 sigma | 1.01 mV | 1.3 mV | hold_offset.sp, 30 seeds at tt (docs/notes/hold.md) |
+| droop of bn2 in 120 / 240 s, fast_hot, guard offset 3 sigma | 1.54 / 3.08 mV | 240 s: 1.2 mV budget | hold_droop.sp (docs/notes/hold.md) |
+| programming and guard loops, phase margin, tt / slow_cold / fast_hot | 82.6 / 78.2 / 79.8 and 82.7 / 82.7 / 82.8 degrees | 45 | stab_prog.sp, stab_guard.sp (schematic; rows in CI) |
+| bias loop phase margin and start-up | 137.6 / 140.3 / 139.4 degrees; 0.17 / 6.44 / 0.020 ms | 45 degrees, 10 ms | stab_bias.sp, bias_start.sp (docs/notes/bias.md; rows in CI) |
+| comparator random offset, hi / lo, 3 sigma | 1.91 / 2.56 mV | 3 mV | comparator_*_ramp.sp, 30 seeds (docs/notes/oscillator.md; rows in CI) |
+| programming residue after P2, tt / slow_cold / fast_hot | -419.7 / -670.2 / +15.6 uV (missed) | 30 uV (project rows) | core_sequence.sp (docs/notes/hold.md) |
+| VDDL, tt / slow_cold / fast_hot | 0.530 / 0.450 / 0.586 V | above the POR release | vddl_reg_load.sp (docs/notes/vddl.md) |
+| crossings | every block's shortest bench ran; three budgets missed | | docs/notes/crossings.md |
+| simulation speed, slowest corner | co-simulated 304 CPU-s per simulated s (goal 100); `whole` about 2,700 (goal 500) | | `make speed` (docs/notes/simulation.md) |
 
 Rows of the specification that are not met, and every bench, cell and fault not built yet, stand
 in `signoff/pending` with their reasons.
@@ -55,12 +63,15 @@ in `signoff/pending` with their reasons.
 
     make run      # the macro at typical: prints period_ms, ready_s and power_nw
     make check    # the README's test command: unit tests, then sign-off, then the pending list
+    make speed    # CPU seconds per simulated second of the two whole-macro decks (a benchmark)
 
-`make check` runs `signoff run signoff/sleep_timer.toml` whole. signoff is a tool this project
+`make check` runs `signoff run` whole on signoff/hold_core.toml (the drawn hold core) and on
+signoff/sleep_timer.toml (the macro). signoff is a tool this project
 needs; it is installed on the machine and is not part of the repository. The last line it prints
 is the verdict, and only SIGNOFF PASS is signed off (SIGNOFF OPEN means that everything that failed
 is on the pending list). `make tables` remakes the sizing tables in tables/ from ngspice sweeps
-of the kit; `make all` builds the sequencer netlist from the RTL.
+of the kit; `make all` builds the sequencer netlist from the RTL, its co-simulation model and
+the hold core's layout (build/layout; no GDS is committed).
 
 ## Layout of the repository
 
@@ -70,8 +81,8 @@ of the kit; `make all` builds the sequencer netlist from the RTL.
 | rtl/, synth/, mk/ | the sequencer's SystemVerilog, its Yosys script and make rules |
 | benches/ | whole-macro deck (whole.sp) and block benches (benches/blocks/) |
 | model/ | ngspice runs, the trim routine and the supply bench (Python) |
-| scripts/ | table generator, netlist conversion, block bench runner |
+| scripts/ | table generator, netlist conversion, block bench runner, speed benchmark, hold core layout generator (scripts/layout/) |
 | tables/ | gm/ID, leakage, tunnelling and resistor tables (generated by scripts/tables.py) |
 | signoff/ | configuration, the locked limits and the pending list |
-| docs/ | design notes and the review table |
+| docs/ | design notes, block notes (docs/notes/), the review table (docs/review.md) and the hold core's layout picture |
 | tests/ | unit tests of the project's own measurements and scripts |

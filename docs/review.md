@@ -1,28 +1,46 @@
 # Review table
 
-Each finding of the design review (doc/design_review.rst) with the test or run that shows it and
-what that run gave. All runs are schematic simulations; none is of an extracted layout. Block runs
-are `scripts/block.py BENCH --corner C [--vdd V]`; sequencer and VDDL-domain runs are the benches
-named, with their figures in docs/notes/.
+One table for every finding of the reviews: the two design reviews of the plan (R1 to R12, then
+S1 to S5, after the first circuits), the review of the first landing (L1 to L10) and the review of
+its plan (P1 to P5). Each row names the test or run that shows the finding and what that run gave.
+The findings themselves, with their failing cases, are in the reviews; the fixes are in
+docs/design-notes.md and docs/notes/. Unless a row says otherwise every figure is from a schematic
+simulation on the kit's models. Block runs are `python3 scripts/block.py BENCH --corner C
+[--vdd V] [--param ...]`; "CI" means `signoff run signoff/sleep_timer.toml` in the README's test
+command, whose figures are in build/signoff/sleep_timer/report.json of that run and simulate the
+extracted hold core. A row that is not closed says so, and its item stands in signoff/pending.
 
-| # | test or run | result | status |
-|---|---|---|---|
-| R1 | `whole` ramps VDD in 1 ms with EN tied high through 10 kOhm, tt | reset, first programming and hold: READY at 0.813 s, first hold period 104.84 ms | shown at tt |
-| R1 | whole.sp with its ramp set to 10 us and to 100 ms, tt, on the netlist before the last wire capacitances were added | READY at 0.812 s and 0.881 s; both runs then stopped at the first falling clock edge of hold (0.969 s and 1.038 s) with NaN node voltages | power-up shown with both ramps; the hold periods of these two runs are not measured |
-| R1 | por_powerup.sp at tt, slow_cold and fast_hot, VDD ramps of 10 us and 100 ms with EN high, VDDL from vddl_reg | rst_n releases at VDDL 0.36 to 0.65 V in five of the six runs; at fast_hot with the 100 ms ramp rst_n rises to 559 mV while VDDL is below 0.25 V (docs/notes/vddl.md) | shown at block level but for fast_hot with the slow ramp, which is listed (por_release_fast_hot) |
-| R2 | core_sequence.sp: A0's output (Mf's gate) against its floor (tail + 0.1 V) and ceiling (VDD - 0.1 V) | tt 1.0 V: 151 mV over the floor, 254 mV under the ceiling; tt 1.32 V: 208 and 302 mV; fast_hot: 214 and 208 mV | shown; the slow_cold block run stopped with 'timestep too small' at the guard edge (0.75 s), so its figure is not measured |
-| R3 | core_sequence.sp, a refresh after a 0.2 s hold: bn2 - bn before P0 and after P4a | tt: -0.6 uV before P0, +40.6 uV after P4a (first programming from 0 V: +38.1 uV); fast_hot: +359 and +422 uV | shown at block level at tt and fast_hot; the whole-macro refresh (supply) is pending |
-| R4 | the time of one whole-macro transient and of CI | `whole` at tt: 62.7 minutes of wall time for 1.3 s of transient (backward Euler, 1 ms maximum step), with seven other ngspice runs on the 8 cores; CI on a clean clone with an empty HOME: 82 minutes, ended SIGNOFF OPEN (the whole runs at tt, slow_cold and fast_hot side by side; fast_hot is the longest) | budget of 3 minutes a run missed; trim, trimmed and supply (2.4 to 2.6 s each) do not fit CI and are pending |
-| R5 | core_sequence.sp: bn2 - bn at the end of the first P1 (from 0 V) | tt +101 uV; slow_cold -7 uV (core_program.sp, trtol 1 run) | converges at both; the P2 step that follows at slow_cold (-259 uV) is finding S1 |
-| R6 | core_sequence.sp: V(bn1) - V(bn2) in hold | tt +112 uV; fast_hot +506 uV | the switch leak is not visible; the guard's systematic offset at fast_hot is |
-| R7 | level_up_floor.sp: lowest VDDL that still flips within 50 us | slow_cold 0.30 V, fast_hot 0.16 V, ss at 1.32 V 0.34 V, against VDDL 0.50 to 0.66 V and a POR release of 0.34 to 0.46 V | shown |
-| R8 | `trim` at every corner and under mismatch | not measured | pending |
-| R9 | resistor_unit.sp: the trim string's unit at 0, 27 and 70 C | typ: 98.04, 98.02, 98.13 kOhm (R(16) = 5.097 MOhm at 27 C); wcs +0.04 %, bcs +0.21 % from 27 to 70 C | shown; `trimmed` is pending |
-| R10 | core_sequence.sp at 1.0, 1.2 and 1.32 V, tt: A0's offset (n1 - t7) and A1's (bn2 - bn at the end of P1) | A0: 1.196, 1.349, 1.449 mV (0.25 mV change); A1: +64, +101, +122 uV (0.06 mV change) | within the changes budgeted (0.3 and 0.1 mV) |
-| R11 | sequencer_leak.sp: VDDL current of the synthesised sequencer in P4, no edges | tt: 3.89 nA at 0.45 V, 4.7 nA at 0.6 V (5.6 nW at 1.2 V) | budget of 2.0 nW missed; hold_power pending |
-| R12 | the model's drift from the leakage run at each corner | not built | pending; core_sequence shows bn2 moving 39 uV in 0.2 s of hold at tt and 63 uV at fast_hot, part of it the solver's own floor |
-| S1 | core_sequence.sp: bn2 - bn at the end of P1, after P2, after P4a | tt: +101, +55, +38 uV; slow_cold (core_program.sp): -7, -259, -293 uV | open: the step at slow_cold is ten times the 0.03 mV budget; the case is the project's rows program_residue and refresh_residue (bench `program`), pending |
-| S2 | a bench that raises EN after power-up | not built | the reset path is in the cells (POR takes EN; rst_n clamps C1, resets the latch and the level shifters); the bench is pending |
-| S3 | sequencer_tb.sv (Icarus): short pulse in P4, pulse in P1, held-high request, pulse in P0; sequencer_pulse.sp at slow_cold, VDDL 0.45 V | 4944 edges, 0 failures; a 100 ns pulse is caught, 50 ns is not | fixed |
-| S4 | the model's leakage run with the guard's 3-sigma offset forced both ways | not built | pending (the rule is in the model's entry of signoff/pending) |
-| S5 | core_sequence.sp at tt with the kit's mismatch libraries, seeds 1 to 4 (`scripts/block.py core_sequence.sp --seed N`): bn2 - bn at the end of P1 | +314, +480, +49, -373 uV (A1's offset alone; standard deviation of the four about 0.37 mV, so near 1.1 mV at 3 sigma); M0 against M1H is not measured | open: A1 alone takes most of the 1.3 mV budget; the mismatch bench of A1 with the mirror is pending (offset_mismatch) |
+| # | finding (short) | fix | test or run | result | status |
+|---|---|---|---|---|---|
+| R1 | no power-on reset: deadlock | POR holds the sequencer and the level shifters; illegal states decode to reset | `whole` (EN high) in CI; por_powerup.sp at three corners, 10 us and 100 ms ramps; sequencer_tb.sv forced into P4 | por_powerup: the sequencer is in its reset state at release in all six runs, release 70 to 251 mV above the shifters' floor; at fast_hot with the 100 ms ramp rst_n follows VDD to 558 mV while VDDL is under the floor (docs/notes/vddl.md). sequencer_tb: 0 failures | open for fast_hot, 100 ms ramp (por_release_fast_hot) |
+| R2 | A0 cannot drive M0's gate | PMOS follower Mf, M0 a diode | core_sequence.sp: A0's output against its floor and ceiling (earlier hold core); stab_bias, bias_start in CI | earlier netlist: tt 1.0 V 151 mV over the floor and 254 mV under the ceiling, 1.32 V 208 and 302 mV, fast_hot 214 and 208 mV; not repeated on the resized hold core | shown on the earlier netlist |
+| R3 | bias loop switched under A1 | P0 wake and P4a guard phases | core_sequence.sp, refresh after a 0.2 s hold: bn2 - bn before P0 | tt -527.9 uV, slow_cold -789.5 uV, fast_hot -45.7 uV (docs/notes/hold.md): bn2 is not pulled by the switching; the level is the programming residue of S1 | shown; the residue is S1 |
+| R4 | CI time | co-simulated long benches, faults on short benches, times recorded | docs/notes/simulation.md; the CI run | estimate 7.8 core-hours of simulation against 3 | open (ci_time) |
+| R5 | programming cannot both converge and hold | Mc and Chold sized together, current-output A1, wide M0 units | core_program.sp at slow_cold, first programming from 0 V | bn2 within 1 mV of bn 0.28 s into P1, -179 uV at the end of P1, -2.2 uV over its last 100 ms | closed |
+| R6 | equalising switch leaks into bn1 | two stacked hv switches | core_sequence.sp: bn1 - bn2 in hold | tt -6.7 uV, slow_cold -6.6 uV, fast_hot -32.6 uV | closed |
+| R7 | level shifters cannot flip at VDDL's floor | current-limited shifter | level_up_floor.sp; crossings | floor 0.24 / 0.30 / 0.16 V (tt / slow_cold / fast_hot) and 0.34 V at ss 0 C 1.32 V, against VDDL 0.45 to 0.59 V; the POR asserts under the floor at slow_cold and at that crossing | open for the POR's assert level (por_assert_slow_cold) |
+| R8 | trim residual budget | T(16) near 102 ms; other errors within 0.3% | `trim` at every corner and its 10 mismatch samples in CI | before CI: slow_cold 0.987% (`signoff sim ... trim --corner slow_cold`, co-simulated, schematic hold core) | CI |
+| R9 | trimmed period budget | rhigh share in every unit | resistor_unit.sp at 0, 27, 70 C; `trimmed` at 12 supply and temperature points in CI | unit 98.04 / 98.02 / 98.13 kOhm (typ); trimmed: CI | CI |
+| R10 | offsets as changes over supply | each offset budgeted as its change from 1.0 to 1.32 V | core_sequence.sp at 1.0, 1.2, 1.32 V (earlier netlist); crossings (stab_bias.sp at code 31) | earlier netlist, tt: A0 0.25 mV change, A1 0.06 mV; ff 70 C: A0 3.28 mV at 1.32 V and 4.19 mV at 1.0 V, a change of 0.91 mV against 0.3 mV | open at ff (a0_offset_change_crossing) |
+| R11 | hold power shares | sequencer's VDDL current measured first | sequencer_leak.sp; hold_offset.sp (hold core's VDD current); `whole.power_nw` in CI | sequencer 3.29 nA at VDDL 0.53 V, tt (3.95 nW); hold core 322 pA (0.39 nW); co-simulated deck at tt 2.16 nW with no logic leakage | whole: CI |
+| R12 | droop budget missed the 240 s row | 5 aA per pF | hold_droop.sp at fast_hot and tt 70 C | 3.08 mV in 240 s at fast_hot (budget 1.2 mV), 0.41 mV at tt 70 C; the model's rows are not built | open (drift_240s, model) |
+| S1 | Mc's capacitance steps bn2 at P2 | none yet | core_sequence.sp at three corners | after P2: -419.7 / -670.2 / +15.6 uV (tt / slow_cold / fast_hot) against 30 uV; first programming and refresh agree within 12 uV | open (program_residue, refresh_residue) |
+| S2 | EN released near a clock edge | EN enters the POR | en_release (model/enable.py) in CI at every corner | earlier run at tt: READY 0.7895 s after the release, first period 102.863 ms | CI |
+| S3 | short REFRESH lost, long one repeats | catch flip-flop cleared in P0, synchroniser | sequencer_tb.sv; sequencer_pulse.sp at slow_cold, VDDL 0.45 V | 8105 edges, 0 failures; 50 ns caught, 20 ns not (100 ns stated) | closed |
+| S4 | drift row blind to the guard's random offset | droop bench forces the 3-sigma offset both ways | hold_droop.sp | guard offset 0.72 mV at 3 sigma (hold_offset.sp, 30 seeds) forced both ways, worse kept: 1.54 mV in 120 s at fast_hot | bench built; the model row is open |
+| S5 | offset of A1 and the mirror unbudgeted | 1.3 mV at 3 sigma | hold_offset.sp, 30 seeds at tt | 1.01 mV at 3 sigma (A1 0.83 mV, mirror 0.54 mV) | met on the schematic; not a signoff row (offset_mismatch) |
+| L1 | whole-macro transient too slow and fragile | co-simulated long benches, fewer sequencer cells, `make speed` | `make speed`; runs of docs/notes/simulation.md | co-simulated deck 237 / 304 / 262 CPU-s per simulated second (tt / slow_cold / fast_hot, goal 100); `whole` about 2,700 at slow_cold over 0.3 s (goal 500); whole with gear of order 2 stops at the POR decision at slow_cold | open (ci_time) |
+| L2 | hold power over its limit | three attempts: fewer cells, fewer flip-flops, lower VDDL | sequencer_leak.sp per attempt; `whole.power_nw` in CI | 4.7 nA (landed, 0.60 V), 3.58 nA (17 flip-flops, 0.60 V), 3.29 nA (0.53 V) at tt | whole: CI |
+| L3 | trim, trimmed, supply never ran | co-simulated sequencer, limits from measured times | the three benches at every corner in CI | trim at slow_cold ran to its end in 9.1 minutes before CI | CI |
+| L4 | POR can release below the floor | detector widened for tap 3; floor replicas in the bench | por_powerup.sp, por_threshold.sp at three corners and the crossings | see R1 and R7 | open (por_release_fast_hot, por_assert_slow_cold) |
+| L5 | hold droop over budget at 70 C | Mc 0.15/500 um, Chold 64 pF, guard pair and mirrors larger | hold_droop.sp at fast_hot and tt 70 C with its two known cases | 1.54 / 3.08 mV in 120 / 240 s at fast_hot; no leak reads 0.002 mV; the 3.5 POhm case reads its own charge within 1.1% | 120 s within 5% of the period; 240 s open (drift_240s) |
+| L6 | offsets referred to bn2 | one pair for A1 and A2, larger units | hold_offset.sp, 30 seeds; core_sequence.sp | 1.01 mV at 3 sigma; residues as S1 | offset met; residues open |
+| L7 | comparator offset and reference cascode | larger pairs and mirrors; unit-built ramp sources | comp_hi / comp_lo rows in CI (30 samples); oscillator_period.sp | before CI: 1.91 and 2.56 mV at 3 sigma; tc spread 0.038 ms over the corners and 0.26 ms over the crossings (docs/notes/crossings.md) | rows in CI |
+| L8 | EN release not shown | en_release bench | as S2 | as S2 | CI |
+| L9 | guard loop rings at each falling edge | stab_guard; edge charge into the droop figure | stab_guard.sp at three corners; hold_edges.sp at fast_hot | phase margin 82.7 / 82.7 / 82.8 degrees; bn1 - bn2 swings +510 / -169 uV at an edge and moves 0.123 aC a period onto bn2 (0.005 mV in 240 s); the coupling path is not cut | margin shown; the swing stays |
+| L10 | `whole` cannot resolve droop | droop only from the droop bench | hold_droop.sp (abstol, chgtol, gmin 1e-18); `whole` prints no droop figure | as L5 | closed |
+| P1 | hold-power shares cannot hold | flip-flop measured first (sequencer_cells.sp: 150 pA each at 0.53 V, tt), three attempts | as L2 | the sequencer is still about twice its 2.0 nW share | whole: CI |
+| P2 | short droop run cannot resolve the drift row | full 120 s and 240 s at 70 C, 1e-18 tolerances, two known cases | hold_droop.sp | as L5; the 100 aA case reads 0.24 mV, not 1.2 mV, because bn2 sits at 0.23 V on 66 pF (docs/notes/hold.md) | bench built |
+| P3 | speed goal did not close CI's budget | co-simulated long benches; goals of `make speed` | `make speed`; docs/notes/simulation.md | goals missed (see L1); 7.8 core-hours estimated | open (ci_time) |
+| P4 | the order forced rework | block benches settled first, then speed, CI, crossings, drawing | docs/design-notes.md, docs/notes/ | the hold core was resized on block benches before it was drawn; speed was measured on the resized netlist | followed |
+| P5 | faults planted in a drawn block do not move | circuit faults in blocks that stay schematic | tests/faults/startup_sense_on_bn.patch (bias loop) against bias_startup in CI | caught in the run before this one (slow_cold 16.3 ms against 10 ms); the model's fault is not built | model fault open (fault_circuit_model) |
