@@ -120,12 +120,17 @@ trouble with node p1). Fix: backward Euler (maxord 1), as the other core benches
 Cause: Mc's 1.13 fA/mV times 0.75 mV over 65.9 pF. The guard offset moves 1.01 mV per mV of
 threshold in MP1 or MP2 and 1.13 mV per mV in MN1 or MN2 (stab_guard.sp's P4a point at tt with
 delvto altered on each device in turn), so the mirror carries about as much as the pair. The
-budget needs the guard's sigma times 65.9 pF over Chold under about 0.09 mV. Proposed, not applied:
-the pair at four times its area (144/48 um, W/L 3) and MN1 and MN2 each as four 60/135 um units
-(two in series, two in parallel: W/L 0.44 kept), 0.12 mV sigma if the spread scales with area,
-and thirteen plates (about 85 pF): 1.2 mV in 240 s, no margin, with the first programming at
-slow_cold near 0.37 s into P1 and the x1 and gn2 poles lower in both loops, to be run on
-hold_offset.sp, hold_droop.sp, stab_guard.sp and core_program.sp.
+budget needs the guard's sigma times 65.9 pF over Chold under about 0.09 mV. A trial in a scratch
+copy of the cells (not applied): the pair at 144/48 um, MN1 to MN4 each as four 60/135 um units
+(two in series, two in parallel, W/L 0.44 kept) and fourteen plates (82.9 pF) gave 0.100 mV
+sigma of guard offset (hold_offset.sp, 30 seeds, tt) and, with 0.30 mV forced, 0.50 mV in 120 s
+and 0.99 mV in 240 s at fast_hot (hold_droop.sp), which meets the budget. But A1's internal nodes,
+now loaded by four times the mirror gates, fell behind bn2 in P1: bn2 ended P1 19 mV above bn at
+tt (hold_offset.sp, mean of 30 seeds) and 10 mV above at slow_cold (core_program.sp, which then
+stopped at the guard edge), and a tail of four units still left 7 mV at tt. Proposed: those sizes
+with a programming amplifier whose mirror nodes are not the large matched devices (a cascoded or
+separately biased output stage driving bn1), to be designed and run on the same benches; or the
+240 s stretch row and the budget left unmet at fast_hot with this figure.
 
 **Not fixed: programming residue at tt and slow_cold.** core_sequence.sp: bn2 - bn after P2 is
 -420 uV (tt), -670 uV (slow_cold) and +16 uV (fast_hot), the refresh the same within 12 uV,

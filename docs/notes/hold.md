@@ -157,7 +157,8 @@ so the case checks the charge probe and the integration, not that measurement.
 At fast_hot the 120 s drift (1.54 mV) is below the 1.9 mV that 5% of the period allows at
 n = 1.3 (the specification's drift row is the model's), but the 240 s drift (3.08 mV) is 2.6
 times the 1.2 mV hold-droop budget and above the 5% of the 240 s stretch row. At tt and 70 C both
-are met.
+are met. A trial with a larger pair and mirror and more plates met the budget at fast_hot but made
+the first programming overshoot (design notes, Hold).
 
 ### Clock edges in hold (hold_edges.sp)
 
