@@ -153,6 +153,17 @@ settle without overshoot. Not yet explained.
 bn while x2 is still lifting MN2's and MN4's 16200 um2 of gate on the 294 pA tail, and ends P1 at
 bn + 23.5 mV with A1's output at its low end. The full sequences do not overshoot.
 
+**Not fixed: a refresh cannot move bn2 down far enough at fast_hot.** The trim bench at fast_hot
+(CI run of commit 09b2c38; trim at 27 C, 1.2 V, extracted hold core, sequencer co-simulated)
+found 82.13 ms at mid code, chose code 27, and measured 84.43 ms in the first hold period after the
+refresh: -15.57% against 1.5%, where tt (+0.71%) and slow_cold (+0.82%, code 6) met it. A higher
+code lowers the current, so the refresh must bring bn2 down by about 7 mV. In P1, A1 pulls bn1
+towards 0 V, but bn2 itself is only about 0.22 V at ff, so Mc has at most that across it and
+tunnels far less than in the upward direction, where bn1 can rise to near VDD. Proposed, not yet
+run: discharge bn2 at the start of a refresh's P1 (the ramp runs from ilive then), so that every
+programming goes up from 0 V like the first one, which completes within P1 at slow_cold
+(core_program.sp); then the trim bench at every corner.
+
 ## Bias loop
 
 **The start-up stayed half on at code 31 and fast_hot.** stab_bias at fast_hot, code 31, found no
