@@ -54,7 +54,7 @@ docs/review.md, names the run behind each review finding.
 | programming residue after P2, tt / slow_cold / fast_hot | -419.7 / -670.2 / +15.6 uV (missed) | 30 uV (project rows) | core_sequence.sp (docs/notes/hold.md) |
 | VDDL, tt / slow_cold / fast_hot | 0.530 / 0.450 / 0.586 V | above the POR release | vddl_reg_load.sp (docs/notes/vddl.md) |
 | crossings | every block's shortest bench ran; three budgets missed | | docs/notes/crossings.md |
-| simulation speed, slowest corner | co-simulated 304 CPU-s per simulated s (goal 100); `whole` about 2,700 (goal 500) | | `make speed` (docs/notes/simulation.md) |
+| simulation speed, slowest corner | co-simulated 262 CPU-s per simulated s at slow_cold (goal 100); `whole` 3,179 at fast_hot (goal 500) | | `make speed` (docs/notes/simulation.md) |
 
 Rows of the specification that are not met, and every bench, cell and fault not built yet, stand
 in `signoff/pending` with their reasons.

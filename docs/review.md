@@ -29,7 +29,7 @@ extracted hold core. A row that is not closed says so, and its item stands in si
 | S3 | short REFRESH lost, long one repeats | catch flip-flop cleared in P0, synchroniser | sequencer_tb.sv; sequencer_pulse.sp at slow_cold, VDDL 0.45 V | 8105 edges, 0 failures; 50 ns caught, 20 ns not (100 ns stated) | closed |
 | S4 | drift row blind to the guard's random offset | droop bench forces the 3-sigma offset both ways | hold_droop.sp | guard offset 0.72 mV at 3 sigma (hold_offset.sp, 30 seeds) forced both ways, worse kept: 1.54 mV in 120 s at fast_hot | bench built; the model row is open |
 | S5 | offset of A1 and the mirror unbudgeted | 1.3 mV at 3 sigma | hold_offset.sp, 30 seeds at tt | 1.01 mV at 3 sigma (A1 0.83 mV, mirror 0.54 mV) | met on the schematic; not a signoff row (offset_mismatch) |
-| L1 | whole-macro transient too slow and fragile | co-simulated long benches, fewer sequencer cells, `make speed` | `make speed`; runs of docs/notes/simulation.md | co-simulated deck 237 / 304 / 262 CPU-s per simulated second (tt / slow_cold / fast_hot, goal 100); `whole` about 2,700 at slow_cold over 0.3 s (goal 500); whole with gear of order 2 stops at the POR decision at slow_cold | open (ci_time) |
+| L1 | whole-macro transient too slow and fragile | co-simulated long benches, fewer sequencer cells, `make speed` | `make speed`; runs of docs/notes/simulation.md | `make speed`: co-simulated deck 225 / 262 / 219 CPU-s per simulated second (tt / slow_cold / fast_hot, goal 100); `whole` 2,886 / 2,734 / 3,179 (goal 500); whole with gear of order 2 stops at the POR decision at slow_cold | open (ci_time) |
 | L2 | hold power over its limit | three attempts: fewer cells, fewer flip-flops, lower VDDL | sequencer_leak.sp per attempt; `whole.power_nw` in CI | 4.7 nA (landed, 0.60 V), 3.58 nA (17 flip-flops, 0.60 V), 3.29 nA (0.53 V) at tt | whole: CI |
 | L3 | trim, trimmed, supply never ran | co-simulated sequencer, limits from measured times | the three benches at every corner in CI | trim at slow_cold ran to its end in 9.1 minutes before CI | CI |
 | L4 | POR can release below the floor | detector widened for tap 3; floor replicas in the bench | por_powerup.sp, por_threshold.sp at three corners and the crossings | see R1 and R7 | open (por_release_fast_hot, por_assert_slow_cold) |

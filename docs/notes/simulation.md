@@ -56,22 +56,28 @@ before it is used.
 `make speed` (mk/speed.mk, scripts/speed.py) runs each deck from power-up over 0.3 s at tt,
 slow_cold and fast_hot, two runs at a time, and judges the slowest corner against its goal
 (co-simulated 100, `whole` 500 CPU-s per simulated second), with the ratio to the landed `whole`
-deck's 3,440. Output of the one run made (present netlist, schematic; build/speed/speed.log):
+deck's 3,440. Output of the last run (`make speed`, present netlist, schematic hold core,
+build/speed/speed.log; other runs shared the 8 cores, so the rates are a few per cent high):
 
-    cosim fast_hot: 0.3 s simulated in 78.7 CPU-s: 262 CPU-s per simulated s, 13.1x faster than the landed 3440; 6970 accepted and 2386 rejected points, 27776 iterations
-    cosim slow_cold: 0.3 s simulated in 91.1 CPU-s: 304 CPU-s per simulated s, 11.3x faster than the landed 3440; 6495 accepted and 2431 rejected points, 26080 iterations
-    cosim tt: 0.3 s simulated in 71.2 CPU-s: 237 CPU-s per simulated s, 14.5x faster than the landed 3440; 6731 accepted and 2335 rejected points, 26787 iterations
+    cosim fast_hot: 0.3 s simulated in 65.7 CPU-s: 219 CPU-s per simulated s, 15.7x faster than the landed 3440; 6970 accepted and 2386 rejected points, 27776 iterations
+    cosim slow_cold: 0.3 s simulated in 78.6 CPU-s: 262 CPU-s per simulated s, 13.1x faster than the landed 3440; 6495 accepted and 2431 rejected points, 26080 iterations
+    cosim tt: 0.3 s simulated in 67.5 CPU-s: 225 CPU-s per simulated s, 15.3x faster than the landed 3440; 6731 accepted and 2335 rejected points, 26787 iterations
+    whole fast_hot: 0.3 s simulated in 953.7 CPU-s: 3179 CPU-s per simulated s, 1.1x faster than the landed 3440; 30010 accepted and 27704 rejected points, 154330 iterations
+    whole slow_cold: 0.3 s simulated in 820.1 CPU-s: 2734 CPU-s per simulated s, 1.3x faster than the landed 3440; 26274 accepted and 23970 rejected points, 135207 iterations
+    whole tt: 0.3 s simulated in 865.7 CPU-s: 2886 CPU-s per simulated s, 1.2x faster than the landed 3440; 27427 accepted and 25191 rejected points, 140589 iterations
+    cosim: slowest corner slow_cold, 262 CPU-s per simulated s (goal 100: missed), 13.1x faster than the landed 3440
+    whole: slowest corner fast_hot, 3179 CPU-s per simulated s (goal 500: missed), 1.1x faster than the landed 3440
 
-The co-simulated deck's slowest corner is slow_cold at 304 CPU-s per simulated second over the
-first 0.3 s (goal 100: missed; 11.3 times faster than 3,440). The `whole` runs of the same
-`make speed` had not finished when this note was written: at fast_hot the deck (landed options)
-had reached 0.104 s after 8 minutes of CPU, creeping through each comparator crossing, which is
-about 4,700 CPU-s per simulated second; at slow_cold it was still in the power-up (2.7 ms after
-7 minutes). The batch run of the same deck at slow_cold over 0.3 s took 800.9 CPU-s, 2,670 CPU-s
-per simulated second. The goal of 500 is not met, and the verdict lines of `make speed` are not
-recorded here. Over the whole 1.3 s the co-simulated deck runs at 211 CPU-s per simulated second
-at slow_cold (274.0 CPU-s, batch): the first 0.3 s, with the power-up, cost more than a hold
-period.
+The co-simulated deck's slowest corner is slow_cold at 262 CPU-s per simulated second over the
+first 0.3 s (goal 100: missed; 13.1 times faster than 3,440), and `whole`'s is fast_hot at 3,179
+(goal 500: missed; 1.1 times faster), with about as many rejected as accepted points. An earlier
+run of the same target, with more runs beside it, gave 237 to 304 for the co-simulated deck. Over
+the whole 1.3 s the co-simulated deck runs at 211 CPU-s per simulated second at slow_cold (274.0
+CPU-s, batch): the first 0.3 s, with the power-up, cost more than a hold period. `whole` with gear
+of order 2 would be several times faster but stops (above, and at 0.092 s at slow_cold and 0.012 s
+at fast_hot with breakpoints every 20 us over the first 5 ms: build/work runs of this note,
+schematic), so it keeps backward Euler. `whole` now ends its transient once its eleventh clock
+edge is in (checked at 0.95 s and every 0.1 s after), which spares the last 0.35 s at fast_hot.
 
 ## Run times of the whole-macro benches
 
