@@ -311,6 +311,27 @@ end. With `irreversible=0` on the d_cosim model the line went away, but the firs
 1514 accepted points against 3714, which suggests that the logic is no longer stepped at all:
 not a fix. Open; see docs/notes/simulation.md.
 
+## Sign-off with the extracted hold core
+
+The CI run of commit 09b2c38 was the first to simulate the drawn hold core from its extraction in
+every bench, and the first to run trim, trimmed and supply at every corner. Its failures, each
+listed in signoff/pending with its figures; none is fixed yet:
+
+- **trim at fast_hot, -15.57%.** A refresh cannot move bn2 down far enough (Hold, above).
+- **trimmed at ss 0 C, -20.1% (1.0 V) and -13.6% (1.32 V) with code 6.** The same code gives
+  100.8 ms at 27 C and 101.5 ms at 70 C. Cause not found; the suspect is the first programming
+  with code 6's higher current at ss 0 C (bn2 overshooting bn, as core_a1.sp shows at tt).
+- **'timestep too small' in two co-simulated runs:** trimmed at tt, 0 C, 1.32 V (0.324 s) and
+  supply at fast_hot (0.900 s, after the supply step). The co-simulated deck had run through at
+  slow_cold; the cause of these two is not yet traced.
+- **bias_start at slow_cold, 12.44 ms against 10 ms** (6.44 ms with the schematic core): more
+  capacitance on bn from the extraction; the start-up pull-down was sized on the schematic.
+- **stab_bias gave no figure at tt and fast_hot within 20 minutes** (its transient operating point
+  with the extracted core); 139.4 degrees at slow_cold.
+- **stab_prog 12.6 degrees and stab_guard with no unity-gain crossing at slow_cold**, where the
+  block runs gave 78.2 and 82.7 degrees: the operating point that the sign-off run settles is not
+  the block run's (stab_prog's figure matches its block run with bn1 10 mV above bn).
+
 ## Hold core layout
 
 Drawn by scripts/layout/hold_core.py; checks from `signoff run signoff/hold_core.toml`

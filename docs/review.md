@@ -19,27 +19,27 @@ extracted hold core. A row that is not closed says so, and its item stands in si
 | R5 | programming cannot both converge and hold | Mc and Chold sized together, current-output A1, wide M0 units | core_program.sp at slow_cold, first programming from 0 V | bn2 within 1 mV of bn 0.28 s into P1, -179 uV at the end of P1, -2.2 uV over its last 100 ms | closed |
 | R6 | equalising switch leaks into bn1 | two stacked hv switches | core_sequence.sp: bn1 - bn2 in hold | tt -6.7 uV, slow_cold -6.6 uV, fast_hot -32.6 uV | closed |
 | R7 | level shifters cannot flip at VDDL's floor | current-limited shifter | level_up_floor.sp; crossings | floor 0.24 / 0.30 / 0.16 V (tt / slow_cold / fast_hot) and 0.34 V at ss 0 C 1.32 V, against VDDL 0.45 to 0.59 V; the POR asserts under the floor at slow_cold and at that crossing | open for the POR's assert level (por_assert_slow_cold) |
-| R8 | trim residual budget | T(16) near 102 ms; other errors within 0.3% | `trim` at every corner and its 10 mismatch samples in CI | before CI: slow_cold 0.987% (`signoff sim ... trim --corner slow_cold`, co-simulated, schematic hold core) | CI |
-| R9 | trimmed period budget | rhigh share in every unit | resistor_unit.sp at 0, 27, 70 C; `trimmed` at 12 supply and temperature points in CI | unit 98.04 / 98.02 / 98.13 kOhm (typ); trimmed: CI | CI |
+| R8 | trim residual budget | T(16) near 102 ms; other errors within 0.3% | `trim` at every corner and its 10 mismatch samples in CI | CI run of commit 09b2c38: tt +0.713%, slow_cold +0.823%, fast_hot -15.57%; 10 mismatch samples at tt -1.006% to +0.868% | open at fast_hot (trim_residual): a refresh cannot move bn2 down far enough |
+| R9 | trimmed period budget | rhigh share in every unit | resistor_unit.sp at 0, 27, 70 C; `trimmed` at 12 supply and temperature points in CI | unit 98.04 / 98.02 / 98.13 kOhm (typ); CI run of commit 09b2c38: nine points within -1.45% to +1.69%, slow_cold at 0 C -20.1% (1.0 V) and -13.6% (1.32 V), tt at 0 C 1.32 V stopped ('timestep too small') | open (trimmed_period) |
 | R10 | offsets as changes over supply | each offset budgeted as its change from 1.0 to 1.32 V | core_sequence.sp at 1.0, 1.2, 1.32 V (earlier netlist); crossings (stab_bias.sp at code 31) | earlier netlist, tt: A0 0.25 mV change, A1 0.06 mV; ff 70 C: A0 3.28 mV at 1.32 V and 4.19 mV at 1.0 V, a change of 0.91 mV against 0.3 mV | open at ff (a0_offset_change_crossing) |
-| R11 | hold power shares | sequencer's VDDL current measured first | sequencer_leak.sp; hold_offset.sp (hold core's VDD current); `whole.power_nw` in CI | sequencer 3.29 nA at VDDL 0.53 V, tt (3.95 nW); hold core 322 pA (0.39 nW); co-simulated deck at tt 2.16 nW with no logic leakage | whole: CI |
+| R11 | hold power shares | sequencer's VDDL current measured first | sequencer_leak.sp; hold_offset.sp (hold core's VDD current); `whole.power_nw` in CI | sequencer 3.29 nA at VDDL 0.53 V, tt (3.95 nW); hold core 322 pA (0.39 nW); `whole` at tt in the CI run of commit 09b2c38: 5.42 nW | met |
 | R12 | droop budget missed the 240 s row | 5 aA per pF | hold_droop.sp at fast_hot and tt 70 C | 3.08 mV in 240 s at fast_hot (budget 1.2 mV), 0.41 mV at tt 70 C; the model's rows are not built | open (drift_240s, model) |
 | S1 | Mc's capacitance steps bn2 at P2 | none yet | core_sequence.sp at three corners | after P2: -419.7 / -670.2 / +15.6 uV (tt / slow_cold / fast_hot) against 30 uV; first programming and refresh agree within 12 uV | open (program_residue, refresh_residue) |
-| S2 | EN released near a clock edge | EN enters the POR | en_release (model/enable.py) in CI at every corner | earlier run at tt: READY 0.7895 s after the release, first period 102.863 ms | CI |
+| S2 | EN released near a clock edge | EN enters the POR | en_release (model/enable.py) in CI at every corner | CI run of commit 09b2c38: READY 0.787 / 0.765 / 0.642 s after the release, first period 102.70 / 98.75 / 82.83 ms (tt / slow_cold / fast_hot) | closed |
 | S3 | short REFRESH lost, long one repeats | catch flip-flop cleared in P0, synchroniser | sequencer_tb.sv; sequencer_pulse.sp at slow_cold, VDDL 0.45 V | 8105 edges, 0 failures; 50 ns caught, 20 ns not (100 ns stated) | closed |
 | S4 | drift row blind to the guard's random offset | droop bench forces the 3-sigma offset both ways | hold_droop.sp | guard offset 0.72 mV at 3 sigma (hold_offset.sp, 30 seeds) forced both ways, worse kept: 1.54 mV in 120 s at fast_hot | bench built; the model row is open |
 | S5 | offset of A1 and the mirror unbudgeted | 1.3 mV at 3 sigma | hold_offset.sp, 30 seeds at tt | 1.01 mV at 3 sigma (A1 0.83 mV, mirror 0.54 mV) | met on the schematic; not a signoff row (offset_mismatch) |
 | L1 | whole-macro transient too slow and fragile | co-simulated long benches, fewer sequencer cells, `make speed` | `make speed`; runs of docs/notes/simulation.md | `make speed`: co-simulated deck 225 / 262 / 219 CPU-s per simulated second (tt / slow_cold / fast_hot, goal 100); `whole` 2,886 / 2,734 / 3,179 (goal 500); whole with gear of order 2 stops at the POR decision at slow_cold | open (ci_time) |
-| L2 | hold power over its limit | three attempts: fewer cells, fewer flip-flops, lower VDDL | sequencer_leak.sp per attempt; `whole.power_nw` in CI | 4.7 nA (landed, 0.60 V), 3.58 nA (17 flip-flops, 0.60 V), 3.29 nA (0.53 V) at tt | whole: CI |
-| L3 | trim, trimmed, supply never ran | co-simulated sequencer, limits from measured times | the three benches at every corner in CI | trim at slow_cold ran to its end in 9.1 minutes before CI | CI |
+| L2 | hold power over its limit | three attempts: fewer cells, fewer flip-flops, lower VDDL | sequencer_leak.sp per attempt; `whole.power_nw` in CI | 4.7 nA (landed, 0.60 V), 3.58 nA (17 flip-flops, 0.60 V), 3.29 nA (0.53 V) at tt; the whole macro 5.42 nW at tt (CI run of commit 09b2c38) | met |
+| L3 | trim, trimmed, supply never ran | co-simulated sequencer, limits from measured times | the three benches at every corner in CI | all ran to their end in the CI run of commit 09b2c38 but trimmed at tt 0 C 1.32 V and supply at fast_hot ('timestep too small'); see R8, R9; supply_change tt -0.031%, slow_cold +0.274% | open (trim_residual, trimmed_period, supply_change) |
 | L4 | POR can release below the floor | detector widened for tap 3; floor replicas in the bench | por_powerup.sp, por_threshold.sp at three corners and the crossings | see R1 and R7 | open (por_release_fast_hot, por_assert_slow_cold) |
 | L5 | hold droop over budget at 70 C | Mc 0.15/500 um, Chold 64 pF, guard pair and mirrors larger | hold_droop.sp at fast_hot and tt 70 C with its two known cases | 1.54 / 3.08 mV in 120 / 240 s at fast_hot; no leak reads 0.002 mV; the 3.5 POhm case reads its own charge within 1.1% | 120 s within 5% of the period; 240 s open (drift_240s) |
 | L6 | offsets referred to bn2 | one pair for A1 and A2, larger units | hold_offset.sp, 30 seeds; core_sequence.sp | 1.01 mV at 3 sigma; residues as S1 | offset met; residues open |
 | L7 | comparator offset and reference cascode | larger pairs and mirrors; unit-built ramp sources | comp_hi / comp_lo rows in CI (30 samples); oscillator_period.sp | before CI: 1.91 and 2.56 mV at 3 sigma; tc spread 0.038 ms over the corners and 0.26 ms over the crossings (docs/notes/crossings.md) | rows in CI |
-| L8 | EN release not shown | en_release bench | as S2 | as S2 | CI |
+| L8 | EN release not shown | en_release bench | as S2 | as S2 | closed |
 | L9 | guard loop rings at each falling edge | stab_guard; edge charge into the droop figure | stab_guard.sp at three corners; hold_edges.sp at fast_hot | phase margin 82.7 / 82.7 / 82.8 degrees; bn1 - bn2 swings +510 / -169 uV at an edge and moves 0.123 aC a period onto bn2 (0.005 mV in 240 s); the coupling path is not cut | margin shown; the swing stays |
 | L10 | `whole` cannot resolve droop | droop only from the droop bench | hold_droop.sp (abstol, chgtol, gmin 1e-18); `whole` prints no droop figure | as L5 | closed |
-| P1 | hold-power shares cannot hold | flip-flop measured first (sequencer_cells.sp: 150 pA each at 0.53 V, tt), three attempts | as L2 | the sequencer is still about twice its 2.0 nW share | whole: CI |
+| P1 | hold-power shares cannot hold | flip-flop measured first (sequencer_cells.sp: 150 pA each at 0.53 V, tt), three attempts | as L2 | the sequencer is still about twice its 2.0 nW share; the macro meets 6 nW (5.42 nW, CI run of commit 09b2c38) | met |
 | P2 | short droop run cannot resolve the drift row | full 120 s and 240 s at 70 C, 1e-18 tolerances, two known cases | hold_droop.sp | as L5; the 100 aA case reads 0.24 mV, not 1.2 mV, because bn2 sits at 0.23 V on 66 pF (docs/notes/hold.md) | bench built |
 | P3 | speed goal did not close CI's budget | co-simulated long benches; goals of `make speed` | `make speed`; docs/notes/simulation.md | goals missed (see L1); 7.8 core-hours estimated | open (ci_time) |
 | P4 | the order forced rework | block benches settled first, then speed, CI, crossings, drawing | docs/design-notes.md, docs/notes/ | the hold core was resized on block benches before it was drawn; speed was measured on the resized netlist | followed |

@@ -76,8 +76,9 @@ the whole 1.3 s the co-simulated deck runs at 211 CPU-s per simulated second at 
 CPU-s, batch): the first 0.3 s, with the power-up, cost more than a hold period. `whole` with gear
 of order 2 would be several times faster but stops (above, and at 0.092 s at slow_cold and 0.012 s
 at fast_hot with breakpoints every 20 us over the first 5 ms: build/work runs of this note,
-schematic), so it keeps backward Euler. `whole` now ends its transient once its eleventh clock
-edge is in (checked at 0.95 s and every 0.1 s after), which spares the last 0.35 s at fast_hot.
+schematic), so it keeps backward Euler. A `whole` deck that ends once its eleventh clock edge is in
+(stop and resume at checkpoints from 0.95 s) would spare the last 0.35 s at fast_hot; it ran in a
+scratch configuration with a pulse source but not yet on the macro, so `whole` keeps its 1.3 s.
 
 ## Run times of the whole-macro benches
 
@@ -132,3 +133,13 @@ Proposed `minutes` limits, measured wall time with about 1.5 times margin where 
 measured: trim 15 (9.1 measured at slow_cold). The others are estimates until measured: trimmed
 15, supply 15, en_release 15; `whole` with the landed deck 110 (74 measured at fast_hot on the
 earlier netlist), 20 once a deck at the 500 goal exists.
+
+## The CI run of commit 09b2c38
+
+A clean clone with an empty HOME, `.ci/run`: 88 minutes on the 8 cores, the sleep_timer spec
+group 5,224 s of it. Signoff queues the runs row by row, so `whole` at slow_cold and fast_hot
+started about 26 minutes in, behind trim, trimmed and supply, and fast_hot (about 61 minutes)
+ended last. Every whole-macro bench ran at every corner; two co-simulated runs stopped with
+'timestep too small' (trimmed at tt, 0 C, 1.32 V at 0.324 s; supply at fast_hot at 0.900 s) and
+stab_bias at tt and fast_hot did not finish within its 20 minutes. Figures: README and
+signoff/pending.
