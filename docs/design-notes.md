@@ -319,8 +319,9 @@ listed in signoff/pending with its figures; none is fixed yet:
 
 - **trim at fast_hot, -15.57%.** A refresh cannot move bn2 down far enough (Hold, above).
 - **trimmed at ss 0 C, -20.1% (1.0 V) and -13.6% (1.32 V) with code 6.** The same code gives
-  100.8 ms at 27 C and 101.5 ms at 70 C. Cause not found; the suspect is the first programming
-  with code 6's higher current at ss 0 C (bn2 overshooting bn, as core_a1.sp shows at tt).
+  100.8 ms at 27 C and 101.5 ms at 70 C. Cause not found. Not the first programming: a copy of
+  core_program.sp at slow_cold with code 6 (schematic hold core, a scratch run) ends P1 with bn2
+  215 uV under bn, 2.2 uV of change over its last 100 ms and no overshoot, as with code 16.
 - **'timestep too small' in two co-simulated runs:** trimmed at tt, 0 C, 1.32 V (0.324 s) and
   supply at fast_hot (0.900 s, after the supply step). The co-simulated deck had run through at
   slow_cold; the cause of these two is not yet traced.
