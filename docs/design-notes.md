@@ -321,7 +321,12 @@ listed in signoff/pending with its figures; none is fixed yet:
 - **trimmed at ss 0 C, -20.1% (1.0 V) and -13.6% (1.32 V) with code 6.** The same code gives
   100.8 ms at 27 C and 101.5 ms at 70 C. Cause not found. Not the first programming: a copy of
   core_program.sp at slow_cold with code 6 (schematic hold core, a scratch run) ends P1 with bn2
-  215 uV under bn, 2.2 uV of change over its last 100 ms and no overshoot, as with code 16.
+  215 uV under bn, 2.2 uV of change over its last 100 ms and no overshoot, as with code 16. The
+  co-simulated deck at slow_cold with code 6 (schematic hold core, a scratch copy of
+  benches/cosim/macro.sp) gives the same 79.86 ms in hold, READY at 0.618 s, and clock edges
+  every 38.7 ms already in P1: the live current from the bias loop is about 25% high there, so the
+  bias loop at code 6, ss 0 C, 1.0 V (start-up pull-down, A0's headroom, the trim switches) is
+  where to look next, not the hold.
 - **'timestep too small' in two co-simulated runs:** trimmed at tt, 0 C, 1.32 V (0.324 s) and
   supply at fast_hot (0.900 s, after the supply step). The co-simulated deck had run through at
   slow_cold; the cause of these two is not yet traced.
