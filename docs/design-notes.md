@@ -323,9 +323,9 @@ listed in signoff/pending with its figures; none is fixed yet:
   core_program.sp at slow_cold with code 6 (schematic hold core, a scratch run) ends P1 with bn2
   215 uV under bn, 2.2 uV of change over its last 100 ms and no overshoot, as with code 16. The
   co-simulated deck at slow_cold with code 6 (schematic hold core, a scratch copy of
-  benches/cosim/macro.sp) gives the same 79.86 ms in hold, READY at 0.618 s, and clock edges
-  every 38.7 ms already in P1: the live current from the bias loop is about 25% high there, so the
-  bias loop at code 6, ss 0 C, 1.0 V (start-up pull-down, A0's headroom, the trim switches) is
+  benches/cosim/macro.sp) gives the same 79.86 ms in hold, READY at 0.618 s, and comparator
+  trips every 38.7 ms already in P1 (a trip each half period, so a period near 77 ms): the live
+  current from the bias loop is about 25% high there, so the bias loop at code 6, ss 0 C, 1.0 V (start-up pull-down, A0's headroom, the trim switches) is
   where to look next, not the hold.
 - **'timestep too small' in two co-simulated runs:** trimmed at tt, 0 C, 1.32 V (0.324 s) and
   supply at fast_hot (0.900 s, after the supply step). The co-simulated deck had run through at
