@@ -62,8 +62,12 @@ rdc0 bn2 bdc {phase > 0.5 ? 1e30 : 1e7} ac={phase > 0.5 ? 1e30 : 1e9}
 .control
 set fail = 0
 * the operating point of the bias loop: Newton and its stepping fall into the loop's zero-current
-* state, so a 50 ms transient from zero at the full supply stands in for them (as in stab_bias.sp)
-optran 1 1 1 10u 50m 0
+* state, so a transient from zero at the full supply stands in for them (as in stab_bias.sp). Its
+* end point is the operating point: 50 ms left the amplifier's slow nodes unsettled at slow_cold
+* under method=gear (as in stab_prog.sp; no unity-gain crossing), 120 ms settles them (82.7
+* degrees, the guard offset -3.1 uV), and 200 ms ended the P4a point's transient in 'timestep too
+* small' there
+optran 1 1 1 10u 120m 0
 op
 * bn2 from bn, not from the P1 point's own bn2: that hangs on femtoamps there and came out at
 * 0.12 V at tt, which starved the pair (A1's offset, 0.1 mV, does not matter to this loop)

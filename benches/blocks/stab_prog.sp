@@ -60,8 +60,11 @@ rpin bn1 pin 10Meg ac=1e18
 .control
 set fail = 0
 * the operating point of the bias loop: Newton and its stepping fall into the loop's zero-current
-* state, so a 50 ms transient from zero at the full supply stands in for them (as in stab_bias.sp)
-optran 1 1 1 10u 50m 0
+* state, so a transient from zero at the full supply stands in for them (as in stab_bias.sp). Its
+* end point is the operating point, so it must be settled: after 50 ms, A1's diodes x1 and x2 were
+* still 86 mV apart at slow_cold under method=gear (0.30 and 0.22 V against 0.41 V), and the loop
+* linearised there gave 12.6 degrees; 200 ms settles them (78.2 degrees, docs/notes/hold.md)
+optran 1 1 1 10u 200m 0
 * a first point finds bn; the second holds bn1 vmc above it
 op
 let x = v(bn)
@@ -74,6 +77,10 @@ let x = v(bn1) - v(bn2)
 set b1 = "$&x"
 let x = i(vpin)
 set ip = "$&x"
+* settled: in P1 MN1 and MN2 are both diodes carrying half the tail, so x1 sits at x2 within the
+* fraction of a picoamp that flows into the pin; 5 mV apart is a point still moving
+let x = v(xamp.x1) - v(xamp.x2)
+set dx = "$&x"
 alter vpr acmag = 1
 ac dec 40 1m 100k
 set pu = $curplot
@@ -103,12 +110,13 @@ let gain_1mhz_db = 20 * log10(g0)
 let bn2_minus_bn_uv = $a1 * 1e6
 let bn1_minus_bn2_mv = $b1 * 1e3
 let a1_out_pa = -$ip * 1e12
-if abs(bn2_minus_bn_uv) > 100 or abs(bn1_minus_bn2_mv - vmc * 1e3) > 0.1
+let x1_minus_x2_mv = $dx * 1e3
+if abs(bn2_minus_bn_uv) > 100 or abs(bn1_minus_bn2_mv - vmc * 1e3) > 0.1 or abs(x1_minus_x2_mv) > 5
   set fail = 1
 end
 * no figure from a run that failed: a missing figure fails its row
 if $fail = 0
-  print pm_deg ugf_hz gain_1mhz_db bn2_minus_bn_uv bn1_minus_bn2_mv a1_out_pa
+  print pm_deg ugf_hz gain_1mhz_db bn2_minus_bn_uv bn1_minus_bn2_mv a1_out_pa x1_minus_x2_mv
 end
 echo "fail = $fail"
 .endc

@@ -143,11 +143,15 @@ the guard instead of to bn, which removes the step only when bn1 is near bn2, so
 cycle in which A1 drives bn1 towards bn2 within a few mV; and a smaller systematic A1 offset (the
 drains of MN1 and MN3, MN2 and MN4, MQ1 and MQ2 at matching voltages).
 
-**Open: the programming loop's margin at slow_cold depends on bn1 - bn2.** stab_prog.sp at
-slow_cold gives 78.2 degrees with bn1 pinned 1 mV above bn, 12.5 degrees at 10 mV and -33 degrees
-at 267 mV (the end of P1), with a second low pole near 0.05 Hz; at tt and fast_hot the margin stays
-at 79 to 83 degrees from 1 to 140 mV. The transients at slow_cold (first programming and refresh)
-settle without overshoot. Not yet explained.
+**The programming loop's margin at slow_cold seemed to depend on bn1 - bn2; it was the bench.**
+stab_prog.sp at slow_cold gave 78.2 degrees with bn1 pinned 1 mV above bn, 12.5 degrees at 10 mV
+and -33 degrees at 267 mV, and sign-off's run (method=gear) gave 12.6 degrees at 1 mV; stab_guard
+found no unity-gain crossing there. Cause: the operating point is the end of a 50 ms transient
+from zero (optran), and at slow_cold A1's slow inner nodes had not settled (x1 and x2, together in
+P1, were 86 mV apart), so the loop was linearised off its point. Fix: 200 ms for stab_prog (76.8 to
+78.2 degrees at 1, 10 and 267 mV; the run now fails if x1 and x2 lie over 5 mV apart) and 120 ms
+for stab_guard (82.7 degrees; 200 ms ended its P4a transient in 'timestep too small'), with their
+minutes raised to 15 and 12 (docs/notes/hold.md).
 
 **Open: core_a1.sp overshoots by 23.5 mV at tt.** With bn an ideal source from t = 0, bn2 passes
 bn while x2 is still lifting MN2's and MN4's 16200 um2 of gate on the 294 pA tail, and ends P1 at

@@ -73,27 +73,26 @@ is the loop near its final equilibrium.
 | loop gain at 1 mHz, dB | 60.7 | 65.7 | 64.9 |
 | A1's output current into the bn1 pin, pA | 0.38 | 0.60 | -0.31 |
 
-The margin depends on bn1 - bn2 at slow_cold. At the end of P1, bn1 still sits well above bn2
-(138 mV tt, 266 mV slow_cold, 7 mV fast_hot, core_program.sp and core_sequence.sp below). The same
-bench with `--param vmc=V`:
+At the end of P1, bn1 still sits well above bn2 (138 mV tt, 266 mV slow_cold, 7 mV fast_hot,
+core_program.sp and core_sequence.sp below). The same bench with `--param vmc=V` (schematic; the
+bench's operating point from a 200 ms transient, see below):
 
 | corner | vmc | phase margin, degrees | unity-gain frequency, Hz |
 |---|---|---|---|
 | tt | 3, 10, 30, 100, 140 mV | 82.5, 82.5, 82.4, 81.5, 79.4 | 5.01 to 5.12 |
-| slow_cold | 10 mV | 12.5 | 0.43 |
-| slow_cold | 267 mV (a copy of the bench's deck, vmc set) | -33.0 | 0.42 |
+| slow_cold | 10 mV | 78.1 | 5.58 |
+| slow_cold | 267 mV | 76.8 | 5.44 |
 | fast_hot | 7 mV | 79.0 | 5.82 |
 
-At slow_cold and 10 mV or more the response falls at 40 dB a decade from about 0.05 Hz, so the
-loop gain has a second low pole there that the 1 mV point does not show. The transient of the
-first programming at slow_cold (core_program.sp) shows no ringing: bn2 stays within 0.02 mV of
--0.19 mV from bn over the last 150 ms of P1 while bn1 falls from 315 to 266 mV. In the refresh
-of core_sequence.sp at slow_cold (a copy of its deck that writes the waveform), bn1 swings from
-420 mV below bn2 to 318 mV above it in the first 90 ms of P1, and bn2 recovers from -1.6 mV to
--0.19 mV without overshoot, with about 12 uV of scatter between 20 ms samples and no growth. The
-point at 10 mV and more is not an equilibrium (the pin carries Mc's tunnelling current, which in
-P1 comes from Mc's own capacitance as bn1 relaxes), so the small-signal margin there may not
-describe the loop. This case is open (see the design notes).
+The bench's operating point is the end of a transient from zero (ngspice's optran), since Newton
+and its stepping fall into the bias loop's zero-current state. A 50 ms transient did not settle
+A1's slow inner nodes at slow_cold: linearised there, the loop showed 12.5 degrees at vmc = 10 mV,
+-33 degrees at 267 mV, and 12.6 degrees at 1 mV under sign-off's method=gear (CI run of commit
+09b2c38), with x1 and x2, which must sit together in P1, 86 mV apart. With 200 ms they sit within
+0.1 uV and the margin is 76.8 to 78.2 degrees at every vmc; the bench now fails a run whose x1 and
+x2 lie more than 5 mV apart (x1_minus_x2_mv). Sign-off's own runs of the bench (`signoff sim
+signoff/sleep_timer.toml stab_prog --corner C`, method=gear, schematic cells): 82.6 degrees at tt,
+78.2 at slow_cold, 79.8 at fast_hot.
 
 ### Guard loop (stab_guard.sp)
 
@@ -106,6 +105,12 @@ held at bn through 10 MOhm for the operating point and 1 GOhm in AC.
 | unity-gain frequency, Hz | 198.6 | 165.9 | 196.9 |
 | loop gain at 1 mHz, dB | 78.1 | 78.1 | 79.3 |
 | systematic guard offset bn1 - bn2, uV | -3.1 | -8.0 | -15.3 |
+
+Its operating point is also the end of a transient from zero. At slow_cold under sign-off's
+method=gear, 50 ms left it unsettled and the run found no unity-gain crossing (CI run of commit
+09b2c38), and 200 ms ended the P4a transient in 'timestep too small'; 120 ms settles it. Sign-off's
+own runs with 120 ms (`signoff sim signoff/sleep_timer.toml stab_guard --corner C`, schematic
+cells): 82.7 degrees at tt, 82.7 at slow_cold (guard offset -3.1 uV), 82.8 at fast_hot.
 
 ### Offset referred to bn2 (hold_offset.sp)
 
