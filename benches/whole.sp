@@ -22,7 +22,31 @@ xdut VDD 0 EN REFRESH TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 CLK READY sleep_timer
 .tran 10u 1.3 0 1m
 
 .control
-run
+* THE RUN ENDS ONCE THE ELEVENTH EDGE IS IN: checked at 0.95 s and every 0.1 s after, else to
+* 1.3 s. The hold figures need edges 9 to 11, which come near 0.9 s at fast_hot and near 1.28 s at
+* slow_cold; a whole-macro second costs about an hour of CPU (docs/notes/simulation.md).
+let t_check = 0.95
+let in_hold = 0
+while t_check < 1.3
+  delete all
+  stop when time > $&t_check
+  if t_check = 0.95
+    run
+  else
+    resume
+  end
+  let t_edge11_check = -1
+  meas tran t_edge11_check when v(CLK)=0.5 rise=11
+  if t_edge11_check > 0
+    let in_hold = 1
+    break
+  end
+  let t_check = t_check + 0.1
+end
+if in_hold = 0
+  delete all
+  resume
+end
 meas tran vsupply find v(VDD) at=0.1
 let half = vsupply / 2
 * first programming: P1 at edges 1 to 5, P2 6, P3 7, P4a 8 (READY), hold from edge 9

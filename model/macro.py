@@ -173,11 +173,15 @@ class Macro:
         self.top = ngspice.ROOT / "cells" / "sleep_timer.spice"
         self.runs = 0
 
+    def deck(self, code, temp=None, vdd=None, enable=None):
+        """The text of the run that start() would simulate."""
+        return macro_deck(code, self.header, self.netlist, self.top, temp, vdd, enable=enable)
+
     def start(self, code, temp=None, vdd=None, enable=None):
         if not COSIM_VVP.exists():
             raise MacroError(f"{COSIM_VVP} is missing: run make first")
         self.runs += 1
-        deck = macro_deck(code, self.header, self.netlist, self.top, temp, vdd, enable=enable)
+        deck = self.deck(code, temp, vdd, enable)
         session = Session(deck, self.folder, name=f"run{self.runs}_code{code}")
         return Run(session, self.vdd if vdd is None else vdd, code)
 

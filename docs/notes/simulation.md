@@ -110,7 +110,7 @@ What CI would spend on these benches at the present rates (CPU seconds; one thre
 | total | | | about 28,000 (7.8 core-hours) | against a budget of 3 core-hours |
 
 Where the time goes: `whole` 40%, trim 25%, trimmed 23%, the other two 11%. Ways to cut it
-without easing a limit, none applied yet:
+without easing a limit (items 2 and 5 applied):
 
 1. A `whole` deck at 500 CPU-s per simulated second or less (goal of `make speed`): 11,330 to
    about 2,000 CPU-s. It needs a way across the POR decision at slow_cold with gear of order 2;
@@ -119,12 +119,20 @@ without easing a limit, none applied yet:
    thing to try, checked against one tight run.
 2. trimmed repeats, for each of the 4 supply and temperature points of a corner, the same trim at
    27 C, 1.2 V (1.3 s simulated): finding the code once per corner saves 9 of 12 such runs,
-   about 2,450 CPU-s. This is a change to model/trim.py's flow (not its law).
+   about 2,450 CPU-s. Applied: model/memo.py keeps the mid-code period under the exact text of
+   the deck that measured it (comments dropped, the compiled sequencer's bytes added), in
+   build/memo/trim, with a lock per deck; the trim bench leaves it there and the trimmed runs of
+   the same process corner read it (tests/test_memo.py). The law and the code chosen are as
+   before.
 3. The co-simulated benches at their goal of 100 CPU-s per simulated second would halve trim,
    trimmed, supply and en_release: about 14,300 to 7,150 CPU-s after item 2.
 4. model/macro.py stops the run every 0.1 s and counts edges afterwards, so each measured period
    overshoots its edge by 0.05 s on average, and each resume starts the integration again.
    Running to just past the predicted edge (the previous period known) saves a few percent.
+
+5. `whole` ends once its eleventh rising clock edge is in (checked at 0.95 s and every 0.1 s
+   after), instead of running to 1.3 s at every corner: edge 11 comes near 0.9 s at fast_hot
+   and 1.0 s at tt, so about a quarter of those two runs goes.
 
 With items 1 to 3, about 9,200 CPU-s (2.5 core-hours); without item 1 or item 3 the budget is
 not met.
