@@ -50,7 +50,7 @@ docs/review.md, names the run behind each review finding.
 | offset at bn2, A1 with the mirror, 3 sigma | 1.01 mV | 1.3 mV | hold_offset.sp, 30 seeds at tt (docs/notes/hold.md) |
 | droop of bn2 in 120 / 240 s, fast_hot, guard offset 3 sigma | 1.54 / 3.08 mV | 240 s: 1.2 mV budget | hold_droop.sp (docs/notes/hold.md) |
 | programming and guard loops, phase margin, tt / slow_cold / fast_hot | 82.6 / 12.6 / 79.8 and 82.7 / none / 82.8 degrees (missed at slow_cold) | 45 | stab_prog, stab_guard in the CI run of commit 09b2c38 (the core's schematic cells); block runs gave 78.2 and 82.7 at slow_cold (docs/notes/hold.md) |
-| bias loop phase margin and start-up, tt / slow_cold / fast_hot | none / 139.4 / none degrees; 0.350 / 12.44 / 0.020 ms (missed) | 45 degrees, 10 ms | stab_bias, bias_start in the CI run of commit 09b2c38 (extracted hold core); with the schematic core 137.6 / 140.3 / 139.4 degrees and 0.17 / 6.44 / 0.020 ms (docs/notes/bias.md) |
+| bias loop phase margin and start-up, tt / slow_cold / fast_hot | 136.8 / 140.4 / 136.7 degrees; 0.177 / 5.83 / 0.020 ms | 45 degrees, 10 ms | `signoff sim signoff/sleep_timer.toml stab_bias` and `bias_start` at each corner (extracted hold core, divider 4/5); the CI run of 09b2c38 gave none / 139.4 / none degrees and 12.44 ms at slow_cold (docs/notes/bias.md) |
 | comparator random offset, hi / lo, 3 sigma | 1.97 / 2.13 mV | 3 mV | comp_hi, comp_lo in the CI run of commit 09b2c38, 30 samples at tt |
 | programming residue after P2, tt / slow_cold / fast_hot | -378.7 / -735.4 / +256.8 uV (missed) | 30 uV (project rows) | `program` in the CI run of commit 09b2c38 (extracted hold core); schematic: -419.7 / -670.2 / +15.6 uV |
 | trimmed period error at 12 supply and temperature points | -1.45% to +1.69% at nine; ss 0 C -20.1% and -13.6%; one run stopped (missed) | 4% | `trimmed` in the CI run of commit 09b2c38 |

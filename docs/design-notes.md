@@ -182,6 +182,31 @@ fail, and ngspice's transient fallback (10 us by default) ends on the off state,
 the resistor models' internal nodes start at zero. stab_bias lets the fallback run for 50 ms from
 zero at the full supply (optran), which reaches the working point at every corner.
 
+**The code-6 period error at ss 0 C is not the bias loop.** trimmed at slow_cold (0 C) gave -20.1%
+and -13.6% with code 6. bias_code.sp (new block bench, schematic) puts the live current within
+-0.83 to -0.88% of Vr/R(k) at codes 0, 6, 16 and 31 at ss 0 C, 1.0 and 1.32 V (A0's offset; the
+start-up off), and a co-simulated run at slow_cold (scratch copy of macro.sp, schematic core) has
+the same bn as the block bench at codes 6 and 16. Its ramp turns at 343 mV in place of t2
+(249 mV) at code 6: comparator_lo's tail boost drags the t2 tap up by 80 mV through the pair's
+bootstrapped gate before it trips (77.8 ms against 95.3 ms from the law and the code-16 period).
+Not fixed here: it is comparator_lo's (docs/notes/bias.md, signoff/pending).
+
+**bias_start missed 10 ms at slow_cold with the extracted hold core (12.44 ms).** Not the
+start-up: bn is up within 0.1 ms of the enable. The current follows t7 while the divider (3 pA at
+ss 0 C) recovers from a kick on t5: the extraction couples bn to t5 with 54 fF, so the wake's
+300 mV step on bn lifts t5 by 85 mV. Without that capacitor (diagnostic copy of the extraction)
+the wake took 6.68 ms and power-up 10.04 ms. Fix: divider units 4/5 in place of 4/10, twice the
+current on half the gate area: 5.83 ms at slow_cold (`signoff sim` bias_start), 0.18 and 0.020 ms
+at tt and fast_hot (block bench with the extracted netlist). The planted fault
+startup_sense_on_bn on a scratch copy gives 18.09 ms: caught. Open: the t5 route in the hold
+core's layout.
+
+**stab_bias gave no figure in 20 minutes at tt and fast_hot with the extracted core.** Cause: the
+Gear method that sign-off sets for every deck; the 50 ms optran ran past 8 minutes at tt where
+trap takes about a minute (block run with the extracted netlist). Fix: method=trap in the bench's
+options; the operating point is the same optran's. signoff sim: 136.8 / 140.4 / 136.7 degrees at
+tt / slow_cold / fast_hot.
+
 ## Oscillator
 
 The ramp, comparator and latch notes, each with cause and fix, are in docs/notes/oscillator.md;
