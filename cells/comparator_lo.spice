@@ -2,12 +2,14 @@
 
 * INPUT STAGE
 * out is high while the ramp is below t2; the ramp is on the mirror-output side, so o1 sits near VSS and the
-* second stage is off while the ramp is above t2. n-wells of the pair tied to their common source, which also
-* keeps the t2 side's gate capacitance bootstrapped while it carries the tail.
+* second stage is off while the ramp is above t2. The pair's n-wells are on VDD, not on the tail: with the wells
+* on the tail, the t2 side's gate capacitance (channel and well) rode on the tail, so the tail's rise under the
+* boost carried the tap with it, 76 to 79 mV before the trip at ss 0 C, more than the divider's picoamps can
+* hold (comparator_taps.sp); on VDD that capacitance holds the tap instead.
 XMT_0 tail ib VDD VDD sg13_hv_pmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; two PMOS units of cbias_hi: idle tail Iosc/4, so the mirror gate follows the boost (one unit tripped 6 ms early at ss 0 C 1.32 V)
 XMT_1 tail ib VDD VDD sg13_hv_pmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XM1 g inn tail tail sg13_hv_pmos w=3u l=40u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u ; pair, 120 um2: 0.41 mV sigma per device (delvto 4.5 mV*um)
-XM2 o1 inp tail tail sg13_hv_pmos w=3u l=40u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u ; pair
+XM1 g inn tail VDD sg13_hv_pmos w=3u l=40u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u ; pair, 120 um2: 0.41 mV sigma per device (delvto 4.5 mV*um); well on VDD so the tail's step does not reach t2
+XM2 o1 inp tail VDD sg13_hv_pmos w=3u l=40u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u ; pair, well on VDD as XM1 so the body effect matches
 XM3 g g VSS VSS sg13_hv_nmos w=2u l=120u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; mirror, 240 um2: 0.45 mV sigma per device (delvto 7 mV*um)
 XM4 o1 g VSS VSS sg13_hv_nmos w=2u l=120u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; mirror output
 

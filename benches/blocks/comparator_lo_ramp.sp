@@ -56,7 +56,9 @@ Cout out 0 5f
 .csparam vdd={vdd}
 .csparam vth={vth}
 .csparam vbot={vbot}
-.tran 10u {t5} 0 100u uic
+* steps of at most 50 us, as in the oscillator's benches: with 100 us one step spanned the trip at slow_cold and
+* the run stopped with 'timestep too small' at the bottom of the fast pass (docs/notes/oscillator.md)
+.tran 10u {t5} 0 50u uic
 
 .control
 set num_threads=1

@@ -244,7 +244,17 @@ in short (all schematic simulations, block benches named there):
   trip; model switches, rshunt, KLU and itl4 did not help. Settled: maxstep 50 us, chgtol 1e-16,
   trtol default, checked against a tight run (0.003%). Points per crossing 1262 to 1454 before,
   527 to 557 after; 89 before, 63 to 66 CPU-s per simulated second after.
-- Open: tc is 0.92 ms a period (turnaround charge of the longer cascodes), trimmed; t6 carries
+- **comparator_lo dragged t2 up by 76 to 86 mV before it tripped at ss 0 C; the period was 19%
+  short.** Cause: the pair's n-wells on the tail, so the t2 side's gate capacitance rode on the
+  tail as the boost raised it, and the divider's picoamps could not hold the tap; the drag fed the
+  boost (regenerative). Tried first in the macro: a divider of twice the current, still 344 mV.
+  Fix: the wells on VDD. comparator_taps.sp and oscillator_taps.sp at slow_cold, codes 6 and 16
+  (Iosc 140 and 113 pA), schematic: drag 78.9 / 76.1 mV to 0.00 mV, trip 84 mV early to 1.3 to
+  1.6 mV past t2, periods 79.19 / 98.13 ms to 97.54 / 121.08 ms. tc falls from 0.920 to 0.498 ms
+  at tt (oscillator_period.sp; 0.524 and 0.491 at slow_cold and fast_hot). comparator_lo_ramp.sp
+  now steps at most 50 us (with 100 us the new cell stopped at slow_cold); its delays are 81.5 /
+  92.8 / 88.1 us and 112.8 us at ff 70 C 1.0 V (110.3 before). docs/notes/oscillator.md.
+- Open: tc is 0.50 ms a period since the well fix (0.92 before; mostly the turnaround charge of the longer cascodes), trimmed; t6 carries
   0.47 pF of comparator_hi; the whole macro has not been run with these cells.
 
 ## Sequencer and VDDL domain

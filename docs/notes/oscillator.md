@@ -57,7 +57,7 @@ Both comparators are built the same way, mirrored for the two tap levels.
 | cell | input pair | mirror | idle tail | out high when | output |
 |---|---|---|---|---|---|
 | comparator_hi | NMOS, 4/110 um | PMOS, 2/100 um | Iosc/8 (ib = cbias_lo) | ramp (inp) above t6 (inn) | o2 through two inverters |
-| comparator_lo | PMOS, 3/40 um, wells on the tail | NMOS, 2/120 um | Iosc/4 (ib = cbias_hi) | ramp (inp) below t2 (inn) | o2 through three inverters |
+| comparator_lo | PMOS, 3/40 um, wells on VDD | NMOS, 2/120 um | Iosc/4 (ib = cbias_hi) | ramp (inp) below t2 (inn) | o2 through three inverters |
 
 ## SR latch
 
@@ -76,6 +76,10 @@ needed.
 | rst_n low | dir 1, clk 0, clk_l 0, not armed |
 
 ## Results (schematic)
+
+The comparator_lo columns and the oscillator_period.sp table below were made with the pair's
+wells on the tail; the figures with the wells on VDD are in the section 't2 dragged by
+comparator_lo's boost' further down.
 
 Benches are under benches/blocks and run with `python3 scripts/block.py BENCH --corner C`
 (`--vdd`, `--param NAME=VALUE`, `--seed N` for the mismatch libraries). Crossings are ss 0 C at
@@ -126,7 +130,9 @@ capacitance. Average current is over the period.
 At the crossings (ss 0 C 1.32 V, ff 70 C 1.0 V) the delays are 68 and 89 us (hi) and 64 and
 110 us (lo), the trips stay within 0.3 mV, and cin is 487 and 523 fF (hi), 212 and 218 fF (lo).
 cin changes by 0.036 pF (hi) and 0.017 pF (lo) over these five conditions: 0.3% and 0.14% of
-C1. The tap side of comparator_lo is bootstrapped by its well (1 to 3 fF); the t6 side of
+C1. The pair of comparator_lo had its wells on the tail until the fix below (t2 dragged by the
+boost); the tap side then carried 1 to 3 fF; with the wells on VDD it carries the pair's gate
+capacitance to the well (not measured); the t6 side ofthe t6 side of
 comparator_hi loads the tap with 0.47 pF at tt and 0.50 pF at slow_cold (0.04 pF before), see the
 open problems.
 
@@ -237,6 +243,75 @@ at every corner. Units in parallel are one instance with m (kit devices only), w
 time of the ramp's bench. 6800 of the 10838 points are the 50 us maximum step, so a 100 ms
 period still costs about 6.5 CPU-s, not the few seconds aimed at.
 
+## t2 dragged by comparator_lo's boost (ss 0 C)
+
+Fault: in a co-simulated macro run at slow_cold (code 6) the ramp turned at 343 mV instead of at
+t2 (249 mV). comparator_taps.sp reproduces it at block level: the divider cell itself (no ideal
+ladder), both comparators on cbias stand-ins at Iosc, and a ramp from a source through 10 kOhm
+that falls through t2 and rises through t6 at Iosc/C1. oscillator_taps.sp is oscillator_period.sp
+with the divider cell in place of the ideal ladder. Iosc is the bias loop's live current over the
+mirror at slow_cold, 1.0 V (bias_code.sp): 140 pA at code 6, 113 pA at code 16. The excursions
+are against the tap 5 ms before the trip (or the turn); a negative trip level is past the tap.
+
+Cause: the pair XM1/XM2 is hv PMOS with its n-wells on the tail. The gate capacitance of the t2
+side (to its channel and its well) then rides on the tail. When the sense pair raises the tail
+current, the tail rises and carries t2 with it; the divider, picoamps at ss 0 C, cannot hold the
+tap, so the t2 side cannot take its share of the boost, which all goes to the ramp side as if it
+were offset. The closer the ramp, the more boost: the drag is regenerative and ends in a trip
+about 84 mV early. comparator_hi has its NMOS pair on the substrate, so its t6 side has only its
+gate-source capacitance to the tail: t6 moves by 0.1 to 0.5 mV in the 5 ms before the top turn.
+
+Fix: the pair's n-wells on VDD. The t2 side's gate-to-well capacitance now holds the tap.
+
+| run (schematic, slow_cold 1.0 V) | code 6, before | code 6, after | code 16, before | code 16, after |
+|---|---|---|---|---|
+| comparator_taps.sp: t2's rise in the 5 ms before the trip, mV | 78.9 | 0.00 | 76.1 | 0.00 |
+| the same: ramp at the trip against t2 5 ms before, mV | +84.1 (333.8 mV) | -1.6 | +83.1 (332.8 mV) | -1.3 |
+| the same: delay against the tap at the trip, us | trip 8.2 ms early | 82.8 | trip 10.1 ms early | 99.6 |
+| the same: t6's fall in the 5 ms before the trip, mV | 0.26 | 0.22 | 0.00 | 0.00 |
+| oscillator_taps.sp: period, ms | 79.19 | 97.54 | 98.13 | 121.08 |
+| the same: t2's rise in the 5 ms before the bottom turn, mV | 86.4 | 0.00 | 84.3 | 0.00 |
+| the same: ramp bottom against t2, mV | +95.2 | -1.7 | +96.1 | -1.5 |
+| the same: t6's fall in the 5 ms before the top turn, mV | 0.50 | 0.49 | 0.10 | 0.10 |
+
+(--param iosc=140p or 113p; oscillator_taps.sp at code 16 after the fix with --param tstop=400m,
+since the third clock edge comes after 340 ms.) After the fix the period at code 6 over that at
+code 16 is 0.8056; the trim law wants 0.8083 (-0.33%, which includes tc). The block bench drags t2
+at code 16 as well; the co-simulated macro did so only at code 6, so the bench is the harder case.
+In comparator_taps.sp t2 drifts down by 0.5 to 0.8 mV in the 5 ms before the trip: the divider is
+still settling from its ideal starting levels; the delay is taken against the tap at the trip.
+
+The same change at the corners (before: this worktree's cells before the change, same benches):
+
+| run (schematic) | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| oscillator_period.sp period before / after, ms | 102.888 / 102.466 | 112.444 / 112.086 | 93.203 / 92.780 |
+| tc before / after, ms | 0.920 / 0.498 | 0.881 / 0.524 | 0.914 / 0.491 |
+| loop delay at t6 / t2 after, us | 79 / 70 | 91 / 88 | 63 / 74 |
+| C1 from the mid-swing slope before / after, pF | 12.510 / 12.489 | 13.684 / 13.675 | 11.336 / 11.304 |
+| ramp swing before / after, mV | 604.1 / 603.1 | 502.9 / 502.2 | 665.2 / 664.1 |
+| comparator_lo_ramp.sp delay, us | 81.5 | 92.8 | 88.1 |
+| its static trip, mV | +0.09 | +0.09 | +0.10 |
+| its idle / average current, pA | 147 / 222 | 113 / 190 | 316 / 366 |
+| its cin, fF | 194 | 195 | 195 |
+| its release after the ramp recrosses, us | 33 | 40 | 22 |
+
+oscillator_period.sp at fast_hot stopped with 'timestep too small' at 0.2577 s (node nd, at the
+third clock edge) with both the old and the new cell in this worktree, at the bench's maxstep of
+50 us; the fast_hot column is from `--param maxstep=20u` (the old cell through a scratch copy of
+the deck). tc falls by 0.36 to 0.43 ms: the ramp's capacitance at mid-swing is 9 to 33 fF smaller
+and the swing about 1 mV smaller, which together
+account for most of it; why each changes with the wells is not traced. tc spreads
+by 0.033 ms over the three corners (0.039 before). The trim model's tc per crossing becomes half
+the tt figure, 0.249 ms.
+
+comparator_lo_ramp.sp now takes steps of at most 50 us: with 100 us the new cell's run at
+slow_cold stopped with 'timestep too small' at the bottom of the fast pass (95.8 ms, node ib).
+At the crossings: ss 0 C 1.32 V delay 64.5 us, trip +0.08 mV, cin 189 fF; ff 70 C 1.0 V delay
+112.8 us (110.3 before), trip +0.09 mV, idle / average 268 / 307 pA, cin 201 fF, and its output
+falls again 37 us after the trip, 403 us before the ramp recrosses t2 (a pulse of 37 us, which
+the latch takes in under 1 us). Random offset, 30 samples at tt: OFFSET_LINE.
+
 ## Failures and fixes
 
 - Plain five-transistor comparator at Iosc: 0.4 to 0.9 ms of delay. Fix: the approach-sensed
@@ -273,12 +348,17 @@ period still costs about 6.5 CPU-s, not the few seconds aimed at.
 - In the first oscillator runs the operating point failed and the transient kept inflated
   conductances; the bench ramps VDD from zero with uic.
 
+- The t2 tap was dragged up by 76 to 86 mV by comparator_lo's tail boost at ss 0 C, through the
+  gate capacitance of a pair whose wells sat on the tail; the trip came 84 mV early and the period
+  was 19% short at codes 6 and 16 (oscillator_taps.sp). Fix: the pair's wells on VDD; 0.00 mV of
+  drag, periods 97.54 and 121.08 ms (section above).
+
 ## Open problems
 
 - comparator_hi loads t6 with about 0.47 pF (0.04 pF before). The scratch run with the divider
   above settles by the third period at slow_cold; a whole-macro start-up run has not been made
   with these cells.
-- The absolute tc is 0.92 ms a period (0.17 ms before), mostly the turnaround charge of the
+- The absolute tc is 0.50 ms a period at tt (0.92 ms before the wells of comparator_lo's pair went to VDD; 0.17 ms with the old cells), mostly the turnaround charge of the
   longer cascode units. It is steady (0.038 ms over corners) and trimmed, but shorter cascodes
   would cut it at the cost of some ratio accuracy; not tried.
 - Simulation speed: the settled options need maxstep 50 us; larger steps stop at comparator
@@ -287,7 +367,9 @@ period still costs about 6.5 CPU-s, not the few seconds aimed at.
   mirrors, NMOS units, weak diodes, hold-off sink), as were the old cells'. Splitting them into
   series pieces was tried for numerics only; its effect on the figures was not measured.
 - comparator_lo's delay at ff 70 C 1.0 V is 104 us in the oscillator (110 us in its bench),
-  past the 0.1 ms per crossing of the budget at that crossing; the three corners meet it.
+  past the 0.1 ms per crossing of the budget at that crossing; the three corners meet it. With
+  the pair's wells on VDD the bench gives 112.8 us, and the output falls again 37 us after the
+  trip while the ramp is still below t2 (release -403 us); see the section below.
 - At fast_hot the comparators' idle currents rise (144 and 311 pA) because the boost chain
   amplifies sub-pA leakage at its input; the hold-power row is at tt, where the oscillator takes
   0.791 nA.
