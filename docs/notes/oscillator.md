@@ -310,7 +310,12 @@ slow_cold stopped with 'timestep too small' at the bottom of the fast pass (95.8
 At the crossings: ss 0 C 1.32 V delay 64.5 us, trip +0.08 mV, cin 189 fF; ff 70 C 1.0 V delay
 112.8 us (110.3 before), trip +0.09 mV, idle / average 268 / 307 pA, cin 201 fF, and its output
 falls again 37 us after the trip, 403 us before the ramp recrosses t2 (a pulse of 37 us, which
-the latch takes in under 1 us). Random offset, 30 samples at tt: OFFSET_LINE.
+the latch takes in under 1 us). Random offset, 30 samples at tt (`signoff sim signoff/sleep_timer.toml comp_lo --corner tt
+--samples 30 -j 1`, schematic): 29 runs gave trip_mv; sample 26 stopped with 'timestep too small'
+at 219.5 ms (node ib, the slow pass), so the row was not measured. The same deck of sample 26 with
+steps of at most 20 us (a scratch copy) gives +1.07 mV. With it, the 30 trips have a mean of
++0.28 mV, sigma 0.59 mV, 3 sigma 1.76 mV (2.56 mV with the wells on the tail, block seeds 1 to 30;
+2.13 mV in the last CI run), largest +1.31 mV. comparator_hi is unchanged.
 
 ## Failures and fixes
 
