@@ -278,8 +278,9 @@ Fix: the pair's n-wells on VDD. The t2 side's gate-to-well capacitance now holds
 since the third clock edge comes after 340 ms.) After the fix the period at code 6 over that at
 code 16 is 0.8056; the trim law wants 0.8083 (-0.33%, which includes tc). The block bench drags t2
 at code 16 as well; the co-simulated macro did so only at code 6, so the bench is the harder case.
-In comparator_taps.sp t2 drifts down by 0.5 to 0.8 mV in the 5 ms before the trip: the divider is
-still settling from its ideal starting levels; the delay is taken against the tap at the trip.
+In comparator_taps.sp t2 drifts down by 0.5 to 0.8 mV in the 5 ms before the trip, probably the divider
+still settling from its ideal starting levels (not checked); the delay is taken against the tap at
+the trip.
 
 The same change at the corners (before: this worktree's cells before the change, same benches):
 
