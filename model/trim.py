@@ -18,8 +18,9 @@ from model.memo import Memo, MemoError, deck_key
 CODES = 32
 MID_CODE = 16
 TARGET_MS = 100.0
-TC_MS = 0.459        # comparator and latch delay per crossing: the whole period exceeds 2 C1 dV / Iosc by
-                     # 0.918 ms (oscillator_period.sp, tt, schematic; docs/notes/oscillator.md)
+TC_MS = 0.249        # comparator and latch delay per crossing: the whole period exceeds 2 C1 dV / Iosc by
+                     # 0.498 ms (oscillator_period.sp, tt, schematic, comparator_lo's pair wells on VDD;
+                     # docs/notes/oscillator.md)
 TRIM_TEMP = 27
 TRIM_VDD = 1.2
 

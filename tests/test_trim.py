@@ -13,16 +13,16 @@ def test_known_answer():
 
 
 def test_known_answer_with_the_delay():
-    # 2 tc = 0.918 ms: Tc = 100.11 ms, exact code 14.97, code 15 gives 100.06 ms
-    assert trim.TC_MS == pytest.approx(0.459)
+    # 2 tc = 0.498 ms: Tc = 100.53 ms, exact code 14.97, code 15 gives 100.05 ms
+    assert trim.TC_MS == pytest.approx(0.249)
     assert trim.choose_code(102.0) == 15
-    tc_period = (102.0 - 0.918) / trim.law(16)
-    assert trim.period(tc_period, 15) == pytest.approx(100.06, abs=0.01)
+    tc_period = (102.0 - 0.498) / trim.law(16)
+    assert trim.period(tc_period, 15) == pytest.approx(100.05, abs=0.01)
 
 
 def test_long_and_short_periods_move_the_code_the_right_way():
     # a slow part needs a lower code, a fast part a higher one
-    # 120 ms: Tc = 118.85, exact code 7.3; 85 ms: Tc = 84.18, exact code 25.2
+    # 120 ms: Tc = 118.36, exact code 7.3; 85 ms: Tc = 83.69, exact code 25.3
     assert trim.choose_code(120.0) == 7
     assert trim.choose_code(85.0) == 25
     assert trim.choose_code(100.0) == 16

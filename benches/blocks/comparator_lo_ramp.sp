@@ -56,9 +56,10 @@ Cout out 0 5f
 .csparam vdd={vdd}
 .csparam vth={vth}
 .csparam vbot={vbot}
-* steps of at most 50 us, as in the oscillator's benches: with 100 us one step spanned the trip at slow_cold and
-* the run stopped with 'timestep too small' at the bottom of the fast pass (docs/notes/oscillator.md)
-.tran 10u {t5} 0 50u uic
+* steps of at most 20 us: with 100 us one step spanned the trip at slow_cold and the run stopped with
+* 'timestep too small' at the bottom of the fast pass, and with 50 us one of the 30 mismatch samples at
+* tt stopped the same way at 219.5 ms (docs/notes/oscillator.md)
+.tran 10u {t5} 0 20u uic
 
 .control
 set num_threads=1
