@@ -57,6 +57,18 @@ xbias VDD 0 en t7 bn trim4 trim3 trim2 trim1 trim0 bias_loop
 xhold VDD 0 bn t5 cbias_hi il ih p1 guard hold_core
 xramp VDD 0 il ih held dir rst_n rmp cbias_hi cbias_lo ramp
 
+* MC'S N-WELL ON BN1 AGAINST THE SUBSTRATE
+* Neither the schematic nor the extraction holds this junction (Magic extracts no well diode), yet
+* at 70 C it draws about 12 pA out of bn1, which the guard must supply through its output
+* resistance: a shift of its offset. The kit has no plain n-well diode; its n-well to substrate
+* junction of the isolation box (ddnwpsub, diodes.lib) stands in, sized as Mc's drawn well with its
+* tie strip (506 x 3.4 um, docs/notes/hold_layout.md). Case 0 only: the known cases check the
+* charge probe with no leak but their own.
+.param nwell_l=506u
+.if (case == 0)
+XDW xhold.bn1 0 ddnwpsub w=3.4u l={nwell_l}
+.endif
+
 * LEAK, STEADYING CAPACITOR AND CHARGE PROBE ON BN2
 * cbench holds bn2's operating point against the simulator's rounding noise (see below); the
 * figures use the cell's own capacitance, measured at the end with 50 pC in 1 ms

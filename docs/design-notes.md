@@ -153,6 +153,17 @@ P1, were 86 mV apart), so the loop was linearised off its point. Fix: 200 ms for
 for stab_guard (82.7 degrees; 200 ms ended its P4a transient in 'timestep too small'), with their
 minutes raised to 15 and 12 (docs/notes/hold.md).
 
+**Mc's n-well leaks about 12 pA out of bn1 at 70 C.** Mc sits in its own n-well on bn1 (506 x
+3.4 um drawn), and that well's junction to the substrate is in neither the schematic nor the
+extraction. With the kit's n-well to substrate junction (ddnwpsub) standing in, it draws 12.3 pA
+at 70 C and 0.03 pA at 27 C, twelve times the architecture's 1 pA budget into bn1. The guard
+supplies it through about 0.25 GOhm, so its offset moves by about -3 mV, and the droop at fast_hot
+becomes 7.60 mV in 120 s and 15.5 mV in 240 s (hold_droop.sp, case 0, schematic, the junction now
+in the bench; 1.54 and 3.08 mV without it). Cause: the guard was sized for the picoamp enables on
+bn1, not for a well. Fix, not yet built: a guard whose output holds bn1 on bn2 under tens of
+picoamps (a second gain stage lowers its output resistance a hundredfold), or Mc's well on a node
+of its own, driven apart from its source and drain. Until then the drift rows stay unmet.
+
 **Open: core_a1.sp overshoots by 23.5 mV at tt.** With bn an ideal source from t = 0, bn2 passes
 bn while x2 is still lifting MN2's and MN4's 16200 um2 of gate on the 294 pA tail, and ends P1 at
 bn + 23.5 mV with A1's output at its low end. The full sequences do not overshoot.

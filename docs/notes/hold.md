@@ -140,13 +140,23 @@ the leak resistor) over the cell's capacitance at bn2, with abstol, chgtol and g
 random offset to +3 sigma and to -3 sigma (0.72 mV) on top of its systematic one, and the worse
 is kept.
 
-| figure (schematic, 70 C, case 0) | fast_hot | tt at 70 C |
-|---|---|---|
-| capacitance at bn2, pF | 65.93 | 73.27 |
-| bn1 - bn2 in hold, +3 / -3 sigma, mV | +0.695 / -0.756 | +0.703 / -0.750 |
-| Mc's current, +3 / -3 sigma, fA | +0.784 / -0.845 | +0.117 / -0.124 |
-| drift in 120 s (worse), mV | 1.54 | 0.204 |
-| drift in 240 s (worse), mV | 3.08 | 0.408 |
+Case 0 also holds Mc's n-well junction to the substrate on bn1, which neither the schematic nor
+the extraction holds (Magic extracts no well diode): the kit's n-well to substrate junction of its
+isolation box (ddnwpsub) stands in, sized as Mc's drawn well with its tie strip, 506 x 3.4 um. At
+70 C it draws 12.3 pA out of bn1 (a scratch op run of the junction alone at 0.22 V; 0.03 pA at
+27 C), against the architecture's budget of 1 pA into bn1; the guard supplies it through its
+output resistance, and its offset moves by about -3 mV.
+
+| figure (schematic, 70 C, case 0) | fast_hot, without the well junction | fast_hot | tt at 70 C |
+|---|---|---|---|
+| capacitance at bn2, pF | 65.93 | 65.86 | 73.18 |
+| bn1 - bn2 in hold, +3 / -3 sigma, mV | +0.695 / -0.756 | -2.260 / -3.712 | -2.952 / -4.405 |
+| Mc's current, +3 / -3 sigma, fA | +0.784 / -0.845 | -2.507 / -4.089 | -0.490 / -0.731 |
+| drift in 120 s (worse), mV | 1.54 | 7.60 | 1.22 |
+| drift in 240 s (worse), mV | 3.08 | 15.51 | 2.49 |
+
+The first column is the run before the junction was added (and before the divider's units became
+4/5 and comparator_lo's pair wells moved to VDD); the other two are the present bench and cells.
 
 The known cases, offset nulled:
 
@@ -159,11 +169,14 @@ Case 2 reads 0.24 mV, not 1.2 mV: the 100 aA figure was for 20.2 pF at 0.35 V, a
 sits at 0.23 V (65 aA) on 66 pF. Its known answer uses the capacitance that the bench measures,
 so the case checks the charge probe and the integration, not that measurement.
 
-At fast_hot the 120 s drift (1.54 mV) is below the 1.9 mV that 5% of the period allows at
-n = 1.3 (the specification's drift row is the model's), but the 240 s drift (3.08 mV) is 2.6
-times the 1.2 mV hold-droop budget and above the 5% of the 240 s stretch row. At tt and 70 C both
-are met. A trial with a larger pair and mirror and more plates met the budget at fast_hot but made
-the first programming overshoot (design notes, Hold).
+Without the well junction, the 120 s drift at fast_hot (1.54 mV) was below the 1.9 mV that 5%
+of the period allows at n = 1.3 (the specification's drift row is the model's), and the 240 s drift
+(3.08 mV) 2.6 times the 1.2 mV hold-droop budget. With it, the drift at fast_hot is 7.60 mV in
+120 s and 15.5 mV in 240 s: about four times what 5% allows. The cause is the guard's output
+resistance (about 0.25 GOhm) against the well's 12 pA; a guard that keeps bn1 on bn2 with that
+load (a second gain stage, or Mc's well driven apart from its source and drain) is the fix, not
+yet built. A trial with a larger pair and mirror and more plates met the old budget at fast_hot
+but made the first programming overshoot (design notes, Hold).
 
 ### Clock edges in hold (hold_edges.sp)
 
