@@ -32,6 +32,17 @@ SHAPES = ((0.15, 5.0), (0.15, 20.0), (0.15, 100.0), (0.15, 300.0), (0.15, 500.0)
           (0.3, 20.0), (0.5, 20.0), (1.0, 20.0), (0.5, 5.0))
 SHAPE_CORNERS = (("ff", 70), ("tt", 70), ("tt", 27), ("ss", 0))
 SHAPE_VOLTS = (-0.001, 0.001, 0.3, 0.4, 0.5, 0.6, 0.75, 0.95)
+# the down element beside Mc: an lv NMOS with its gate on bn2, source and drain on bn1 and body on
+# VSS, swept as it sits in the hold node, against Mc itself (well, source and drain on bn1). Points
+# are (bn1, bn2): a refresh pulling bn2 down (bn1 at A1's low end), hold (bn1 within 1 mV of bn2 at
+# each corner's bn: 0.22 V fast, 0.345 V typical, 0.435 V slow) and the first programming (bn2 at 0)
+DOWN_SHAPES = (tuple(("lv_nmos", 0.15, l) for l in (0.13, 0.5, 1.0, 1.5, 2.0, 3.0, 5.0))
+               + (("lv_nmos", 0.3, 1.0), ("lv_nmos", 0.3, 1.5), ("lv_nmos", 0.5, 1.0),
+                  ("lv_nmos", 1.0, 1.0), ("lv_pmos", 0.15, 500.0)))
+DOWN_CORNERS = (("ff", 27), ("ff", 70), ("tt", 27), ("tt", 70), ("ss", 0))
+DOWN_POINTS = (tuple((b1, b2) for b1 in (0.0, 0.02) for b2 in (0.2, 0.22, 0.26, 0.3, 0.35, 0.44))
+               + tuple((vh, round(vh + d, 4)) for vh in (0.22, 0.345, 0.435) for d in (-0.001, 0.0, 0.001))
+               + ((0.5, 0.0), (0.8, 0.0)))
 
 
 def lib_lines(process="tt", res="typ"):
@@ -198,6 +209,45 @@ def shape_rows(process, temp, work):
     return rows
 
 
+# DOWN ELEMENT: CURRENTS OUT OF BN2 (GATE) AND BN1 (SOURCE, DRAIN, AND MC'S WELL) AS IN THE HOLD NODE
+# One device a deck, one operating point a point (alter, op), abstol 1e-18. With several devices a
+# deck a third of the points failed gmin and source stepping and some converged to gate currents of
+# microamps; DC sweeps of the gate stalled for minutes at some points, at abstol 1e-19 too. A point
+# is solved twice (the second from the first's solution) and refused when a current exceeds 100 pA for
+# an NMOS (the largest read 46 pA) or 20 nA for Mc (3 nA at 0.8 V, ff 70 C): the failed points read
+# 0.4 nA to 2 uA. Mc's rows here resolve only about 4 fA (abstol 1e-18 against its nanoamps at 0.8 V);
+# its hold slope is in tunnel_shapes.csv. 0.3/2 um is left out: one of its points at tt failed both ways.
+DOWN_LIMIT = {"lv_nmos": 1e-10, "lv_pmos": 2e-8}
+
+
+def down_deck(process, temp, device, w, l):
+    body = "s" if device == "lv_pmos" else "0"
+    lines = [f"down element {device} {w}/{l} {process} T={temp}", lib_lines(process), f".temp {temp}",
+             ".options abstol=1e-18 reltol=1e-6 gmin=1e-20",
+             "vs s 0 0", "vg g 0 0",
+             f"xm s g s {body} sg13_{device} w={w}u l={l}u ng=1 as={0.34 * w:.4g}p ad={0.34 * w:.4g}p "
+             f"ps={2 * w + 0.68:.4g}u pd={2 * w + 0.68:.4g}u", ".control"]
+    for bn1, bn2 in DOWN_POINTS:
+        lines += [f"alter vs dc = {bn1}", f"alter vg dc = {bn2}", "op", "op",
+                  "let ig = 0 - vg#branch", "print ig", "let is = 0 - vs#branch", "print is"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def down_rows(process, temp, work):
+    rows = []
+    for device, w, l in DOWN_SHAPES:
+        folder = work / f"down_{process}_{temp}" / f"{device}_{w}_{l}"
+        log = run(down_deck(process, temp, device, w, l), folder, timeout=600)
+        values = [float(line.split("=")[1]) for line in log.splitlines() if line.startswith(("ig =", "is ="))]
+        if len(values) != 2 * len(DOWN_POINTS) or max(abs(v) for v in values) > DOWN_LIMIT[device]:
+            raise RuntimeError(f"{folder}: {len(values)} of {2 * len(DOWN_POINTS)} values, or one over "
+                               f"{DOWN_LIMIT[device]} A")
+        for j, (bn1, bn2) in enumerate(DOWN_POINTS):
+            rows.append((device, process, temp, w, l, bn1, bn2, f"{values[2 * j]:.4e}", f"{values[2 * j + 1]:.4e}"))
+    return rows
+
+
 # RESISTORS AGAINST TEMPERATURE
 def resistor_deck(res):
     temps = " ".join(str(t) for t in range(0, 71, 10))
@@ -249,11 +299,20 @@ def main():
     parser.add_argument("--out", default="tables")
     parser.add_argument("--work", default="build/tables")
     parser.add_argument("--jobs", type=int, default=3)
-    parser.add_argument("--only", choices=("shapes",), help="remake one table alone")
+    parser.add_argument("--only", choices=("shapes", "down"), help="remake one table alone")
     args = parser.parse_args()
     out, work = Path(args.out), Path(args.work)
     out.mkdir(parents=True, exist_ok=True)
     gen = "scripts/tables.py (make tables)"
+
+    down_header = ["device", "process", "temp_c", "w_um", "l_um", "bn1_v", "bn2_v", "i_bn2_a", "i_bn1_a"]
+    if args.only == "down":
+        with ThreadPoolExecutor(args.jobs) as pool:
+            jobs = [pool.submit(down_rows, p, t, work) for p, t in DOWN_CORNERS]
+            rows = [r for job in jobs for r in job.result()]
+        write(out / "tunnel_down.csv", down_header, rows, gen)
+        print(f"tables written to {out}")
+        return
 
     if args.only == "shapes":
         with ThreadPoolExecutor(args.jobs) as pool:
@@ -278,6 +337,8 @@ def main():
             jobs[("res", res)] = pool.submit(resistor_rows, res, work)
         for process, temp in SHAPE_CORNERS:
             jobs[("shapes", process, temp)] = pool.submit(shape_rows, process, temp, work)
+        for process, temp in DOWN_CORNERS:
+            jobs[("down", process, temp)] = pool.submit(down_rows, process, temp, work)
         results = {key: job.result() for key, job in jobs.items()}
 
     for device in LENGTHS:
@@ -289,6 +350,7 @@ def main():
           [r for k, v in results.items() if k[0] == "tunnel" for r in v], gen)
     write(out / "tunnel_shapes.csv", ["device", "process", "temp_c", "w_um", "l_um", "vox_v", "i_a"],
           [r for k, v in results.items() if k[0] == "shapes" for r in v], gen)
+    write(out / "tunnel_down.csv", down_header, [r for k, v in results.items() if k[0] == "down" for r in v], gen)
     write(out / "resistors.csv", ["resistor", "corner", "temp_c", "r_ohm_w1_l100", "r_per_square_ohm"],
           [r for k, v in results.items() if k[0] == "res" for r in v], gen)
     print(f"tables written to {out}")
