@@ -36,6 +36,18 @@ rtr3 0 trim3 10k
 rtr2 0 trim2 10k
 rtr1 0 trim1 10k
 rtr0 0 trim0 10k
+* TRIM CODE OF THE REFRESH: code 16 for the first programming; code2 from 1.0 s (hold, bias loop
+* off), as the trim routine sets its code before the refresh. A higher code lowers bn, so the refresh
+* must move bn2 down (code 27 at fast, 27 C: about 6 to 7 mV). Norton currents at the trim pins: zero
+* at the default code2 = 16, which leaves the bench as it was
+.param code2=16
+.param b4={floor(code2/16)} b3={floor(code2/8) - 2*floor(code2/16)} b2={floor(code2/4) - 2*floor(code2/8)}
+.param b1={floor(code2/2) - 2*floor(code2/4)} b0={code2 - 2*floor(code2/2)}
+itr4 0 trim4 pwl(0 0 1.0 0 1.001 {ip*(b4 - 1)})
+itr3 0 trim3 pwl(0 0 1.0 0 1.001 {ip*b3})
+itr2 0 trim2 pwl(0 0 1.0 0 1.001 {ip*b2})
+itr1 0 trim1 pwl(0 0 1.0 0 1.001 {ip*b1})
+itr0 0 trim0 pwl(0 0 1.0 0 1.001 {ip*b0})
 
 xdiv VDD 0 t7 t6 t5 t4 t3 t2 t1 divider
 xbias VDD 0 en t7 bn trim4 trim3 trim2 trim1 trim0 bias_loop
@@ -87,6 +99,10 @@ meas tran t7v find v(t7) at=0.5
 meas tran fg find v(xbias.fg) at=0.5
 meas tran tail find v(xbias.xamp.tail) at=0.5
 meas tran vsup find v(VDD) at=0.5
+* refresh: the last time in its P1 at which bn2 lies more than 0.5 mV from bn (a vector expression:
+* a meas that finds no crossing stops the run; gt and lt, since > is a redirection here)
+let outside = (time gt 1.151) * (time lt 1.65) * (abs(v(xhold.bn2) - v(bn)) gt 0.5m)
+let t_r = vecmax(outside * time)
 if t_bias > 1e8 or bn_p1 > 1e8 or bn1_p1 > 1e8 or bn2_p1 > 1e8 or bn2_p1e > 1e8 or bn2_p3 > 1e8 or bn2_p4a > 1e8
   set fail = 1
 end
@@ -114,6 +130,13 @@ if $fail = 0
   let a0_out_under_ceiling_mv = (vsup - 0.1 - fg) * 1e3
   print bias_start_ms end_p1_uv p1_last_100ms_uv bn1_end_p1_mv after_p2_uv after_p4a_uv hold_bn1_minus_bn2_uv
   print refresh_bn2_before_p0_uv refresh_end_p1_uv refresh_after_p2_uv refresh_after_p4a_uv
+  * the refresh's step: how far bn moved with the code, and bn2 against the new bn at its start
+  let refresh_bn_step_mv = (bn_r1 - bn_p1) * 1e3
+  let refresh_bn2_over_bn_at_p0_mv = (bn2_p0 - bn_r1) * 1e3
+  print refresh_bn_step_mv refresh_bn2_over_bn_at_p0_mv
+  * 0: within 0.5 mV all through P1; 499: still outside at the end of P1
+  let refresh_within_0p5mv_ms = max(t_r - 1.151, 0) * 1e3
+  print refresh_within_0p5mv_ms
   print a0_offset_mv a0_out_over_floor_mv a0_out_under_ceiling_mv
 end
 echo "fail = $fail"
