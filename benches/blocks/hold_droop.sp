@@ -67,7 +67,7 @@ vleak nleak 0 0
 cbench xhold.bn2 0 {cbench}
 ical 0 xhold.bn2 pwl(0 0 241.1 0 241.100001 50n 241.101 50n 241.101001 0)
 
-.save v(xhold.bn2) v(xhold.bn1) v(bn) i(vleak) @n.xhold.xnode.xmc.nsg13_lv_pmos[ige] @n.xhold.xamp.xmp1.nsg13_hv_pmos[ige] @n.xhold.xmir.xm1h_0.nsg13_hv_nmos[ige]
+.save v(xhold.bn2) v(xhold.bn1) v(bn) i(vleak) @n.xhold.xnode.xmc.nsg13_lv_pmos[ige] @n.xhold.xnode.xmd.nsg13_lv_nmos[ige] @n.xhold.xamp.xmp1.nsg13_hv_pmos[ige] @n.xhold.xmir.xm1h_0.nsg13_hv_nmos[ige]
 
 .control
 * bn2's own voltage cannot carry the figure. The kit's lv PSP model puts a gate resistance of
@@ -134,8 +134,9 @@ foreach run $runs
   alter $dv = $dcur
   tran 1m 241.2 0 1
   * current into bn2: the PSP models report a PMOS's gate current out of the gate (into bn2) and an
-  * NMOS's into it; M1H's ten units counted as ten of its first (hv gates: below 1e-20 A/um2)
-  let iin = @n.xhold.xnode.xmc.nsg13_lv_pmos[ige] + @n.xhold.xamp.xmp1.nsg13_hv_pmos[ige] - 10 * @n.xhold.xmir.xm1h_0.nsg13_hv_nmos[ige] - i(vleak)
+  * NMOS's into it (the down element Md: its gate current out of bn2 into the gate); M1H's ten units
+  * counted as ten of its first (hv gates: below 1e-20 A/um2)
+  let iin = @n.xhold.xnode.xmc.nsg13_lv_pmos[ige] - @n.xhold.xnode.xmd.nsg13_lv_nmos[ige] + @n.xhold.xamp.xmp1.nsg13_hv_pmos[ige] - 10 * @n.xhold.xmir.xm1h_0.nsg13_hv_nmos[ige] - i(vleak)
   let vmc = v(xhold.bn1) - v(xhold.bn2)
   let q1 = 1e9
   let q2 = 1e9
@@ -143,6 +144,7 @@ foreach run $runs
   let a2 = 1e9
   let e0 = 1e9
   let i0 = 1e9
+  let j0 = 1e9
   let c0 = 1e9
   let c1 = 1e9
   let va = 1e9
@@ -152,10 +154,11 @@ foreach run $runs
   meas tran a2 find v(xhold.bn2) at=241.0
   meas tran e0 find vmc at=1.0
   meas tran i0 find @n.xhold.xnode.xmc.nsg13_lv_pmos[ige] at=1.0
+  meas tran j0 find @n.xhold.xnode.xmd.nsg13_lv_nmos[ige] at=1.0
   meas tran c0 find v(xhold.bn2) at=241.1
   meas tran c1 find v(xhold.bn2) at=241.2
   meas tran va avg v(xhold.bn2) from=1.0 to=241.0
-  if q1 > 1e8 or q2 > 1e8 or a0 > 1e8 or a2 > 1e8 or e0 > 1e8 or i0 > 1e8 or c0 > 1e8 or c1 > 1e8 or va > 1e8
+  if q1 > 1e8 or q2 > 1e8 or a0 > 1e8 or a2 > 1e8 or e0 > 1e8 or i0 > 1e8 or j0 > 1e8 or c0 > 1e8 or c1 > 1e8 or va > 1e8
     set fail = 1
   end
   let cbn2 = 50e-12 / (c1 - c0) - cbench
@@ -171,6 +174,8 @@ foreach run $runs
   set vos_$name = "$&x"
   let x = i0 * 1e15
   set imc_$name = "$&x"
+  let x = -j0 * 1e15
+  set imd_$name = "$&x"
   let x = cbn2 * 1e12
   set cbn2 = "$&x"
   set v0_$name = "$&a0"
@@ -186,6 +191,8 @@ if case = 0
   let offset_shift_per_3sigma = (vos_pos_mv - vos_neg_mv) / (2 * vos3s * 1e3)
   let imc_pos_fa = $imc_pos
   let imc_neg_fa = $imc_neg
+  let imd_pos_fa = $imd_pos
+  let imd_neg_fa = $imd_neg
   let drift_120s_pos_mv = $d120_pos
   let drift_120s_neg_mv = $d120_neg
   let drift_240s_pos_mv = $d240_pos
@@ -194,7 +201,7 @@ if case = 0
   let raw_bn2_240s_neg_mv = $raw240_neg
   let drift_120s_mv = max(abs(drift_120s_pos_mv), abs(drift_120s_neg_mv))
   let drift_240s_mv = max(abs(drift_240s_pos_mv), abs(drift_240s_neg_mv))
-  print vos_pos_mv vos_neg_mv offset_shift_per_3sigma imc_pos_fa imc_neg_fa
+  print vos_pos_mv vos_neg_mv offset_shift_per_3sigma imc_pos_fa imc_neg_fa imd_pos_fa imd_neg_fa
   print drift_120s_pos_mv drift_120s_neg_mv drift_240s_pos_mv drift_240s_neg_mv
   let bn2_hold_v = $bn2_pos
   print raw_bn2_240s_pos_mv raw_bn2_240s_neg_mv bn2_hold_v

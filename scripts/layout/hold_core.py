@@ -24,8 +24,10 @@ go by the device's own name. Rows, bottom to top:
                                            end; the series stacks follow a snake, so each inner
                                            node is a short jump; beside it the other hv NMOS
                                            (cascodes, switches, enables, XME1/XME2, logic)
-    tunnel      XMC                        its own row, in a well of its body net; at 500 um it
-                                           sets the cell's width, which the matched rows fill
+    tunnel      XMC, XMD                   one row: Mc in a well of its body net, then the down
+                                           element Md (lv NMOS) on the substrate with VSS taps;
+                                           at 500 um Mc sets the cell's width, which the matched
+                                           rows fill
     hold_cap    XCH*                       cap_cmim in a grid over the rows (Metal5 bottom plate
                                            on bn2, TopMetal1 top plate on VSS), a Metal4 comb on
                                            VSS under it as a shield
@@ -476,7 +478,7 @@ def kind_of(dev):
 def role_of(name):
     for pat, role in ((r"XM0_\d+", "mirror"), (r"XM1L_\d+", "mirror"), (r"XM1H_\d+", "mirror"),
                       (r"XMP[12]", "pair"), (r"XMQ[12]", "pmirror"), (r"XMN[1-4]", "nmirror"),
-                      (r"XMC", "tunnel"), (r"XCH\d+", "hold_cap"), (r"XCW_.*", "estimate")):
+                      (r"XM[CD]", "tunnel"), (r"XCH\d+", "hold_cap"), (r"XCW_.*", "estimate")):
         if re.fullmatch(pat, leaf(name), re.I):
             return role
     return None
@@ -613,11 +615,15 @@ class Plan:
                                       and d["nets"][3] == well], hv=False, well=well))
         if segs:
             rows.append(("logic", segs))
-        # 7. the tunnelling device(s), each in a well of its body net
-        for d in by_role.pop("tunnel", []):
+        # 7. the tunnelling devices in one row, each a segment of its own: a PMOS in a well of its
+        # body net, an NMOS on the substrate with VSS taps (Mc, then the down element Md beside it)
+        segs = []
+        for d in sorted(by_role.pop("tunnel", []), key=lambda d: d["name"]):
             hv = MOS_PCELL[d["model"]][2]
             p = MOS_PCELL[d["model"]][1] == "p"
-            rows.append(("tunnel", [self.segment([d], hv=hv, well=d["nets"][3] if p else None)]))
+            segs.append(self.segment([d], hv=hv, well=d["nets"][3] if p else None))
+        if segs:
+            rows.append(("tunnel", segs))
         self.rows = rows
         drawn = {p[1] for r in rows for s in r[1] for p in s["items"] if p[1]}
         missing = [d["name"] for d in mos if d["name"] not in drawn]
