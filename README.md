@@ -39,16 +39,16 @@ docs/review.md, names the run behind each review finding.
 
 | figure | value | limit | run |
 |---|---|---|---|
-| hold core drawn: DRC, LVS, extraction | 0 errors, match (79 devices), 11.2 pF of wiring; 577.1 x 210.0 um | 0, match | `signoff run signoff/hold_core.toml`: SIGNOFF PASS (extracted layout; docs/notes/hold_layout.md) |
-| held mirror ratio, tt / slow_cold / fast_hot | 196.95 / 197.38 / 196.49 | 195 to 205 | the same run (extracted layout) |
+| hold core drawn: DRC, LVS, extraction | 0 errors, match (80 devices), 11.3 pF of wiring; 577.1 x 210.6 um | 0, match | `signoff run signoff/hold_core.toml`: SIGNOFF PASS (extracted layout; docs/notes/hold_layout.md) |
+| held mirror ratio, tt / slow_cold / fast_hot | 196.95 / 197.38 / 196.48 | 195 to 205 | the same run (extracted layout) |
 | untrimmed period at start of hold, mid code, tt | 102.71 ms | 75 to 125 ms | `whole` at tt in the CI run of commit 09b2c38 (extracted hold core, sequencer in transistors) |
 | first hold period, mid code, tt / slow_cold / fast_hot | 102.71 / 120.60 / 82.79 ms | 78 to 143 ms | `whole`, the same run |
 | READY from the start of the VDD ramp, tt / slow_cold / fast_hot | 0.788 / 0.918 / 0.642 s | 1.2 s | `whole`, the same run |
-| trim residual, tt / slow_cold / fast_hot | +0.713% / +0.823% / -15.57% (missed at fast_hot) | 1.5% | `trim` in the same run (sequencer co-simulated, extracted hold core); its 10 mismatch samples at tt: -1.006% to +0.868% |
+| trim residual, tt / slow_cold / fast_hot | +0.713% / +0.823% / -15.57% (missed at fast_hot; the down element Md added since, not yet rerun: docs/notes/hold.md) | 1.5% | `trim` in the same run (sequencer co-simulated, extracted hold core); its 10 mismatch samples at tt: -1.006% to +0.868% |
 | hold current of the sequencer, tt, VDDL 0.53 V | 3.29 nA (3.95 nW from VDD) | share 2.0 nW | sequencer_leak.sp (docs/notes/sequencer.md) |
 | hold power, tt | 5.42 nW | 6 nW | `whole` at tt, the same run |
 | offset at bn2, A1 with the mirror, 3 sigma | 1.01 mV | 1.3 mV | hold_offset.sp, 30 seeds at tt (docs/notes/hold.md) |
-| droop of bn2 in 120 / 240 s, fast_hot, guard offset 3 sigma | 1.54 / 3.08 mV | 240 s: 1.2 mV budget | hold_droop.sp (docs/notes/hold.md) |
+| droop of bn2 in 120 / 240 s, fast_hot, guard offset 3 sigma | 1.77 / 3.55 mV (with the down element Md) | 240 s: 1.2 mV budget | hold_droop.sp (docs/notes/hold.md) |
 | programming and guard loops, phase margin, tt / slow_cold / fast_hot | 82.6 / 12.6 / 79.8 and 82.7 / none / 82.8 degrees (missed at slow_cold) | 45 | stab_prog, stab_guard in the CI run of commit 09b2c38 (the core's schematic cells); block runs gave 78.2 and 82.7 at slow_cold (docs/notes/hold.md) |
 | bias loop phase margin and start-up, tt / slow_cold / fast_hot | none / 139.4 / none degrees; 0.350 / 12.44 / 0.020 ms (missed) | 45 degrees, 10 ms | stab_bias, bias_start in the CI run of commit 09b2c38 (extracted hold core); with the schematic core 137.6 / 140.3 / 139.4 degrees and 0.17 / 6.44 / 0.020 ms (docs/notes/bias.md) |
 | comparator random offset, hi / lo, 3 sigma | 1.97 / 2.13 mV | 3 mV | comp_hi, comp_lo in the CI run of commit 09b2c38, 30 samples at tt |

@@ -153,16 +153,33 @@ settle without overshoot. Not yet explained.
 bn while x2 is still lifting MN2's and MN4's 16200 um2 of gate on the 294 pA tail, and ends P1 at
 bn + 23.5 mV with A1's output at its low end. The full sequences do not overshoot.
 
-**Not fixed: a refresh cannot move bn2 down far enough at fast_hot.** The trim bench at fast_hot
+**A refresh could not move bn2 down far enough at fast_hot.** The trim bench at fast_hot
 (CI run of commit 09b2c38; trim at 27 C, 1.2 V, extracted hold core, sequencer co-simulated)
 found 82.13 ms at mid code, chose code 27, and measured 84.43 ms in the first hold period after the
-refresh: -15.57% against 1.5%, where tt (+0.71%) and slow_cold (+0.82%, code 6) met it. A higher
-code lowers the current, so the refresh must bring bn2 down by about 7 mV. In P1, A1 pulls bn1
-towards 0 V, but bn2 itself is only about 0.22 V at ff, so Mc has at most that across it and
-tunnels far less than in the upward direction, where bn1 can rise to near VDD. Proposed, not yet
-run: discharge bn2 at the start of a refresh's P1 (the ramp runs from ilive then), so that every
-programming goes up from 0 V like the first one, which completes within P1 at slow_cold
-(core_program.sp); then the trim bench at every corner.
+refresh: -15.57% against 1.5%, where tt (+0.71%) and slow_cold (+0.82%, code 6) met it. Cause: a
+higher code lowers the current, so the refresh must bring bn2 down by about 7 mV; A1 can pull bn1
+only to 0 V, so Mc sees bn2 itself (0.26 to 0.30 V at ff 27 C) in its weak polarity and tunnels
+90 fA (tables/tunnel_down.csv), 0.55 mV a P1 on 66 pF. Reproduced on the schematic:
+`python3 scripts/block.py core_sequence.sp --corner fast_hot --temp 27 --param code2=27` (1.32 V;
+code 16, then code 27 from the hold before the refresh): bn moves -6.78 mV, bn2 starts the refresh
+6.55 mV above it and ends its P1 4.76 mV above (+5.37 mV after P2).
+Fix: a down element Md beside Mc in cells/hold_node.spice, an lv NMOS with its gate on bn2,
+source and drain on bn1 and body on VSS, for which bn2 above bn1 is the strong polarity. It is part
+of the programming element: in hold the guard holds bn1 at bn2, so it leaks only with the guard's
+offset, like Mc. Sized from tables/tunnel_down.csv (`python3 scripts/tables.py --only down`, op
+points, kit models): the down-drive with bn1 at 0 V against the leak near zero volts at ff 70 C.
+Near zero volts a narrow NMOS leaks more per unit of drive (0.15/1 um: 0.96 pA at bn2 0.26 V, ff
+27 C, for 0.171 fA/mV), and the drive grows with length faster than the leak only up to about
+1.5 um. 0.3/1.5 um gives 1.37 pA at 0.26 V and 2.36 pA at 0.30 V (ff 27 C), 0.98 pA at 0.35 V (tt
+27 C), for 0.171 fA/mV at ff 70 C against Mc's 1.13; its junction puts 5.6 fA into bn1 at ff 70 C.
+0.15/1.5 um (0.346 fA/mV) would put the droop over 1.9 mV by the table's estimate. After the fix,
+the same run: bn2 ends the refresh's P1 38 uV below bn and is within 0.5 mV of bn from 363 ms into
+the bench's 500 ms P1 (the sequencer's P1 at ff is about 0.41 s); +221 uV after P2 (the P2 step of
+Mc and Md, bn1 still near 0 V at the end of P1). hold_droop.sp at fast_hot, case 0: 1.77 mV in 120 s
+(1.54 before; the drift row allows 1.9), 3.55 mV in 240 s (3.08 before), Md's current +0.12 /
+-0.13 fA against Mc's +0.78 / -0.85 fA. core_program.sp at slow_cold and the other runs: docs/notes/hold.md.
+Not yet run: the trim bench at fast_hot with the extracted core (whole CI), and the refresh at
+1.2 V.
 
 ## Bias loop
 
@@ -317,7 +334,7 @@ The CI run of commit 09b2c38 was the first to simulate the drawn hold core from 
 every bench, and the first to run trim, trimmed and supply at every corner. Its failures, each
 listed in signoff/pending with its figures; none is fixed yet:
 
-- **trim at fast_hot, -15.57%.** A refresh cannot move bn2 down far enough (Hold, above).
+- **trim at fast_hot, -15.57%.** A refresh could not move bn2 down far enough (Hold, above); the down element Md fixes it on the block bench, the trim bench has not been rerun.
 - **trimmed at ss 0 C, -20.1% (1.0 V) and -13.6% (1.32 V) with code 6.** The same code gives
   100.8 ms at 27 C and 101.5 ms at 70 C. Cause not found. Not the first programming: a copy of
   core_program.sp at slow_cold with code 6 (schematic hold core, a scratch run) ends P1 with bn2

@@ -34,6 +34,23 @@ wire estimates); none is from the extracted layout. Block benches run as
   follows the gate edge (the width), while the programming current follows the area
   (tables/tunnel_shapes.csv). Minimum width keeps the leak at 1.1 fA/mV at ff 70 C, and the
   500 um length gives 30 pA at 0.5 V and ss 0 C for the first programming.
+- Md, beside Mc, is the down half of the programming element: an lv NMOS of 0.3/1.5 um with its
+  gate on bn2, source and drain on bn1 and body on VSS. So only the gates of Mc and Md, hv gates
+  and Chold touch bn2. A refresh that lowers the current must move bn2 down by up to 7 mV, but
+  A1 can take bn1 only to 0 V, where Mc sees bn2 itself in its weak polarity (90 fA at ff 27 C,
+  bn2 0.26 V). For Md bn2 above bn1 is the strong polarity; in hold it sees only the guard's
+  offset, and its leak is in the droop bench's charge. From tables/tunnel_down.csv
+  (`python3 scripts/tables.py --only down`, op points, bn1 at 0 V for the drive, bn1 within 1 mV
+  of bn2 at the corner's bn for the leak):
+
+  | device (bn1 0 V unless said) | Md 0.3/1.5 um | Mc 0.15/500 um |
+  |---|---|---|
+  | down-drive, ff 27 C, bn2 0.26 / 0.30 V, pA | 1.37 / 2.36 | 0.092 / 0.103 |
+  | down-drive, tt 27 C, bn2 0.35 V, pA | 0.98 | 0.028 |
+  | hold leak near 0 V, ff 70 C, fA/mV | 0.171 | 1.13 (tunnel_shapes.csv) |
+  | junction into bn1, ff 70 C, bn1 0.22 V, fA | 5.6 | none (its well on bn1 is not modelled) |
+  | up-drive at bn1 0.5 V, bn2 0, ss 0 C, pA | 0.006 | 29.7 |
+
 - Chold and Mc are sized together. The drift at ff 70 C is Mc's conductance times the guard's
   offset over Chold, while the first programming at ss 0 C takes Chold times the voltage over
   Mc's current. With 64 pF the first programming is complete 0.28 s into P1 at slow_cold (below).
@@ -135,13 +152,17 @@ the leak resistor) over the cell's capacitance at bn2, with abstol, chgtol and g
 random offset to +3 sigma and to -3 sigma (0.72 mV) on top of its systematic one, and the worse
 is kept.
 
-| figure (schematic, 70 C, case 0) | fast_hot | tt at 70 C |
-|---|---|---|
-| capacitance at bn2, pF | 65.93 | 73.27 |
-| bn1 - bn2 in hold, +3 / -3 sigma, mV | +0.695 / -0.756 | +0.703 / -0.750 |
-| Mc's current, +3 / -3 sigma, fA | +0.784 / -0.845 | +0.117 / -0.124 |
-| drift in 120 s (worse), mV | 1.54 | 0.204 |
-| drift in 240 s (worse), mV | 3.08 | 0.408 |
+| figure (schematic, 70 C, case 0) | fast_hot, with Md | fast_hot, before Md | tt at 70 C, before Md |
+|---|---|---|---|
+| capacitance at bn2, pF | 65.93 | 65.93 | 73.27 |
+| bn1 - bn2 in hold, +3 / -3 sigma, mV | +0.693 / -0.758 | +0.695 / -0.756 | +0.703 / -0.750 |
+| Mc's current, +3 / -3 sigma, fA | +0.782 / -0.847 | +0.784 / -0.845 | +0.117 / -0.124 |
+| Md's current, +3 / -3 sigma, fA | +0.115 / -0.128 | | |
+| drift in 120 s (worse), mV | 1.77 | 1.54 | 0.204 |
+| drift in 240 s (worse), mV | 3.55 | 3.08 | 0.408 |
+
+With Md, the droop bench counts Md's gate current in the charge into bn2. The run at tt and 70 C
+and the known cases 1 and 2 have not been rerun with Md.
 
 The known cases, offset nulled:
 
@@ -154,9 +175,9 @@ Case 2 reads 0.24 mV, not 1.2 mV: the 100 aA figure was for 20.2 pF at 0.35 V, a
 sits at 0.23 V (65 aA) on 66 pF. Its known answer uses the capacitance that the bench measures,
 so the case checks the charge probe and the integration, not that measurement.
 
-At fast_hot the 120 s drift (1.54 mV) is below the 1.9 mV that 5% of the period allows at
-n = 1.3 (the specification's drift row is the model's), but the 240 s drift (3.08 mV) is 2.6
-times the 1.2 mV hold-droop budget and above the 5% of the 240 s stretch row. At tt and 70 C both
+At fast_hot the 120 s drift (1.77 mV with Md, 1.54 mV before) is below the 1.9 mV that 5% of the
+period allows at n = 1.3 (the specification's drift row is the model's), but the 240 s drift
+(3.55 mV, 3.08 before) is three times the 1.2 mV hold-droop budget and above the 5% of the 240 s stretch row. At tt and 70 C both
 are met. A trial with a larger pair and mirror and more plates met the budget at fast_hot but made
 the first programming overshoot (design notes, Hold).
 
@@ -179,15 +200,16 @@ at 240 s.
 
 core_program.sp at slow_cold: P1 runs from 0.05 to 0.55 s with the phases from bench sources.
 
-| figure (schematic, slow_cold) | value |
-|---|---|
-| bn2 - bn at the end of P1, uV | -179 |
-| its change over the last 100 ms of P1, uV | -2.2 |
-| bn2 within 1 mV of bn from | 0.33 s (0.28 s into P1) |
-| bn1 - bn2 at the end of P1, mV | 266 |
-| bn2 - bn after P2, after P4a, uV | -673, -729 |
+| figure (schematic, slow_cold) | before Md | with Md |
+|---|---|---|
+| bn2 - bn at the end of P1, uV | -179 | -189.3 |
+| its change over the last 100 ms of P1, uV | -2.2 | -6.2 |
+| bn2 within 1 mV of bn from | 0.33 s (0.28 s into P1) | not read (the bench prints no such figure) |
+| bn1 - bn2 at the end of P1, mV | 266 | 264.7 |
+| bn2 - bn after P2, after P4a, uV | -673, -729 | -690.7, -752.1 |
 
-The first programming from 0 V completes within P1 at slow_cold; the -179 uV left is A1's
+The first programming from 0 V completes within P1 at slow_cold, with Md too (Md adds 6 fA of
+up-drive at 0.5 V against Mc's 30 pA, and about 1 fF on bn1); the -189 uV left is A1's
 systematic offset at that corner.
 
 core_sequence.sp (bench `program` of the sign-off configuration) at the three corners:
@@ -210,6 +232,25 @@ relaxes towards bn2 only as fast as Mc's own tunnelling current discharges Mc's 
 Cmc/Cbn2 (about 2.3e-3) of the 138 mV and 266 mV left. The first programming and the refresh
 agree within 3 uV at tt and slow_cold and within 12 uV at fast_hot, so the residue is systematic,
 but it changes by 0.69 mV between the corners.
+
+### A refresh that lowers bn2 (core_sequence.sp, code2)
+
+`python3 scripts/block.py core_sequence.sp --corner fast_hot --temp 27 --param code2=27`: ff,
+bcs passives, 1.32 V, 27 C; code 16 for the first programming, code 27 from 1.0 s (hold), so the
+refresh must bring bn2 down.
+
+| figure (schematic, ff 27 C, 1.32 V) | before Md | with Md |
+|---|---|---|
+| bn at the refresh against the first programming, mV | -6.78 | -6.78 |
+| bn2 - bn at the start of the refresh, mV | +6.55 | +6.58 |
+| bn2 - bn at the end of the refresh's P1, uV | +4763 | -38.4 |
+| bn2 within 0.5 mV of bn from, ms into P1 (500 ms) | never | 363 |
+| bn2 - bn after P2, after P4a, uV | +5366, +5605 | +220.6, +205.5 |
+| first programming: bn2 - bn at the end of P1, uV | -70.3 | -69.0 |
+
+The residue after P2 (+221 uV) is the P2 step of Mc's and Md's capacitance: bn1 is still near
+0 V at the end of P1 and P2 takes it to bn. The sequencer's P1 at ff is about 0.41 s, the bench's
+0.5 s. Not run: the same at 1.2 V (the trim's supply) and the trim bench itself.
 
 ### Hold stage alone (core_a1.sp)
 

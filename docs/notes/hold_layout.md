@@ -13,8 +13,8 @@ cparasitic elements); netgen flattens the three subcircuits and matches. The out
 byte for byte from run to run. Picture: docs/hold_core_layout.png (`make hold-core-png`).
 
 Every figure below is from the netlist of this note's date (M0, M1L, M1H units hv 27/8 um, pair
-72/24, tails 2 x 32/4, NMOS mirrors 60/135, PMOS mirror 50/50, Mc lv 0.15/500, Chold ten
-cap_cmim of 70 x 70 um with the top plate on VSS).
+72/24, tails 2 x 32/4, NMOS mirrors 60/135, PMOS mirror 50/50, Mc lv 0.15/500, the down element
+Md lv NMOS 0.3/1.5, Chold ten cap_cmim of 70 x 70 um with the top plate on VSS).
 
 ## Floorplan
 
@@ -31,7 +31,7 @@ four.
 | 2 | MP1, MP2 in quarters of 18/24 um; NWell on ta | d P1 P2 P1 P2 P2 P1 P2 P1 d |
 | 3, 4 | MN1 to MN4 in halves of 30/135 um | row 3: d N1 N2 N3 N4 d, row 4: d N4 N3 N2 N1 d |
 | 5, 6 | the 40 mirror units and a unit dummy at each row end; beside row 6 the other hv NMOS: cascodes MKL, MKH, the switches, enables, ME1/ME2 and the logic's NMOS | below |
-| 7 | Mc, in its own NWell on bn1 | |
+| 7 | Mc, in its own NWell on bn1; at its right end Md (lv NMOS, gate on bn2) with a VSS substrate tap at each side | |
 
 d: a dummy as tall as the row's parts and 4 um long (DUMMY_L; the unit dummies of the mirror
 array are whole units), gate, source and drain on the body net (VSS, VDD, ta), so LVS drops it.
@@ -44,8 +44,8 @@ joined by 8 um bridges across their 1.9 um gaps and taken through a 4 by 4 TopVi
 Metal5 island on VSS at the left. Under the plate, and 3 um beyond it, a Metal4 comb on VSS
 shields bn2 from the rows' wires: strips up to 28 um wide (Slt.c) joined by a bar on the right,
 with their 1 um gaps inside device bands, where no Metal2 track runs, and an opening for bn2's
-strap. No spine of another net passes over a device whose gate is bn2 (M1H, MP1, Mc); bn1's
-spine runs past Mc's right end.
+strap. No spine of another net passes over a device whose gate is bn2 (M1H, MP1, Mc, Md); bn1's
+spine runs past the right end of Mc's row.
 
 Every PMOS band has an n+ well tie along its bottom (LU.a), which is why a PMOS part is at most
 18 um wide; substrate and well tap columns stand at the ends of each group and between parts.
@@ -67,15 +67,17 @@ so the live and the held copy see the same gradient.
 ## Results
 
 All from `signoff run signoff/hold_core.toml` on the layout that the generator draws from the
-netlist above (verdict SIGNOFF PASS), extracted layout unless a row says schematic.
+netlist above (verdict SIGNOFF PASS), extracted layout unless a row says schematic. The size,
+LVS, wiring and ratio rows are from the run with Md; the extracted capacitances of nets below are
+from the run before Md was added (79 devices) and were not re-read.
 
 | figure | value |
 |---|---|
-| size, area | 577.1 x 210.0 um, 121,170 um2 (CELL.area_um2) |
+| size, area | 577.1 x 210.6 um, 121,516 um2 (CELL.area_um2) |
 | DRC | 0 violations in the kit's KLayout deck, main and extra rules, one thread; density and antenna rules not run (signoff's notes) |
-| LVS | match: 79 devices and 9 ports (Magic and netgen, parallel parts merged, dummies dropped) |
-| wiring capacitance | 11,201 fF in all (CELL.wiring_fF), no resistors (parasitics "c") |
-| held mirror ratio Iref / I(iheld), extracted | 196.95 tt, 197.38 slow_cold, 196.49 fast_hot (row 195 to 205) |
+| LVS | match: 80 devices and 9 ports (Magic and netgen, parallel parts merged, dummies dropped) |
+| wiring capacitance | 11,314 fF in all (CELL.wiring_fF), no resistors (parasitics "c") |
+| held mirror ratio Iref / I(iheld), extracted | 196.95 tt, 197.38 slow_cold, 196.48 fast_hot (row 195 to 205) |
 | the same, schematic | 196.97 tt, 197.39 slow_cold, 196.50 fast_hot; ratio_live 196.94, 197.35, 196.48 (`python3 scripts/block.py hold_mirror.sp --corner tt\|slow_cold\|fast_hot`) |
 | planted fault hold_cap_top_via | caught by LVS: port VSS lacks the cap_cmim top plate, which floats on its own net |
 
