@@ -224,6 +224,10 @@ core_sequence.sp (bench `program` of the sign-off configuration) at the three co
 | refresh: bn2 - bn before P0, uV | -527.9 | -789.5 | -45.7 |
 | refresh_residue: bn2 - bn after P2, uV | -416.7 | -667.8 | +4.2 |
 
+With Md (same bench, fast_hot only; tt and slow_cold not rerun): bn2 - bn at the end of P1
++68.1 uV, bn1 - bn2 there 5.5 mV, program_residue +24.1 uV, after P4a +7.3 uV, refresh_residue
++15.9 uV (schematic).
+
 program_residue and refresh_residue (30 uV) are missed at tt and slow_cold by 14 to 22 times and
 met at fast_hot. Two parts make them. A1's systematic offset is -105 uV (tt) and -177 uV
 (slow_cold), itself over 30 uV. The larger part is the P2 step: the loop holds bn2 in P1, so bn1

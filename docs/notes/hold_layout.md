@@ -124,7 +124,8 @@ Source and bulk are both bn1, so that junction is never biased and simulates no 
 
 - bn1 is Mc's well: about 1,740 um2 of NWell on bn1 (506 x 3.4 um, with its tie strip) has a junction to the
   substrate that no netlist holds (Magic extracts no well diode). Its leakage into bn1 at
-  fast_hot should be checked against the 1 pA budget.
+  fast_hot should be checked against the 1 pA budget. Md's source and drain junctions on bn1 are in
+  the netlist (as, ad): 5.6 fA into bn1 at ff 70 C and 0.22 V (tables/tunnel_down.csv).
 - The signoff configuration reads build/layout/hold_core.gds and hold_core_lvs.spice: run
   `make build/layout/hold_core.gds` first. Once cells/hold_core.spice drops its XCW_ lines,
   LVS can read it directly.
