@@ -48,7 +48,7 @@ docs/review.md, names the run behind each review finding.
 | hold current of the sequencer, tt, VDDL 0.53 V | 3.29 nA (3.95 nW from VDD) | share 2.0 nW | sequencer_leak.sp (docs/notes/sequencer.md) |
 | hold power, tt | 5.42 nW | 6 nW | `whole` at tt, the same run |
 | offset at bn2, A1 with the mirror, 3 sigma | 1.01 mV | 1.3 mV | hold_offset.sp, 30 seeds at tt (docs/notes/hold.md) |
-| droop of bn2 in 120 / 240 s, fast_hot, guard offset 3 sigma | 7.60 / 15.5 mV with Mc's n-well junction (1.54 / 3.08 without it) (missed) | 1.9 mV in 120 s (5%), 240 s: 1.2 mV budget | hold_droop.sp, schematic, the junction from the kit's ddnwpsub model (docs/notes/hold.md) |
+| droop of bn2 in 120 / 240 s, fast_hot, guard offset 3 sigma | 8.86 / 18.1 mV with Mc's n-well junction and the down element Md (1.54 / 3.08 without either) (missed) | 1.9 mV in 120 s (5%), 240 s: 1.2 mV budget | hold_droop.sp, schematic, the junction from the kit's ddnwpsub model (docs/notes/hold.md) |
 | programming and guard loops, phase margin, tt / slow_cold / fast_hot | 82.6 / 78.2 / 79.8 and 82.7 / 82.7 / 82.8 degrees | 45 | `signoff sim signoff/sleep_timer.toml stab_prog` and `stab_guard` at each corner (the core's schematic cells, method=gear), after their operating points were given time to settle (docs/notes/hold.md); the CI run of commit 09b2c38 gave 12.6 degrees and none at slow_cold from unsettled points |
 | bias loop phase margin and start-up, tt / slow_cold / fast_hot | 136.8 / 140.4 / 136.7 degrees; 0.177 / 5.83 / 0.020 ms | 45 degrees, 10 ms | `signoff sim signoff/sleep_timer.toml stab_bias` and `bias_start` at each corner (extracted hold core, divider 4/5); the CI run of 09b2c38 gave none / 139.4 / none degrees and 12.44 ms at slow_cold (docs/notes/bias.md) |
 | comparator random offset, hi / lo, 3 sigma | 1.97 / 2.13 mV | 3 mV | comp_hi, comp_lo in the CI run of commit 09b2c38, 30 samples at tt |

@@ -159,7 +159,7 @@ extraction. With the kit's n-well to substrate junction (ddnwpsub) standing in, 
 at 70 C and 0.03 pA at 27 C, twelve times the architecture's 1 pA budget into bn1. The guard
 supplies it through about 0.25 GOhm, so its offset moves by about -3 mV, and the droop at fast_hot
 becomes 7.60 mV in 120 s and 15.5 mV in 240 s (hold_droop.sp, case 0, schematic, the junction now
-in the bench; 1.54 and 3.08 mV without it). Cause: the guard was sized for the picoamp enables on
+in the bench; 1.54 and 3.08 mV without it; 8.86 and 18.1 mV with the down element Md as well). Cause: the guard was sized for the picoamp enables on
 bn1, not for a well. Fix, not yet built: a guard whose output holds bn1 on bn2 under tens of
 picoamps (a second gain stage lowers its output resistance a hundredfold), or Mc's well on a node
 of its own, driven apart from its source and drain. Until then the drift rows stay unmet.

@@ -164,23 +164,26 @@ isolation box (ddnwpsub) stands in, sized as Mc's drawn well with its tie strip,
 27 C), against the architecture's budget of 1 pA into bn1; the guard supplies it through its
 output resistance, and its offset moves by about -3 mV.
 
-| figure (schematic, 70 C, case 0) | fast_hot, without the well junction | fast_hot | tt at 70 C |
+| figure (schematic, 70 C, case 0) | fast_hot, before Md and the well junction | fast_hot | tt at 70 C |
 |---|---|---|---|
 | capacitance at bn2, pF | 65.93 | 65.86 | 73.18 |
-| bn1 - bn2 in hold, +3 / -3 sigma, mV | +0.695 / -0.756 | -2.260 / -3.712 | -2.952 / -4.405 |
-| Mc's current, +3 / -3 sigma, fA | +0.784 / -0.845 | -2.507 / -4.089 | -0.490 / -0.731 |
-| drift in 120 s (worse), mV | 1.54 | 7.60 | 1.22 |
-| drift in 240 s (worse), mV | 3.08 | 15.51 | 2.49 |
+| bn1 - bn2 in hold, +3 / -3 sigma, mV | +0.695 / -0.756 | -2.277 / -3.725 | -2.961 / -4.413 |
+| Mc's current, +3 / -3 sigma, fA | +0.784 / -0.845 | -2.525 / -4.103 | -0.491 / -0.732 |
+| Md's current, +3 / -3 sigma, fA | | -0.394 / -0.657 | -0.052 / -0.079 |
+| drift in 120 s (worse), mV | 1.54 | 8.86 | 1.36 |
+| drift in 240 s (worse), mV | 3.08 | 18.13 | 2.77 |
 
-The first column is the run before the junction was added (and before the divider's units became
-4/5 and comparator_lo's pair wells moved to VDD); the other two are the present bench and cells.
+The first column is the run before the down element Md and the well junction were added (and
+before the divider's units became 4/5 and comparator_lo's pair wells moved to VDD); the other two
+are the present bench and cells. With Md alone (no well junction) the drift at fast_hot was 1.77 mV
+in 120 s and 3.55 mV in 240 s; with the junction alone (no Md), 7.60 and 15.51 mV.
 
 The known cases, offset nulled:
 
 | case (schematic, 70 C) | fast_hot | tt at 70 C | criterion |
 |---|---|---|---|
-| 1, no leak: drift in 240 s | -0.0021 mV | +0.00005 mV | under 0.1 mV: met |
-| 2, 3.5 POhm on bn2: drift in 240 s | -0.239 mV | -0.247 mV | the resistor's own charge over the measured capacitance, -0.237 and -0.247 mV, within 10%: met (+1.1%, -0.02%) |
+| 1, no leak: drift in 240 s | -0.0029 mV (-0.0021 before Md) | +0.00005 mV (before Md) | under 0.1 mV: met |
+| 2, 3.5 POhm on bn2: drift in 240 s | -0.239 mV | -0.247 mV (before Md) | the resistor's own charge over the measured capacitance, -0.236 and -0.247 mV, within 10%: met (+1.07%, -0.02%) |
 
 Case 2 reads 0.24 mV, not 1.2 mV: the 100 aA figure was for 20.2 pF at 0.35 V, and here bn2
 sits at 0.23 V (65 aA) on 66 pF. Its known answer uses the capacitance that the bench measures,
@@ -188,8 +191,8 @@ so the case checks the charge probe and the integration, not that measurement.
 
 Without the well junction, the 120 s drift at fast_hot (1.54 mV) was below the 1.9 mV that 5%
 of the period allows at n = 1.3 (the specification's drift row is the model's), and the 240 s drift
-(3.08 mV) 2.6 times the 1.2 mV hold-droop budget. With it, the drift at fast_hot is 7.60 mV in
-120 s and 15.5 mV in 240 s: about four times what 5% allows. The cause is the guard's output
+(3.08 mV) 2.6 times the 1.2 mV hold-droop budget. With it and the down element Md, the drift at fast_hot is 8.86 mV in
+120 s and 18.1 mV in 240 s: between four and five times what 5% allows. The cause is the guard's output
 resistance (about 0.25 GOhm) against the well's 12 pA; a guard that keeps bn1 on bn2 with that
 load (a second gain stage, or Mc's well driven apart from its source and drain) is the fix, not
 yet built. A trial with a larger pair and mirror and more plates met the old budget at fast_hot
