@@ -5,15 +5,13 @@ with tc the comparator and latch delay, which does not scale with R(k).
 """
 
 import argparse
-import contextlib
 import math
 import os
 import sys
 from pathlib import Path
 
 from model import ngspice
-from model.macro import COSIM_VVP, EDGE_HOLD, EDGE_REFRESH, Macro, MacroError
-from model.memo import Memo, MemoError, deck_key
+from model.macro import EDGE_HOLD, EDGE_REFRESH, Macro, MacroError
 
 CODES = 32
 MID_CODE = 16
@@ -49,34 +47,12 @@ def choose_code(mid_period_ms, target_ms=TARGET_MS, tc_ms=TC_MS):
     return min(CODES - 1, max(0, int(math.floor(exact + 0.5))))
 
 
-MEMO = ngspice.ROOT / "build" / "memo" / "trim"
-MID_FIGURE = "mid_period_ms"
-
-
-def trim(macro, verify=True, memo=None):
+def trim(macro, verify=True):
     """The one-shot trim at 27 C, 1.2 V in one transient: mid-code period, code, and the
-    period after the code is set and a refresh reprograms the hold node.
-
-    Without the check (verify False), a mid-code period that MEMO keeps for the same deck is
-    read instead of simulated; a run that simulates it leaves it in MEMO.
-    """
-    key = deck_key(macro.deck(MID_CODE, TRIM_TEMP, TRIM_VDD), [COSIM_VVP]) if memo else None
-    if memo and not verify:
-        with memo.held(key):
-            mid = memo.get(key, MID_FIGURE)
-            if mid is not None:
-                print(f"trim: mid-code period from {memo.folder}/{key}.json, the same deck's run",
-                      file=sys.stderr)
-                return mid, choose_code(mid), None
-            mid = macro.period(MID_CODE, TRIM_TEMP, TRIM_VDD)
-            memo.put(key, MID_FIGURE, mid)
-        return mid, choose_code(mid), None
+    period after the code is set and a refresh reprograms the hold node."""
     run = macro.start(MID_CODE, TRIM_TEMP, TRIM_VDD)
     try:
-        with memo.held(key) if memo else contextlib.nullcontext():
-            mid = run.period_at(EDGE_HOLD)
-            if memo:
-                memo.put(key, MID_FIGURE, mid)
+        mid = run.period_at(EDGE_HOLD)
         code = choose_code(mid)
         if not verify:
             return mid, code, None
@@ -94,7 +70,7 @@ def main(argv=None):
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "build/trim"))
     args = parser.parse_args(argv)
     macro = Macro(args.folder, args.corner)
-    mid, code, trimmed = trim(macro, verify=args.mode == "bench", memo=Memo(MEMO))
+    mid, code, trimmed = trim(macro, verify=args.mode == "bench")
     print(f"mid_period_ms = {mid:.4f}")
     print(f"code = {code}")
     if args.mode == "bench":
@@ -111,6 +87,6 @@ def main(argv=None):
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (TrimError, MacroError, MemoError, ngspice.SpiceError) as exc:
+    except (TrimError, MacroError, ngspice.SpiceError) as exc:
         print(f"trim failed: {exc}", file=sys.stderr)
         sys.exit(1)

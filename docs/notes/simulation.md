@@ -110,7 +110,7 @@ What CI would spend on these benches at the present rates (CPU seconds; one thre
 | total | | | about 28,000 (7.8 core-hours) | against a budget of 3 core-hours |
 
 Where the time goes: `whole` 40%, trim 25%, trimmed 23%, the other two 11%. Ways to cut it
-without easing a limit (items 2 and 5 applied):
+without easing a limit (item 5 applied):
 
 1. A `whole` deck at 500 CPU-s per simulated second or less (goal of `make speed`): 11,330 to
    about 2,000 CPU-s. It needs a way across the POR decision at slow_cold with gear of order 2;
@@ -119,11 +119,9 @@ without easing a limit (items 2 and 5 applied):
    thing to try, checked against one tight run.
 2. trimmed repeats, for each of the 4 supply and temperature points of a corner, the same trim at
    27 C, 1.2 V (1.3 s simulated): finding the code once per corner saves 9 of 12 such runs,
-   about 2,450 CPU-s. Applied: model/memo.py keeps the mid-code period under the exact text of
-   the deck that measured it (comments dropped, the compiled sequencer's bytes added), in
-   build/memo/trim, with a lock per deck; the trim bench leaves it there and the trimmed runs of
-   the same process corner read it (tests/test_memo.py). The law and the code chosen are as
-   before.
+   about 2,450 CPU-s. Not applied: benches share no results and write no cache (a command bench
+   is one run of its own), so the code would have to come from a shorter step of the same run.
+   A cache of the mid-code period was built and withdrawn for that reason.
 3. The co-simulated benches at their goal of 100 CPU-s per simulated second would halve trim,
    trimmed, supply and en_release: about 14,300 to 7,150 CPU-s after item 2.
 4. model/macro.py stops the run every 0.1 s and counts edges afterwards, so each measured period
