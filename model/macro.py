@@ -18,6 +18,8 @@ EDGE_HOLD = 9        # rising CLK edges from power-up: P1 1..5, P2 6, P3 7, P4a 
 EDGE_WAKE = 2        # edges after a refresh request: 1 to synchronise, then P0
 EDGE_REFRESH = 11    # edges after a refresh request: 1 to synchronise, P0, P1 x5, P2, P3, P4a, hold
 STEP_S = 0.1         # the run is stopped and checked this often
+MAX_STEP = "50u"     # the transient's longest step (macro_deck's .tran)
+SUPPLY_TAU_S = 1e-3  # time constant of a supply step (step_supply): VDD moves as a regulator's output does
 LIMIT_S = 5.0        # no macro run needs longer: a run that gets here has failed
 COSIM = ngspice.ROOT / "benches" / "cosim" / "sequencer_cosim.spice"
 
@@ -77,7 +79,12 @@ def macro_deck(code, header, netlist, top, temp=None, vdd=None, title="macro run
     lines += [netlist, f".include {top}", f".include {COSIM}",
               f'.model sequencer_logic d_cosim simulation="ivlng" sim_args=["{vvp}"]', f"""
 vsup VDD vs2 pwl(0 0 1m {{vdd}})
-vstep vs2 0 dc 0
+* a supply step (Run.step_supply) changes vstep between steps of the run, and VDD follows it through
+* a first-order filter: stepped in one time point, VDD stopped the run at fast_hot
+vstep stepc 0 dc 0
+rstep stepc stepf 1k
+cstep stepf 0 {SUPPLY_TAU_S / 1e3:.6g}
+estep vs2 0 stepf 0 1
 * EN follows VDD while ven is 1 and is 0 while it is 0, through 10 kOhm and 10 pF of board and pin
 ben en_s 0 v=v(VDD)*v(enctl)
 ven enctl 0 {enable_source(enable)}
@@ -92,10 +99,14 @@ crdy READY 0 1p
 xdut VDD 0 EN REFRESH TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 CLK READY VDDL clk_l rst_l ready_l bias_l p1_l
 + guard_l sleep_timer_core
 xseq clk_l rst_l REFRESH ready_l bias_l p1_l guard_l VDDL 0 sequencer_cosim vddl={{vdd*{VDDL_RATIO}}}
-* gear of order 2: with order 1 ngspice aborts at the end of a run with XSPICE elements
-.options method=gear reltol=1e-4 abstol=1e-15 chgtol=1e-15
+* gear of order 2: with order 1 ngspice aborts at the end of a run with XSPICE elements. chgtol
+* 1e-16, under the charge that a comparator's inner node moves (a few fF by 0.1 V): at 1e-15 the
+* truncation error did not see comparator_lo's o1 speed up, a 200 us step was tried across the
+* trip, and Newton ran to NaN. Steps of 50 us at most: at 200 us the first hold period at tt, 0 C,
+* 1.32 V came out 0.19% short of a tight run (docs/design-notes.md, Simulation of the whole macro)
+.options method=gear reltol=1e-4 abstol=1e-15 chgtol=1e-16
 .save v(CLK) v(READY) v(VDD) v(xdut.bn) v(xdut.xhold.bn2)
-.tran 10u {LIMIT_S} 0 200u
+.tran 10u {LIMIT_S} 0 {MAX_STEP}
 .end
 """]
     return "\n".join(lines)
@@ -136,7 +147,8 @@ class Run:
             self.session.command(f"alter vtrim{bit} dc={level}")
 
     def step_supply(self, volts):
-        """Steps VDD by VOLTS (one source in series with the ramp)."""
+        """Moves VDD by VOLTS with a time constant of SUPPLY_TAU_S (one source in series with the
+        ramp, through a filter), and the trim pins to the new level at once."""
         self.session.command(f"alter vstep dc={volts}")
         self.vdd += volts
         self.set_code(self.code)

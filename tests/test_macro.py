@@ -27,3 +27,20 @@ def test_the_run_keeps_the_corner_otherwise():
     header = ".lib x mos_ff\n.temp 70\n.param vdd=1.32\n"
     deck = macro.macro_deck(16, header, "", "top.spice")
     assert ".temp 70" in deck and ".param vdd=1.32" in deck
+
+
+def test_the_supply_step_reaches_vdd_through_a_filter():
+    # an ideal step of VDD between two time points stopped the run at fast_hot: the source that a
+    # session changes must reach VDD through R and C, with the time constant SUPPLY_TAU_S
+    deck = macro.macro_deck(16, "", "", "top.spice").splitlines()
+    parts = {l.split()[0]: l.split() for l in deck if l.split() and l.split()[0] in ("vstep", "rstep", "cstep", "estep")}
+    assert parts["vstep"][1:3] == ["stepc", "0"]
+    assert parts["estep"][1:5] == ["vs2", "0", "stepf", "0"]
+    tau = float(parts["rstep"][3].replace("k", "e3")) * float(parts["cstep"][3])
+    assert tau == pytest.approx(macro.SUPPLY_TAU_S)
+
+
+def test_charge_tolerance_sees_a_comparator_node():
+    # a few fF moving 0.1 V: chgtol 1e-15 let a maxstep step across a comparator trip
+    options = [l for l in macro.macro_deck(16, "", "", "top.spice").splitlines() if l.startswith(".options")]
+    assert len(options) == 1 and "chgtol=1e-16" in options[0].split()

@@ -27,10 +27,12 @@ xdut VDD 0 EN REFRESH TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 CLK READY VDDL clk_l rst_l r
 * vddl_ratio (sequencer_cosim.spice)
 xseq clk_l rst_l REFRESH ready_l bias_l p1_l guard_l VDDL 0 sequencer_cosim vddl={vdd*vddl_ratio}
 
-* gear of order 2: with order 1 ngspice aborts at the end of a run with XSPICE elements
-.options method=gear reltol=1e-4 abstol=1e-15 chgtol=1e-15
+* gear of order 2: with order 1 ngspice aborts at the end of a run with XSPICE elements; chgtol
+* 1e-16 and steps of 50 us at most, as in model/macro.py (at 1e-15 a step was taken across a
+* comparator trip and Newton ran to NaN; at 200 us the period was 0.19% off a tight run)
+.options method=gear reltol=1e-4 abstol=1e-15 chgtol=1e-16
 .save v(VDD) v(CLK) v(READY) i(vsup) v(xdut.bn) v(xdut.xhold.bn2) v(xdut.ramp)
-.tran 10u {tstop} 0 200u
+.tran 10u {tstop} 0 50u
 
 .control
 run
