@@ -282,7 +282,7 @@ reported at the REFRESH pin's node; the first clock edge there is due near 0.09 
 for slow_cold.
 
 **`whole` with gear of order 2 stopped at the reset release at slow_cold.** With the options of
-the co-simulated deck (gear order 2, reltol 1e-4, abstol 1e-15, chgtol 1e-15, maxstep 200 us)
+the co-simulated deck of then (gear order 2, reltol 1e-4, abstol 1e-15, chgtol 1e-15, maxstep 200 us)
 the present netlist stopped at 2.33 ms with 'timestep too small'; with `set ngdebug` every node
 is NaN at the failing step (the first one listed is the pin EN, hence 'trouble with node en').
 The last accepted points (`.save all`) put the step at the POR decision: the detector node d
@@ -311,11 +311,66 @@ end. With `irreversible=0` on the d_cosim model the line went away, but the firs
 1514 accepted points against 3714, which suggests that the logic is no longer stepped at all:
 not a fix. Open; see docs/notes/simulation.md.
 
+**A supply step in one time point stopped `supply` at fast_hot.** The CI run of commit 09b2c38
+stopped at 0.900 s. `signoff sim signoff/sleep_timer.toml supply --corner fast_hot --samples 0 -j 1`
+stopped the same way, at 0.90002 s: the first time point after the run was stopped at 0.9 s, where
+model/supply.py raised VDD from 1.0 to 1.32 V by changing a DC source (`alter vstep`) between two
+steps of the run. A scratch copy of that run's deck (`.save all`, the same stops, `set ngdebug`)
+shows VDD still at 1.0 V at the last accepted point and every node NaN at the first try after the
+change ('node en is nan'). A source changed between two time points gives the integrator no
+breakpoint and no history: everything on VDD had to move 0.32 V in one step, and Newton ran to
+NaN; at tt and slow_cold the first try had converged. Fix, in the bench: VDD follows the changed
+source through a first-order filter of 1 ms (model/macro.py, SUPPLY_TAU_S), as a regulator's
+output moves, and the refresh comes 10 ms (ten time constants) later. The same command then ran
+through: change_pct +0.3318% (low 82.288 ms, high 82.561 ms) with the old options, and +0.3153%
+(low 82.4032 ms, high 82.6630 ms; 833 CPU-s) with the options below (schematic hold core, as
+signoff gives this bench; see Sign-off with the extracted hold core).
+
+**A 200 us step across a comparator_lo trip stopped `trimmed` at tt, 0 C, 1.32 V.** `signoff sim
+signoff/sleep_timer.toml trimmed --corner tt --at vdd=1.32 --at temp=0 --samples 0 -j 1` found
+code 15 at 27 C, 1.2 V (mid period 102.7066 ms) and then stopped 0.323622 s into the run at 0 C,
+1.32 V, as CI did. A scratch copy of that run's deck (`.save all`, the same stops every 0.1 s,
+`set ngdebug`): every node NaN; the last twenty accepted points are 200 us apart, the maximum,
+while the ramp falls toward t2 (2.2 mV above it at the last point) and comparator_lo's
+o1 speeds up (0.359, 0.368, 0.386 V at the last three points), so the next step was tried across
+the trip. The two earlier low trips of that run also reached o1's rise in 200 us steps (o1 at
+0.379 V); there the next step was cut to 83 us and they ran through. Here the first try ran to
+NaN, and ngspice starts a retried step from the last Newton iterate (the OSDI models have no
+predictor of their own), so every shorter step failed too. Why the steps were still 200 us: o1
+carries a few fF, so its charge moves by about 1e-16 C, under chgtol = 1e-15, and the truncation
+error test does not see it. With swimpact = 0 in a copy of the models (diagnosis only) the same
+deck ran past 0.4 s, which points at the kit's impact-ionisation branch as where the iterate
+overflows, as in the oscillator bench (above); not proven, since that copy also changes the history. Nothing in the circuit is wrong at the trip; the answer is an
+option. Runs of that second run alone (code 15, tt, 0 C, 1.32 V, the bench's own netlist with the
+schematic hold core; build/scratch driver of model/macro.py), first hold period and READY:
+
+| options | period, ms | READY, s | CPU s |
+|---|---|---|---|
+| chgtol 1e-16, maxstep 200 us | 100.6625 | 0.769032 | 314 |
+| chgtol 1e-17, maxstep 200 us | 100.6627 | 0.769032 | 438 |
+| chgtol 1e-16, maxstep 50 us | 100.8492 | 0.769019 | 421 |
+| tight: reltol 5e-5, chgtol 1e-17, maxstep 50 us | 100.8503 | 0.769018 | 609 |
+
+chgtol 1e-16 runs the trip and moves no figure (1e-17 gives the same, and the trim step at 27 C,
+1.2 V gave 102.7069 ms against 102.7066 ms at 1e-15), but at 200 us the period is 0.19% short of
+the tight run, outside the 0.05% that a new option set must meet. At 50 us it is within 0.001%
+and READY within 1 us. The co-simulated decks (model/macro.py, benches/cosim/macro.sp) now take
+chgtol 1e-16 and a 50 us maximum step: 34% more CPU time in this run, 88% for supply at
+fast_hot. The old 200 us step made every co-simulated period about 0.17% short: the trim step at tt, 27 C, 1.2 V gives 102.8811 ms against
+102.7066 ms. With these options the command that stopped ends with code 15 (mid period
+102.8811 ms at 27 C, 1.2 V), period 100.8492 ms and error +0.8492% at 0 C, 1.32 V (867 CPU-s for
+both runs). The same command's deck at tt (supply, `signoff sim ... supply --corner tt`) keeps
+its CI figure: change_pct -0.0211% against -0.031% (low period 102.8897 ms, about 0.17% above
+the old options' as above). With the hold core's extraction in place of its schematic (a scratch
+netlist: signoff's, with Magic's hold_core.spice from a deck bench), the second run of trimmed
+(code 15, tt, 0 C, 1.32 V, present options) also runs through: 99.8547 ms, READY 0.768439 s.
+Neither cause lies in the hold core or the bias loop.
+
 ## Sign-off with the extracted hold core
 
 The CI run of commit 09b2c38 was the first to simulate the drawn hold core from its extraction in
-every bench, and the first to run trim, trimmed and supply at every corner. Its failures, each
-listed in signoff/pending with its figures; none is fixed yet:
+every deck bench (the command benches got its schematic, below), and the first to run trim, trimmed and supply at every corner. Its failures, each
+listed in signoff/pending with its figures; only the two stops with 'timestep too small' are mended so far:
 
 - **trim at fast_hot, -15.57%.** A refresh cannot move bn2 down far enough (Hold, above).
 - **trimmed at ss 0 C, -20.1% (1.0 V) and -13.6% (1.32 V) with code 6.** The same code gives
@@ -328,8 +383,17 @@ listed in signoff/pending with its figures; none is fixed yet:
   current from the bias loop is about 25% high there, so the bias loop at code 6, ss 0 C, 1.0 V (start-up pull-down, A0's headroom, the trim switches) is
   where to look next, not the hold.
 - **'timestep too small' in two co-simulated runs:** trimmed at tt, 0 C, 1.32 V (0.324 s) and
-  supply at fast_hot (0.900 s, after the supply step). The co-simulated deck had run through at
-  slow_cold; the cause of these two is not yet traced.
+  supply at fast_hot (0.900 s, after the supply step). Traced and mended in the bench and the
+  co-simulated options (Simulation of the whole macro, above).
+- **The command benches do not simulate the extraction.** `signoff sim` of supply and trimmed
+  reports "Schematic of sleep_timer" and hands the command its netlist as
+  netlists/sleep_timer.schematic.spice, in which hold_core, hold_mirror, hold_node and hold_amp are
+  the schematics with their XCW_ wire estimates dropped; a deck bench (program) gets
+  netlists/hold_core.spice, extracted by Magic. The command benches name `cell = "sleep_timer"`,
+  a listed cell with a schematic of its own, which hides its child's layout (kit notes). So
+  trim, trimmed, supply and en_release, in CI as in these runs, simulate the hold core's schematic
+  without wiring, not its extraction. Not changed here; giving those benches the extraction would
+  move every co-simulated figure and needs its own runs.
 - **bias_start at slow_cold, 12.44 ms against 10 ms** (6.44 ms with the schematic core): more
   capacitance on bn from the extraction; the start-up pull-down was sized on the schematic.
 - **stab_bias gave no figure at tt and fast_hot within 20 minutes** (its transient operating point

@@ -1,6 +1,7 @@
 # Simulation of the whole macro: options, speed and run times
 
-All figures here are schematic simulations (no layout is extracted into these benches), on the
+All figures here are schematic simulations (no layout is extracted into these benches; the command
+benches get the hold core's schematic from signoff too, docs/design-notes.md), on the
 kit's models as they are, one ngspice thread a run. Each names its run. "Batch" runs are the
 deck with model.ngspice.corner_header(CORNER) in place of signoff's header, the project's cells
 and the kit's standard cells included, run with `ngspice -b`; CPU time is the ngspice child's
@@ -24,7 +25,8 @@ user plus system time (wait4). `signoff sim` times are user plus system of the w
 | deck | options | why |
 |---|---|---|
 | `whole` | gear, maxord 1, reltol 1e-4, abstol 1e-15, chgtol 1e-16, KLU, maxstep 1 ms (unchanged) | gear of order 2 stops at the POR decision at slow_cold (below) |
-| co-simulated (macro.sp, model/macro.py) | gear (order 2), reltol 1e-4, abstol 1e-15, chgtol 1e-15, maxstep 200 us | with maxord 1 ngspice aborts at the end of a run with XSPICE elements; reltol 1e-3 stopped at 0.23 s and maxstep of 500 us or more stopped (earlier netlist, tt) |
+| co-simulated (macro.sp, model/macro.py) | gear (order 2), reltol 1e-4, abstol 1e-15, chgtol 1e-16, maxstep 50 us | with maxord 1 ngspice aborts at the end of a run with XSPICE elements; reltol 1e-3 stopped at 0.23 s and maxstep of 500 us or more stopped (earlier netlist, tt); chgtol 1e-15 stopped `trimmed` at tt, 0 C, 1.32 V (a 200 us step across a comparator_lo trip), and 200 us steps left the period 0.19% short of a tight run (below) |
+| co-simulated, supply step | VDD follows the stepped source through a 1 ms first-order filter (model/macro.py, SUPPLY_TAU_S) | a step between two time points stopped `supply` at fast_hot |
 
 Robustness on the present netlist (runs of this note):
 
@@ -41,17 +43,34 @@ Robustness on the present netlist (runs of this note):
   1037.9 ms), which this batch run survives and a command bench does not (next item).
 - trimmed (command bench), slow_cold at 1.0 V, 0 C: stopped by such a line 74.7 ms into its
   second run (docs/design-notes.md). Open.
+- supply at fast_hot stopped in CI at 0.900 s: VDD was stepped 0.32 V between two time points
+  (`alter` at a stop), every node NaN at the first try after it. The step now reaches VDD
+  through a 1 ms filter (model/macro.py); the run goes through (figures in the table below).
+- trimmed at tt, 0 C, 1.32 V stopped in CI at 0.324 s: a 200 us step across a comparator_lo
+  trip, where o1's charge is under chgtol 1e-15, ran Newton to NaN, and ngspice retries from
+  that iterate. chgtol 1e-16 carries it; 50 us steps make the period match a tight run (above).
+  Both in docs/design-notes.md, Simulation of the whole macro.
 - Not run on the present netlist: `whole` and the co-simulated deck at tt and fast_hot over their
   full span, and the command benches other than trim and trimmed. Nothing here is verified at
   all three corners.
 
-Tight-run comparison: not repeated on the present netlist. The co-simulated options were checked
-before on the earlier netlist at tt (period within 0.003% of a run at maxstep 50 us). No option
-was changed in this work, so there is no new comparison to make; a new option set must be
-checked against one tight run (period within 0.05%, READY within 1 ms, hold power within 1%)
-before it is used.
+Tight-run comparison of the present co-simulated options (chgtol 1e-16, maxstep 50 us), on the
+run that stopped in CI: `trimmed`'s second run, code 15, tt, 0 C, 1.32 V, the bench's own netlist
+(schematic hold core), through model/macro.py from a scratch driver. First hold period and READY:
+100.8492 ms and 0.769019 s (421 CPU-s) against 100.8503 ms and 0.769018 s for a tight run
+(reltol 5e-5, chgtol 1e-17, maxstep 50 us; 609 CPU-s): within 0.001% and 1 us. The former
+maxstep of 200 us gave 100.6625 ms (0.19% short) with chgtol 1e-16 and 100.6627 ms with 1e-17, so
+chgtol moves nothing and the 200 us step was the error; the earlier check at tt on the earlier
+netlist (0.003% at 50 us) no longer held. Every co-simulated period of the old options is about
+0.17% short: the trim step at tt, 27 C, 1.2 V gives 102.8811 ms now against 102.7066 ms. Hold
+power was not compared (these runs do not print it). Details: docs/design-notes.md, Simulation of
+the whole macro.
 
 ## Speed: `make speed`
+
+The figures of this section are of the co-simulated deck's old options (chgtol 1e-15, 200 us
+steps); `make speed` has not been run with the present ones (50 us, chgtol 1e-16), which cost 32%
+to 88% more in the command benches (run times, below).
 
 `make speed` (mk/speed.mk, scripts/speed.py) runs each deck from power-up over 0.3 s at tt,
 slow_cold and fast_hot, two runs at a time, and judges the slowest corner against its goal
@@ -86,11 +105,22 @@ scratch configuration with a pulse source but not yet on the macro, so `whole` k
 |---|---|---|---|---|---|---|---|
 | trim | slow_cold (27 C, 1.2 V) | 2.60 | 543.9 | 545 | yes | mid_period_ms 124.853, code 6, trimmed_period_ms 100.987, residual_pct 0.987 | `signoff sim signoff/sleep_timer.toml trim --corner slow_cold --samples 0 -j 1` |
 | trimmed | slow_cold (0 C, 1.0 V) | 1.30 + 0.075 | 323.6 | 324 | no: 'time reversal' 74.7 ms into the second run | mid_period_ms 124.853, code 6 | `signoff sim ... trimmed --corner slow_cold --at vdd=1.0 --at temp=0 --samples 0 -j 1` |
-| supply | | | | | not run | | |
+| trimmed, old options (chgtol 1e-15, 200 us) | tt (27 C 1.2 V, then 0 C 1.32 V) | 1.0 + 0.324 | 288.4 | 289 | no: 'timestep too small' at 0.323622 s of the second run, as in CI | mid_period_ms 102.7066, code 15 | `signoff sim ... trimmed --corner tt --at vdd=1.32 --at temp=0 --samples 0 -j 1` |
+| trimmed, chgtol 1e-16, 200 us | the same | 1.0 + 1.0 | 655.9 | 658 | yes | mid_period_ms 102.7069, code 15, period_ms 100.6625, error_pct 0.6625 | the same command |
+| trimmed, present options | the same | 1.0 + 1.0 | 867.2 | 869 | yes | mid_period_ms 102.8811, code 15, period_ms 100.8492, error_pct 0.8492 | the same command |
+| supply, old options, ideal step | fast_hot (27 C) | 0.90 | 216.5 | 217 | no: 'timestep too small' at 0.90002 s, just after the step, as in CI | none | `signoff sim ... supply --corner fast_hot --samples 0 -j 1` |
+| supply, 1 ms filter, old options | fast_hot | 2.01 | 444.0 | 444 | yes | low 82.288, high 82.561 ms, change_pct 0.3318 | the same command |
+| supply, present deck | fast_hot | 2.01 | 833.0 | 835 | yes | low 82.4032, high 82.6630 ms, change_pct 0.3153 | the same command |
+| supply, present deck | tt | 2.31 | 777.2 | 778 | yes | low 102.8897, high 102.8680 ms, change_pct -0.0211 (CI, old options: -0.031) | `signoff sim ... supply --corner tt --samples 0 -j 1` |
 | en_release | | | | | not run | | |
 | whole (landed options) | slow_cold | 0.30 | 800.9 | 801 | yes (span cut to 0.3 s) | none: the edges come later | batch, benches/whole.sp, `.tran` stop 0.3 |
 | whole (landed options) | tt / fast_hot | 1.30 | about 3,420 / 4,440 | 57 / 74 min | yes | period 104.84 / 81.55 ms, READY 0.813 / 0.641 s | signoff run of CI, earlier netlist (README) |
 | co-simulated deck | slow_cold | 1.30 | 274.0 | 275 | yes (3 time reversals, survived) | period_ms 120.648, ready_s 0.9176, power_nw 0.933 | batch, benches/cosim/macro.sp |
+
+All rows above that name `signoff sim` simulate the hold core's schematic (signoff's netlist for
+these command benches). The present options (50 us steps, chgtol 1e-16) cost 32% (trimmed at tt)
+to 88% (supply at fast_hot) more CPU time than the old ones; the CI budget below is of the old
+options and is now short by as much.
 
 In the command benches the run is stopped every 0.1 s to count edges (model/macro.py), so each
 costs more than a batch run of the same span: trim took 209 CPU-s per simulated second at
@@ -140,6 +170,7 @@ A clean clone with an empty HOME, `.ci/run`: 88 minutes on the 8 cores, the slee
 group 5,224 s of it. Signoff queues the runs row by row, so `whole` at slow_cold and fast_hot
 started about 26 minutes in, behind trim, trimmed and supply, and fast_hot (about 61 minutes)
 ended last. Every whole-macro bench ran at every corner; two co-simulated runs stopped with
-'timestep too small' (trimmed at tt, 0 C, 1.32 V at 0.324 s; supply at fast_hot at 0.900 s) and
+'timestep too small' (trimmed at tt, 0 C, 1.32 V at 0.324 s; supply at fast_hot at 0.900 s;
+both mended since: the supply step filter and the options above) and
 stab_bias at tt and fast_hot did not finish within its 20 minutes. Figures: README and
 signoff/pending.
