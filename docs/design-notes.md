@@ -366,6 +366,15 @@ netlist: signoff's, with Magic's hold_core.spice from a deck bench), the second 
 (code 15, tt, 0 C, 1.32 V, present options) also runs through: 99.8547 ms, READY 0.768439 s.
 Neither cause lies in the hold core or the bias loop.
 
+**With the extracted hold core, supply at fast_hot stopped at the refresh request.** The same
+scratch netlist in model/supply.py at fast_hot (present options, filtered supply step) stopped at
+0.811005 s, 5 us after `alter vref dc=0` ended the 1 ms refresh request at a stop (0.811 s): the
+REFRESH pin's source is changed between two time points, as VDD was. With the schematic core the
+same two changes ran through at every corner, here and in CI. Not mended yet: the refresh request
+(Run.refresh) and the code change (Run.set_code) should reach their pins as the supply step now
+does, or as EN does, as a source whose edges are breakpoints (a PWL altered at a stop, with a stop
+at each corner). Open until the command benches are given the extraction.
+
 ## Sign-off with the extracted hold core
 
 The CI run of commit 09b2c38 was the first to simulate the drawn hold core from its extraction in

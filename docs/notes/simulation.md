@@ -50,6 +50,9 @@ Robustness on the present netlist (runs of this note):
   trip, where o1's charge is under chgtol 1e-15, ran Newton to NaN, and ngspice retries from
   that iterate. chgtol 1e-16 carries it; 50 us steps make the period match a tight run (above).
   Both in docs/design-notes.md, Simulation of the whole macro.
+- With the hold core's extraction in a scratch netlist, supply at fast_hot stopped at 0.811005 s,
+  just after the REFRESH source was changed at a stop (the end of the refresh request). Open: the
+  pin changes of model/macro.py other than EN and VDD are still steps between two time points.
 - Not run on the present netlist: `whole` and the co-simulated deck at tt and fast_hot over their
   full span, and the command benches other than trim and trimmed. Nothing here is verified at
   all three corners.
