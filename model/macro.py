@@ -19,6 +19,7 @@ EDGE_WAKE = 2        # edges after a refresh request: 1 to synchronise, then P0
 EDGE_REFRESH = 11    # edges after a refresh request: 1 to synchronise, P0, P1 x5, P2, P3, P4a, hold
 STEP_S = 0.1         # the run is stopped and checked this often
 MAX_STEP = "50u"     # the transient's longest step (macro_deck's .tran)
+PIN_TAU_S = 10e-6    # time constant of a pin changed between steps (trim code, REFRESH)
 SUPPLY_TAU_S = 1e-3  # time constant of a supply step (step_supply): VDD moves as a regulator's output does
 LIMIT_S = 5.0        # no macro run needs longer: a run that gets here has failed
 COSIM = ngspice.ROOT / "benches" / "cosim" / "sequencer_cosim.spice"
@@ -73,8 +74,13 @@ def macro_deck(code, header, netlist, top, temp=None, vdd=None, title="macro run
         lines.append(f".temp {temp}")
     if vdd is not None:
         lines.append(f".param vdd={vdd}")
+    # each trim pin through a first-order filter (PIN_TAU_S): Run.set_code changes its source
+    # between steps of the run, and a pin stepped in one time point can stop the run
     pins = "\n".join(
-        f"vtrim{bit} trim{bit}_s 0 dc {{{'vdd' if (code >> bit) & 1 else 0}}}\n"
+        f"vtrim{bit} trim{bit}_c 0 dc {{{'vdd' if (code >> bit) & 1 else 0}}}\n"
+        f"rtf{bit} trim{bit}_c trim{bit}_f 1k\n"
+        f"ctf{bit} trim{bit}_f 0 {PIN_TAU_S / 1e3:.6g}\n"
+        f"etf{bit} trim{bit}_s 0 trim{bit}_f 0 1\n"
         f"rtrim{bit} trim{bit}_s TRIM{bit} 10k" for bit in range(5))
     lines += [netlist, f".include {top}", f".include {COSIM}",
               f'.model sequencer_logic d_cosim simulation="ivlng" sim_args=["{vvp}"]', f"""
@@ -91,7 +97,12 @@ ven enctl 0 {enable_source(enable)}
 ren en_s EN 10k
 cen EN 0 10p
 {pins}
-vref rs 0 dc 0
+* REFRESH likewise: Run.refresh changes vref between steps of the run; stepped in one time point
+* through the pin's 100 ns, its fall stopped the supply run at fast_hot with the extracted hold core
+vref rc 0 dc 0
+rrf rc rf 1k
+crf rf 0 {PIN_TAU_S / 1e3:.6g}
+erf rs 0 rf 0 1
 rref rs REFRESH 10k
 cref REFRESH 0 10p
 cclk CLK 0 1p

@@ -44,3 +44,13 @@ def test_charge_tolerance_sees_a_comparator_node():
     # a few fF moving 0.1 V: chgtol 1e-15 let a maxstep step across a comparator trip
     options = [l for l in macro.macro_deck(16, "", "", "top.spice").splitlines() if l.startswith(".options")]
     assert len(options) == 1 and "chgtol=1e-16" in options[0].split()
+
+
+def test_pins_changed_between_steps_reach_the_macro_through_filters():
+    deck = macro.macro_deck(16, "", "", "top.spice")
+    for bit in range(5):
+        assert f"etf{bit} trim{bit}_s 0 trim{bit}_f 0 1" in deck
+        assert f"rtrim{bit} trim{bit}_s TRIM{bit} 10k" in deck
+    assert "erf rs 0 rf 0 1" in deck and "rref rs REFRESH 10k" in deck
+    # 10 us: 1 kOhm and 10 nF
+    assert f"crf rf 0 {macro.PIN_TAU_S / 1e3:.6g}" in deck and macro.PIN_TAU_S == 10e-6

@@ -32,9 +32,9 @@ is off and a 200:1 mirror runs the oscillator from the held voltage.
 
 Every figure names the run that made it and says what it was simulated on. The signed-off figures
 are those of `signoff run signoff/sleep_timer.toml` (the README's test command, below), which
-simulates the drawn hold core from its extraction in the deck benches (the command benches trim,
-trimmed, supply and en_release get its schematic, docs/design-notes.md) and every other block from
-its schematic; its
+simulates the drawn hold core from its extraction in every bench (in the CI run of commit 09b2c38
+the command benches trim, trimmed, supply and en_release still got its schematic without wiring,
+docs/design-notes.md) and every other block from its schematic; its
 figures are in build/signoff/sleep_timer/report.json and spec/values.csv of that run. The rest are
 block runs (`python3 scripts/block.py BENCH --corner C`), all schematic. The review table,
 docs/review.md, names the run behind each review finding.

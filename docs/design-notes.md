@@ -440,43 +440,43 @@ REFRESH pin's source is changed between two time points, as VDD was. With the sc
 same two changes ran through at every corner, here and in CI. Not mended yet: the refresh request
 (Run.refresh) and the code change (Run.set_code) should reach their pins as the supply step now
 does, or as EN does, as a source whose edges are breakpoints (a PWL altered at a stop, with a stop
-at each corner). Open until the command benches are given the extraction.
+at each corner). Mended as the supply step was: REFRESH and each trim pin now follow their source
+through a 10 us first-order filter (model/macro.py, PIN_TAU_S).
 
 ## Sign-off with the extracted hold core
 
 The CI run of commit 09b2c38 was the first to simulate the drawn hold core from its extraction in
-every deck bench (the command benches got its schematic, below), and the first to run trim, trimmed and supply at every corner. Its failures, each
-listed in signoff/pending with its figures; only the two stops with 'timestep too small' are mended so far:
+every deck bench (the command benches got its schematic, below), and the first to run trim,
+trimmed and supply at every corner. Its failures, each listed in signoff/pending with its figures
+until the CI run after the mends:
 
-- **trim at fast_hot, -15.57%.** A refresh could not move bn2 down far enough (Hold, above); the down element Md fixes it on the block bench, the trim bench has not been rerun.
-- **trimmed at ss 0 C, -20.1% (1.0 V) and -13.6% (1.32 V) with code 6.** The same code gives
-  100.8 ms at 27 C and 101.5 ms at 70 C. Cause not found. Not the first programming: a copy of
-  core_program.sp at slow_cold with code 6 (schematic hold core, a scratch run) ends P1 with bn2
-  215 uV under bn, 2.2 uV of change over its last 100 ms and no overshoot, as with code 16. The
-  co-simulated deck at slow_cold with code 6 (schematic hold core, a scratch copy of
-  benches/cosim/macro.sp) gives the same 79.86 ms in hold, READY at 0.618 s, and comparator
-  trips every 38.7 ms already in P1 (a trip each half period, so a period near 77 ms): the live
-  current from the bias loop is about 25% high there, so the bias loop at code 6, ss 0 C, 1.0 V (start-up pull-down, A0's headroom, the trim switches) is
-  where to look next, not the hold.
+- **trim at fast_hot, -15.57%.** A refresh could not move bn2 down far enough. Mended by the down
+  element Md (Hold, above).
+- **trimmed at ss 0 C, -20.1% (1.0 V) and -13.6% (1.32 V) with code 6.** Not the first programming
+  (a copy of core_program.sp at slow_cold with code 6 programmed as code 16 does) and not the bias
+  loop (bias_code.sp: the live current within 0.9% of Vr/R(k) at codes 0 to 31). Cause:
+  comparator_lo's tail boost dragged the t2 tap up by about 80 mV before its trip. Mended by the
+  pair's wells on VDD (Oscillator, above).
 - **'timestep too small' in two co-simulated runs:** trimmed at tt, 0 C, 1.32 V (0.324 s) and
-  supply at fast_hot (0.900 s, after the supply step). Traced and mended in the bench and the
-  co-simulated options (Simulation of the whole macro, above).
-- **The command benches do not simulate the extraction.** `signoff sim` of supply and trimmed
-  reports "Schematic of sleep_timer" and hands the command its netlist as
-  netlists/sleep_timer.schematic.spice, in which hold_core, hold_mirror, hold_node and hold_amp are
-  the schematics with their XCW_ wire estimates dropped; a deck bench (program) gets
-  netlists/hold_core.spice, extracted by Magic. The command benches name `cell = "sleep_timer"`,
-  a listed cell with a schematic of its own, which hides its child's layout (kit notes). So
-  trim, trimmed, supply and en_release, in CI as in these runs, simulate the hold core's schematic
-  without wiring, not its extraction. Not changed here; giving those benches the extraction would
-  move every co-simulated figure and needs its own runs.
-- **bias_start at slow_cold, 12.44 ms against 10 ms** (6.44 ms with the schematic core): more
-  capacitance on bn from the extraction; the start-up pull-down was sized on the schematic.
+  supply at fast_hot (0.900 s, after the supply step). Mended in the bench and the co-simulated
+  options (Simulation of the whole macro, above).
+- **The command benches did not simulate the extraction.** `signoff sim` of supply and trimmed
+  reported "Schematic of sleep_timer" and handed the command netlists/sleep_timer.schematic.spice,
+  in which hold_core and its three cells are the schematics with their XCW_ wire estimates dropped;
+  a deck bench (program) gets netlists/hold_core.spice, extracted by Magic. The command benches
+  named `cell = "sleep_timer"`, a listed cell with a schematic of its own, which hides its child's
+  layout (kit notes). So trim, trimmed, supply and en_release in that CI run simulated the hold
+  core's schematic without wiring. Mended: their `cell` lists the leaf blocks under the top
+  (with the sequencer for the kit cells of the top's buffers) and the deck includes the top
+  itself; `signoff sim` then hands them netlists/hold_core.spice. With the extraction, supply at
+  fast_hot stopped when the refresh request ended (above); REFRESH and the trim pins now reach the
+  macro through 10 us filters (model/macro.py, PIN_TAU_S), as the supply step does.
+- **bias_start at slow_cold, 12.44 ms against 10 ms** (6.44 ms with the schematic core). Mended in
+  the divider (Bias loop, above).
 - **stab_bias gave no figure at tt and fast_hot within 20 minutes** (its transient operating point
-  with the extracted core); 139.4 degrees at slow_cold.
-- **stab_prog 12.6 degrees and stab_guard with no unity-gain crossing at slow_cold**, where the
-  block runs gave 78.2 and 82.7 degrees: the operating point that the sign-off run settles is not
-  the block run's (stab_prog's figure matches its block run with bn1 10 mV above bn).
+  with the extracted core, under method=gear). Mended: the bench's own method=trap (Bias loop).
+- **stab_prog 12.6 degrees and stab_guard with no unity-gain crossing at slow_cold.** Their
+  operating points were not settled. Mended: longer transients to find them (Hold, above).
 
 ## Hold core layout
 
