@@ -23,17 +23,17 @@ extracted hold core. A row that is not closed says so, and its item stands in si
 | R9 | trimmed period budget | rhigh share in every unit | resistor_unit.sp at 0, 27, 70 C; `trimmed` at 12 supply and temperature points in CI | unit 98.04 / 98.02 / 98.13 kOhm (typ); CI run of commit 09b2c38: nine points within -1.45% to +1.69%, slow_cold at 0 C -20.1% (1.0 V) and -13.6% (1.32 V), tt at 0 C 1.32 V stopped ('timestep too small') | open (trimmed_period) |
 | R10 | offsets as changes over supply | each offset budgeted as its change from 1.0 to 1.32 V | core_sequence.sp at 1.0, 1.2, 1.32 V (earlier netlist); crossings (stab_bias.sp at code 31) | earlier netlist, tt: A0 0.25 mV change, A1 0.06 mV; ff 70 C: A0 3.28 mV at 1.32 V and 4.19 mV at 1.0 V, a change of 0.91 mV against 0.3 mV | open at ff (a0_offset_change_crossing) |
 | R11 | hold power shares | sequencer's VDDL current measured first | sequencer_leak.sp; hold_offset.sp (hold core's VDD current); `whole.power_nw` in CI | sequencer 3.29 nA at VDDL 0.53 V, tt (3.95 nW); hold core 322 pA (0.39 nW); `whole` at tt in the CI run of commit 09b2c38: 5.42 nW | met |
-| R12 | droop budget missed the 240 s row | 5 aA per pF | hold_droop.sp at fast_hot and tt 70 C | 3.08 mV in 240 s at fast_hot (budget 1.2 mV), 0.41 mV at tt 70 C; the model's rows are not built | open (drift_240s, model) |
+| R12 | droop budget missed the 240 s row | 5 aA per pF | hold_droop.sp at fast_hot and tt 70 C | with Mc's n-well junction (12 pA out of bn1 at 70 C, in the bench since it was found) and the down element Md: 18.1 mV in 240 s at fast_hot (budget 1.2 mV), 2.77 mV at tt 70 C; 3.08 and 0.41 mV before either; the model's rows are not built | open (drift_240s, mc_well_leak, model) |
 | S1 | Mc's capacitance steps bn2 at P2 | none yet | core_sequence.sp at three corners | after P2: -419.7 / -670.2 / +15.6 uV (tt / slow_cold / fast_hot) against 30 uV; first programming and refresh agree within 12 uV | open (program_residue, refresh_residue) |
 | S2 | EN released near a clock edge | EN enters the POR | en_release (model/enable.py) in CI at every corner | CI run of commit 09b2c38: READY 0.787 / 0.765 / 0.642 s after the release, first period 102.70 / 98.75 / 82.83 ms (tt / slow_cold / fast_hot) | closed |
 | S3 | short REFRESH lost, long one repeats | catch flip-flop cleared in P0, synchroniser | sequencer_tb.sv; sequencer_pulse.sp at slow_cold, VDDL 0.45 V | 8105 edges, 0 failures; 50 ns caught, 20 ns not (100 ns stated) | closed |
-| S4 | drift row blind to the guard's random offset | droop bench forces the 3-sigma offset both ways | hold_droop.sp | guard offset 0.72 mV at 3 sigma (hold_offset.sp, 30 seeds) forced both ways, worse kept: 1.54 mV in 120 s at fast_hot | bench built; the model row is open |
+| S4 | drift row blind to the guard's random offset | droop bench forces the 3-sigma offset both ways | hold_droop.sp | guard offset 0.72 mV at 3 sigma (hold_offset.sp, 30 seeds) forced both ways, worse kept: 8.86 mV in 120 s at fast_hot with the well junction and Md (1.54 mV before) | bench built; the model row is open |
 | S5 | offset of A1 and the mirror unbudgeted | 1.3 mV at 3 sigma | hold_offset.sp, 30 seeds at tt | 1.01 mV at 3 sigma (A1 0.83 mV, mirror 0.54 mV) | met on the schematic; not a signoff row (offset_mismatch) |
 | L1 | whole-macro transient too slow and fragile | co-simulated long benches, fewer sequencer cells, `make speed` | `make speed`; runs of docs/notes/simulation.md | `make speed`: co-simulated deck 225 / 262 / 219 CPU-s per simulated second (tt / slow_cold / fast_hot, goal 100); `whole` 2,886 / 2,734 / 3,179 (goal 500); whole with gear of order 2 stops at the POR decision at slow_cold | open (ci_time) |
 | L2 | hold power over its limit | three attempts: fewer cells, fewer flip-flops, lower VDDL | sequencer_leak.sp per attempt; `whole.power_nw` in CI | 4.7 nA (landed, 0.60 V), 3.58 nA (17 flip-flops, 0.60 V), 3.29 nA (0.53 V) at tt; the whole macro 5.42 nW at tt (CI run of commit 09b2c38) | met |
 | L3 | trim, trimmed, supply never ran | co-simulated sequencer, limits from measured times | the three benches at every corner in CI | all ran to their end in the CI run of commit 09b2c38 but trimmed at tt 0 C 1.32 V and supply at fast_hot ('timestep too small'); see R8, R9; supply_change tt -0.031%, slow_cold +0.274% | open (trim_residual, trimmed_period, supply_change) |
 | L4 | POR can release below the floor | detector widened for tap 3; floor replicas in the bench | por_powerup.sp, por_threshold.sp at three corners and the crossings | see R1 and R7 | open (por_release_fast_hot, por_assert_slow_cold) |
-| L5 | hold droop over budget at 70 C | Mc 0.15/500 um, Chold 64 pF, guard pair and mirrors larger | hold_droop.sp at fast_hot and tt 70 C with its two known cases | 1.54 / 3.08 mV in 120 / 240 s at fast_hot; no leak reads 0.002 mV; the 3.5 POhm case reads its own charge within 1.1% | 120 s within 5% of the period; 240 s open (drift_240s) |
+| L5 | hold droop over budget at 70 C | Mc 0.15/500 um, Chold 64 pF, guard pair and mirrors larger; fix for the well junction not yet built (a guard with a second gain stage, or Mc's well on its own node) | hold_droop.sp at fast_hot and tt 70 C with its two known cases | 8.86 / 18.1 mV in 120 / 240 s at fast_hot with Mc's n-well junction and Md (1.54 / 3.08 mV before either); no leak reads 0.003 mV; the 3.5 POhm case reads its own charge within 1.1% | open (drift_120s, drift_240s, mc_well_leak) |
 | L6 | offsets referred to bn2 | one pair for A1 and A2, larger units | hold_offset.sp, 30 seeds; core_sequence.sp | 1.01 mV at 3 sigma; residues as S1 | offset met; residues open |
 | L7 | comparator offset and reference cascode | larger pairs and mirrors; unit-built ramp sources | comp_hi / comp_lo rows in CI (30 samples); oscillator_period.sp | before CI: 1.91 and 2.56 mV at 3 sigma; tc spread 0.038 ms over the corners and 0.26 ms over the crossings (docs/notes/crossings.md) | rows in CI |
 | L8 | EN release not shown | en_release bench | as S2 | as S2 | closed |
@@ -43,4 +43,4 @@ extracted hold core. A row that is not closed says so, and its item stands in si
 | P2 | short droop run cannot resolve the drift row | full 120 s and 240 s at 70 C, 1e-18 tolerances, two known cases | hold_droop.sp | as L5; the 100 aA case reads 0.24 mV, not 1.2 mV, because bn2 sits at 0.23 V on 66 pF (docs/notes/hold.md) | bench built |
 | P3 | speed goal did not close CI's budget | co-simulated long benches; goals of `make speed` | `make speed`; docs/notes/simulation.md | goals missed (see L1); 7.8 core-hours estimated | open (ci_time) |
 | P4 | the order forced rework | block benches settled first, then speed, CI, crossings, drawing | docs/design-notes.md, docs/notes/ | the hold core was resized on block benches before it was drawn; speed was measured on the resized netlist | followed |
-| P5 | faults planted in a drawn block do not move | circuit faults in blocks that stay schematic | tests/faults/startup_sense_on_bn.patch (bias loop) against bias_startup in CI | caught in the run before this one (slow_cold 16.3 ms against 10 ms); the model's fault is not built | model fault open (fault_circuit_model) |
+| P5 | faults planted in a drawn block do not move | circuit faults in blocks that stay schematic | tests/faults/startup_sense_on_bn.patch (bias loop) against bias_startup | the patch on a scratch copy of bias_loop.spice with the extracted hold core at slow_cold: 18.09 ms against 5.83 ms without it (limit 10 ms); in CI as the [[fault]] | start-up fault caught; the model's fault is not built (fault_circuit_model) |
