@@ -46,7 +46,7 @@ docs/review.md, names the run behind each review finding.
 | untrimmed period at start of hold, mid code, tt | 102.71 ms | 75 to 125 ms | `whole` at tt in the CI run of commit 09b2c38 (extracted hold core, sequencer in transistors) |
 | first hold period, mid code, tt / slow_cold / fast_hot | 102.71 / 120.60 / 82.79 ms | 78 to 143 ms | `whole`, the same run |
 | READY from the start of the VDD ramp, tt / slow_cold / fast_hot | 0.788 / 0.918 / 0.642 s | 1.2 s | `whole`, the same run |
-| trim residual, tt / slow_cold / fast_hot | +0.713% / +0.823% / -15.57% (missed at fast_hot) | 1.5% | `trim` in the same run (sequencer co-simulated; the hold core's schematic, which signoff gives the command benches, docs/design-notes.md); its 10 mismatch samples at tt: -1.006% to +0.868%; the co-simulated options of that run made periods about 0.17% short (docs/notes/simulation.md) |
+| trim residual, fast_hot | -1.72% (missed; -15.57% in the CI run of commit 09b2c38, before the down element Md) | 1.5% | `signoff sim signoff/sleep_timer.toml trim --corner fast_hot --samples 0` (sequencer co-simulated, extracted hold core); tt and slow_cold: see the CI run below the table |
 | hold current of the sequencer, tt, VDDL 0.53 V | 3.29 nA (3.95 nW from VDD) | share 2.0 nW | sequencer_leak.sp (docs/notes/sequencer.md) |
 | hold power, tt | 5.42 nW | 6 nW | `whole` at tt, the same run |
 | offset at bn2, A1 with the mirror, 3 sigma | 1.01 mV | 1.3 mV | hold_offset.sp, 30 seeds at tt (docs/notes/hold.md) |
@@ -55,8 +55,8 @@ docs/review.md, names the run behind each review finding.
 | bias loop phase margin and start-up, tt / slow_cold / fast_hot | 136.8 / 140.4 / 136.7 degrees; 0.177 / 5.83 / 0.020 ms | 45 degrees, 10 ms | `signoff sim signoff/sleep_timer.toml stab_bias` and `bias_start` at each corner (extracted hold core, divider 4/5); the CI run of 09b2c38 gave none / 139.4 / none degrees and 12.44 ms at slow_cold (docs/notes/bias.md) |
 | comparator random offset, hi / lo, 3 sigma | 1.97 / 2.13 mV | 3 mV | comp_hi, comp_lo in the CI run of commit 09b2c38, 30 samples at tt |
 | programming residue after P2, tt / slow_cold / fast_hot | -378.7 / -735.4 / +256.8 uV (missed) | 30 uV (project rows) | `program` in the CI run of commit 09b2c38 (extracted hold core); schematic: -419.7 / -670.2 / +15.6 uV |
-| trimmed period error at 12 supply and temperature points | -1.45% to +1.69% at nine; ss 0 C -20.1% and -13.6% (missed); tt 0 C 1.32 V +0.849% | 4% | `trimmed` in the CI run of commit 09b2c38 (hold core's schematic); the tt 0 C 1.32 V point, which stopped there, from `signoff sim signoff/sleep_timer.toml trimmed --corner tt --at vdd=1.32 --at temp=0 --samples 0 -j 1` with the present options (code 15, 100.849 ms; hold core's schematic) |
-| period change, 1.0 to 1.32 V, tt / slow_cold / fast_hot | -0.031% / +0.274% / +0.315% | 2% | `supply` in the CI run of commit 09b2c38 at tt and slow_cold; fast_hot, which stopped there, from `signoff sim signoff/sleep_timer.toml supply --corner fast_hot --samples 0 -j 1` with the filtered supply step and the present options (82.403 to 82.663 ms); tt with them: -0.021% (102.890 to 102.868 ms), against -0.031% in CI; hold core's schematic in all |
+| trimmed period error, slow_cold at 0 / 70 C and 1.0 / 1.32 V | -1.83% / -1.64% / -0.73% / -1.55% (code 5) | 4% | `signoff sim signoff/sleep_timer.toml trimmed --corner slow_cold` (extracted hold core, comparator_lo's pair wells on VDD); the CI run of commit 09b2c38 had -20.1% and -13.6% at 0 C from comparator_lo's drag on t2 |
+| period change, 1.0 to 1.32 V, fast_hot | +0.714% | 2% | `signoff sim signoff/sleep_timer.toml supply --corner fast_hot` (extracted hold core, filtered supply step and pins); tt -0.031% and slow_cold +0.274% in the CI run of commit 09b2c38 (the hold core's schematic), where fast_hot stopped |
 | EN released near a clock edge: READY after, first period, tt / slow_cold / fast_hot | 0.787 / 0.765 / 0.642 s; 102.70 / 98.75 / 82.83 ms | 1.2 s; 78 to 143 ms | `en_release` in the CI run of commit 09b2c38 |
 | VDDL, tt / slow_cold / fast_hot | 0.530 / 0.450 / 0.586 V | above the POR release | vddl_reg_load.sp (docs/notes/vddl.md) |
 | crossings | every block's shortest bench ran; three budgets missed | | docs/notes/crossings.md |
