@@ -193,8 +193,14 @@ the bench's 500 ms P1 (the sequencer's P1 at ff is about 0.41 s); +221 uV after 
 Mc and Md, bn1 still near 0 V at the end of P1). hold_droop.sp at fast_hot, case 0: 1.77 mV in 120 s
 (1.54 before; the drift row allows 1.9), 3.55 mV in 240 s (3.08 before), Md's current +0.12 /
 -0.13 fA against Mc's +0.78 / -0.85 fA. core_program.sp at slow_cold and the other runs: docs/notes/hold.md.
-Not yet run: the trim bench at fast_hot with the extracted core (whole CI), and the refresh at
-1.2 V.
+The trim bench at fast_hot with Md (`signoff sim signoff/sleep_timer.toml trim --corner fast_hot
+--samples 0`, extracted hold core, sequencer co-simulated): mid period 81.50 ms, code 28, 98.28 ms
+after the refresh, -1.72% against 1.5% (attempt 1 of this row; -15.57% before). The law predicts
+100.14 ms at code 28. Left: the refresh's P2 step on bn2 (its residue, +221 uV on the schematic and
+larger on the extraction, where the program residue at fast_hot was +257 uV in the CI run of
+commit 09b2c38: about 0.7% of current or more) and A0's offset changing with the code (bias_code.sp
+at fast_hot: -1.55% at code 16, -1.77% at code 31). The residue is the next thing to mend
+(program_residue).
 
 ## Bias loop
 
