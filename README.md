@@ -60,7 +60,7 @@ docs/review.md, names the run behind each review finding.
 | EN released near a clock edge: READY after, first period, tt / slow_cold / fast_hot | 0.787 / 0.765 / 0.642 s; 102.70 / 98.75 / 82.83 ms | 1.2 s; 78 to 143 ms | `en_release` in the CI run of commit 09b2c38 |
 | VDDL, tt / slow_cold / fast_hot | 0.530 / 0.450 / 0.586 V | above the POR release | vddl_reg_load.sp (docs/notes/vddl.md) |
 | crossings | every block's shortest bench ran; three budgets missed | | docs/notes/crossings.md |
-| simulation speed, slowest corner | co-simulated 262 CPU-s per simulated s at slow_cold (goal 100); `whole` 3,179 at fast_hot (goal 500) | | `make speed` (docs/notes/simulation.md) |
+| simulation speed, slowest corner | co-simulated 357 CPU-s per simulated s at slow_cold (goal 100); `whole` 2,839 at fast_hot (goal 500) | | `make speed` of commit 33a5cb4 (docs/notes/simulation.md) |
 
 Rows of the specification that are not met, and every bench, cell and fault not built yet, stand
 in `signoff/pending` with their reasons.

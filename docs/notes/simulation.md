@@ -71,9 +71,11 @@ the whole macro.
 
 ## Speed: `make speed`
 
-The figures of this section are of the co-simulated deck's old options (chgtol 1e-15, 200 us
-steps); `make speed` has not been run with the present ones (50 us, chgtol 1e-16), which cost 32%
-to 88% more in the command benches (run times, below).
+The figures of this section are of the present netlist and options (the co-simulated deck with
+50 us steps and chgtol 1e-16; comparator_lo's pair wells on VDD, divider units 4/5, the down
+element Md), `make speed` of commit 33a5cb4, run beside the first part of a CI run on the same 8
+cores. The previous run (co-simulated deck at 200 us and chgtol 1e-15) gave 225 / 262 / 219 and
+`whole` 2,886 / 2,734 / 3,179 CPU-s per simulated second (tt / slow_cold / fast_hot).
 
 `make speed` (mk/speed.mk, scripts/speed.py) runs each deck from power-up over 0.3 s at tt,
 slow_cold and fast_hot, two runs at a time, and judges the slowest corner against its goal
@@ -81,19 +83,21 @@ slow_cold and fast_hot, two runs at a time, and judges the slowest corner agains
 deck's 3,440. Output of the last run (`make speed`, present netlist, schematic hold core,
 build/speed/speed.log; other runs shared the 8 cores, so the rates are a few per cent high):
 
-    cosim fast_hot: 0.3 s simulated in 65.7 CPU-s: 219 CPU-s per simulated s, 15.7x faster than the landed 3440; 6970 accepted and 2386 rejected points, 27776 iterations
-    cosim slow_cold: 0.3 s simulated in 78.6 CPU-s: 262 CPU-s per simulated s, 13.1x faster than the landed 3440; 6495 accepted and 2431 rejected points, 26080 iterations
-    cosim tt: 0.3 s simulated in 67.5 CPU-s: 225 CPU-s per simulated s, 15.3x faster than the landed 3440; 6731 accepted and 2335 rejected points, 26787 iterations
-    whole fast_hot: 0.3 s simulated in 953.7 CPU-s: 3179 CPU-s per simulated s, 1.1x faster than the landed 3440; 30010 accepted and 27704 rejected points, 154330 iterations
-    whole slow_cold: 0.3 s simulated in 820.1 CPU-s: 2734 CPU-s per simulated s, 1.3x faster than the landed 3440; 26274 accepted and 23970 rejected points, 135207 iterations
-    whole tt: 0.3 s simulated in 865.7 CPU-s: 2886 CPU-s per simulated s, 1.2x faster than the landed 3440; 27427 accepted and 25191 rejected points, 140589 iterations
-    cosim: slowest corner slow_cold, 262 CPU-s per simulated s (goal 100: missed), 13.1x faster than the landed 3440
-    whole: slowest corner fast_hot, 3179 CPU-s per simulated s (goal 500: missed), 1.1x faster than the landed 3440
+    cosim fast_hot: 0.3 s simulated in 91.0 CPU-s: 303 CPU-s per simulated s, 11.3x faster than the landed 3440; 14199 accepted and 3285 rejected points, 45563 iterations
+    cosim slow_cold: 0.3 s simulated in 107.2 CPU-s: 357 CPU-s per simulated s, 9.6x faster than the landed 3440; 13157 accepted and 3045 rejected points, 41676 iterations
+    cosim tt: 0.3 s simulated in 89.9 CPU-s: 300 CPU-s per simulated s, 11.5x faster than the landed 3440; 13658 accepted and 3120 rejected points, 43603 iterations
+    whole fast_hot: 0.3 s simulated in 851.6 CPU-s: 2839 CPU-s per simulated s, 1.2x faster than the landed 3440; 29346 accepted and 27038 rejected points, 150835 iterations
+    whole slow_cold: 0.3 s simulated in 758.5 CPU-s: 2528 CPU-s per simulated s, 1.4x faster than the landed 3440; 25915 accepted and 23605 rejected points, 132891 iterations
+    whole tt: 0.3 s simulated in 813.5 CPU-s: 2712 CPU-s per simulated s, 1.3x faster than the landed 3440; 27277 accepted and 25196 rejected points, 140346 iterations
+    cosim: slowest corner slow_cold, 357 CPU-s per simulated s (goal 100: missed), 9.6x faster than the landed 3440
+    whole: slowest corner fast_hot, 2839 CPU-s per simulated s (goal 500: missed), 1.2x faster than the landed 3440
 
-The co-simulated deck's slowest corner is slow_cold at 262 CPU-s per simulated second over the
-first 0.3 s (goal 100: missed; 13.1 times faster than 3,440), and `whole`'s is fast_hot at 3,179
-(goal 500: missed; 1.1 times faster), with about as many rejected as accepted points. An earlier
-run of the same target, with more runs beside it, gave 237 to 304 for the co-simulated deck. Over
+The co-simulated deck's slowest corner is slow_cold at 357 CPU-s per simulated second over the
+first 0.3 s (goal 100: missed; 9.6 times faster than 3,440; 262 with the former 200 us steps), and
+`whole`'s is fast_hot at 2,839 (goal 500: missed; 1.2 times faster), with about as many rejected as
+accepted points. An earlier
+run of the same target on the former options, with more runs beside it, gave 237 to 304 for the
+co-simulated deck. Over
 the whole 1.3 s the co-simulated deck runs at 211 CPU-s per simulated second at slow_cold (274.0
 CPU-s, batch): the first 0.3 s, with the power-up, cost more than a hold period. `whole` with gear
 of order 2 would be several times faster but stops (above, and at 0.092 s at slow_cold and 0.012 s
