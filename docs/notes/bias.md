@@ -83,7 +83,10 @@ its common source, and the pair's gate capacitance on the t2 side (bootstrapped 
 on the tail) carries the tap with it, which the divider (3 pA at ss 0 C) cannot hold; the closer
 t2 comes, the harder the sense pair boosts. At code 16 the same kick is 12 mV and comes after the
 trip. With the divider at 4/5 (twice the current) the same run still turns at 344 mV (79.1 ms):
-the kick is regenerative, so it is a comparator_lo fix, not a bias loop one (signoff/pending).
+the kick is regenerative, so it is a comparator_lo fix, not a bias loop one. Mended there: the
+pair's wells on VDD (docs/notes/oscillator.md); `signoff sim signoff/sleep_timer.toml trimmed
+--corner slow_cold` then gives -1.83% to -0.73% at its four supply and temperature points (code 5,
+extracted hold core).
 The oscillator block bench (oscillator_period.sp at slow_cold, iosc 140 pA) does not show it: its
 t2 is an ideal source behind 300 MOhm.
 
