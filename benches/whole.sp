@@ -19,15 +19,17 @@ xdut VDD 0 EN REFRESH TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 CLK READY sleep_timer
 
 .options method=gear maxord=1 reltol=1e-4 abstol=1e-15 chgtol=1e-16 klu
 .save v(VDD) v(CLK) v(READY) i(vsup) v(xdut.xcore.bn) v(xdut.xcore.xhold.bn2) v(xdut.xcore.ramp)
-.tran 10u 1.3 0 1m
+.tran 10u 1.6 0 1m
 
 .control
 * THE RUN ENDS ONCE THE ELEVENTH EDGE IS IN: checked at 0.95 s and every 0.1 s after, else to
-* 1.3 s. The hold figures need edges 9 to 11, which come near 0.9 s at fast_hot and near 1.28 s at
-* slow_cold; a whole-macro second costs about an hour of CPU (docs/notes/simulation.md).
+* 1.6 s. The hold figures need edges 9 to 11, which come near 0.9 s at fast_hot and near 1.31 s at
+* slow_cold, where comparator_lo no longer trips early (a 1.3 s span ended 14 ms short of it in the
+* CI run of commit 33a5cb4); a whole-macro second costs about an hour of CPU
+* (docs/notes/simulation.md).
 let t_check = 0.95
 let in_hold = 0
-while t_check < 1.3
+while t_check < 1.6
   delete all
   stop when time > $&t_check
   if t_check = 0.95

@@ -1,7 +1,7 @@
 """EN released after power-up, and dropped and raised again just ahead of a clock edge.
 
 The supply ramps with EN low, and EN rises RELEASE_S later: the oscillator must start. A first
-run finds the first two clock edges after that release. A second run, identical up to then, drops
+run finds the first three clock edges after that release. A second run, identical up to then, drops
 EN EARLY_S ahead of the third edge, the one that steps P1 on, and raises it OFF_S later: the
 programming must start again and complete, READY rise, and the first hold period after the last
 release is printed. EN's changes are placed before each run starts (model.macro.enable_source).
@@ -20,15 +20,15 @@ EARLY_S = 1e-3
 OFF_S = 0.1
 
 
-def drop_time(previous_s, last_s, early_s=EARLY_S):
-    """When to drop EN: EARLY_S before the edge that follows two edges at PREVIOUS_S and LAST_S."""
-    for value in (previous_s, last_s):
+def drop_time(edge_s, after_s, early_s=EARLY_S):
+    """When to drop EN: EARLY_S before the clock edge at EDGE_S, which must come EARLY_S or more
+    after AFTER_S (the release)."""
+    for value in (edge_s, after_s):
         if value is None or isinstance(value, bool) or not isinstance(value, (int, float)):
-            raise MacroError(f"clock edge not measured: {value!r}")
-    period = last_s - previous_s
-    if period <= 2 * early_s:
-        raise MacroError(f"clock edges out of order or too close: {previous_s}, {last_s}")
-    return last_s + period - early_s
+            raise MacroError(f"clock edge or release not measured: {value!r}")
+    if edge_s - early_s <= after_s:
+        raise MacroError(f"clock edge at {edge_s} s too close to or before the release at {after_s} s")
+    return edge_s - early_s
 
 
 def ready_after(run, start_s):
@@ -42,12 +42,16 @@ def ready_after(run, start_s):
 
 
 def first_edges(macro):
+    """The first three clock edges after the release, from a run with EN raised once. The run
+    that drops EN is the same up to the drop, so its third edge comes at the same time: the
+    period before it is not predicted from the first two (at slow_cold the second period came
+    more than 1 ms short of the first)."""
     run = macro.start(MID_CODE, enable=[RELEASE_S])
     try:
         run.advance(RELEASE_S)
-        while run.edge(2, RELEASE_S) is None:
+        while run.edge(3, RELEASE_S) is None:
             run.advance(0.05)
-        return run.edge(1, RELEASE_S), run.edge(2, RELEASE_S)
+        return tuple(run.edge(count, RELEASE_S) for count in (1, 2, 3))
     finally:
         run.session.close()
 
@@ -59,7 +63,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     macro = Macro(args.folder, args.corner)
     edges = first_edges(macro)
-    drop = drop_time(*edges)
+    drop = drop_time(edges[2], RELEASE_S)
     release = drop + OFF_S
     run = macro.start(MID_CODE, enable=[RELEASE_S, drop, release])
     try:

@@ -43,21 +43,21 @@ docs/review.md, names the run behind each review finding.
 |---|---|---|---|
 | hold core drawn: DRC, LVS, extraction | 0 errors, match (80 devices), 11.3 pF of wiring; 577.1 x 210.6 um | 0, match | `signoff run signoff/hold_core.toml`: SIGNOFF PASS (extracted layout; docs/notes/hold_layout.md) |
 | held mirror ratio, tt / slow_cold / fast_hot | 196.95 / 197.38 / 196.48 | 195 to 205 | the same run (extracted layout) |
-| untrimmed period at start of hold, mid code, tt | 102.71 ms | 75 to 125 ms | `whole` at tt in the CI run of commit 09b2c38 (extracted hold core, sequencer in transistors) |
-| first hold period, mid code, tt / slow_cold / fast_hot | 102.71 / 120.60 / 82.79 ms | 78 to 143 ms | `whole`, the same run |
-| READY from the start of the VDD ramp, tt / slow_cold / fast_hot | 0.788 / 0.918 / 0.642 s | 1.2 s | `whole`, the same run |
-| trim residual, fast_hot | -1.72% (missed; -15.57% in the CI run of commit 09b2c38, before the down element Md) | 1.5% | `signoff sim signoff/sleep_timer.toml trim --corner fast_hot --samples 0` (sequencer co-simulated, extracted hold core); tt and slow_cold: see the CI run below the table |
+| untrimmed period at start of hold, mid code, tt | 101.83 ms | 75 to 125 ms | `whole` at tt in the CI run of commit 33a5cb4 (extracted hold core, sequencer in transistors) |
+| first hold period, mid code, tt / slow_cold / fast_hot | 101.83 / none / 82.07 ms | 78 to 143 ms | `whole`, the same run; at slow_cold its 1.3 s span ended 14 ms before the eleventh edge (edges 9 and 10 124.3 ms apart), so the row failed there; the span is now 1.6 s, not yet run in CI |
+| READY from the start of the VDD ramp, tt / slow_cold / fast_hot | 0.787 / 0.942 / 0.639 s | 1.2 s | `whole`, the same run (slow_cold read from its log; the row failed there with the period, above) |
+| trim residual, tt / slow_cold / fast_hot; 10 mismatch samples at tt | +0.886% / -1.031% / -1.72% (missed at fast_hot; -15.57% before the down element Md); -0.219% to +1.168% | 1.5% | `trim` in the CI run of commit 33a5cb4 (sequencer co-simulated, extracted hold core) |
 | hold current of the sequencer, tt, VDDL 0.53 V | 3.29 nA (3.95 nW from VDD) | share 2.0 nW | sequencer_leak.sp (docs/notes/sequencer.md) |
-| hold power, tt | 5.42 nW | 6 nW | `whole` at tt, the same run |
+| hold power, tt | 5.53 nW | 6 nW | `whole` at tt in the CI run of commit 33a5cb4 |
 | offset at bn2, A1 with the mirror, 3 sigma | 1.01 mV | 1.3 mV | hold_offset.sp, 30 seeds at tt (docs/notes/hold.md) |
 | droop of bn2 in 120 / 240 s, fast_hot, guard offset 3 sigma | 8.86 / 18.1 mV with Mc's n-well junction and the down element Md (1.54 / 3.08 without either) (missed) | 1.9 mV in 120 s (5%), 240 s: 1.2 mV budget | hold_droop.sp, schematic, the junction from the kit's ddnwpsub model (docs/notes/hold.md) |
-| programming and guard loops, phase margin, tt / slow_cold / fast_hot | 82.6 / 78.2 / 79.8 and 82.7 / 82.7 / 82.8 degrees | 45 | `signoff sim signoff/sleep_timer.toml stab_prog` and `stab_guard` at each corner (the core's schematic cells, method=gear), after their operating points were given time to settle (docs/notes/hold.md); the CI run of commit 09b2c38 gave 12.6 degrees and none at slow_cold from unsettled points |
-| bias loop phase margin and start-up, tt / slow_cold / fast_hot | 136.8 / 140.4 / 136.7 degrees; 0.177 / 5.83 / 0.020 ms | 45 degrees, 10 ms | `signoff sim signoff/sleep_timer.toml stab_bias` and `bias_start` at each corner (extracted hold core, divider 4/5); the CI run of 09b2c38 gave none / 139.4 / none degrees and 12.44 ms at slow_cold (docs/notes/bias.md) |
-| comparator random offset, hi / lo, 3 sigma | 1.97 / 2.13 mV | 3 mV | comp_hi, comp_lo in the CI run of commit 09b2c38, 30 samples at tt |
-| programming residue after P2, tt / slow_cold / fast_hot | -378.7 / -735.4 / +256.8 uV (missed) | 30 uV (project rows) | `program` in the CI run of commit 09b2c38 (extracted hold core); schematic: -419.7 / -670.2 / +15.6 uV |
-| trimmed period error, slow_cold at 0 / 70 C and 1.0 / 1.32 V | -1.83% / -1.64% / -0.73% / -1.55% (code 5) | 4% | `signoff sim signoff/sleep_timer.toml trimmed --corner slow_cold` (extracted hold core, comparator_lo's pair wells on VDD); the CI run of commit 09b2c38 had -20.1% and -13.6% at 0 C from comparator_lo's drag on t2 |
-| period change, 1.0 to 1.32 V, fast_hot | +0.714% | 2% | `signoff sim signoff/sleep_timer.toml supply --corner fast_hot` (extracted hold core, filtered supply step and pins); tt -0.031% and slow_cold +0.274% in the CI run of commit 09b2c38 (the hold core's schematic), where fast_hot stopped |
-| EN released near a clock edge: READY after, first period, tt / slow_cold / fast_hot | 0.787 / 0.765 / 0.642 s; 102.70 / 98.75 / 82.83 ms | 1.2 s; 78 to 143 ms | `en_release` in the CI run of commit 09b2c38 |
+| programming and guard loops, phase margin, tt / slow_cold / fast_hot | 82.5 / 78.2 / 79.3 and 82.7 / 82.7 / 82.8 degrees | 45 | stab_prog, stab_guard in the CI run of commit 33a5cb4 (the core's schematic cells), their operating points settled by longer transients (docs/notes/hold.md) |
+| bias loop phase margin and start-up, tt / slow_cold / fast_hot | 136.8 / 140.4 / 136.7 degrees; 0.177 / 5.89 / 0.020 ms | 45 degrees, 10 ms | stab_bias, bias_start in the CI run of commit 33a5cb4 (extracted hold core, divider 4/5; docs/notes/bias.md) |
+| comparator random offset, hi / lo, 3 sigma | 1.97 / 2.04 mV | 3 mV | comp_hi, comp_lo in the CI run of commit 33a5cb4, 30 samples at tt |
+| programming residue after P2, tt / slow_cold / fast_hot | -211.1 / -737.0 / +138.8 uV; a refresh -436.8 / -758.3 / -2.5 uV (missed) | 30 uV (project rows) | `program` in the CI run of commit 33a5cb4 (extracted hold core with Md) |
+| trimmed period error at 12 supply and temperature points | -1.83% to +2.66% (fast_hot 70 C 1.0 V the largest) | 4% | `trimmed` in the CI run of commit 33a5cb4 (extracted hold core); the CI run of commit 09b2c38 had -20.1% and -13.6% at ss 0 C from comparator_lo's drag on t2 |
+| period change, 1.0 to 1.32 V, tt / slow_cold / fast_hot | +0.842% / -0.199% / +0.714% | 2% | `supply` in the CI run of commit 33a5cb4 (extracted hold core, filtered supply step and pins) |
+| EN released near a clock edge: READY after, first period, tt / fast_hot | 0.786 / 0.640 s; 102.76 / 82.58 ms | 1.2 s; 78 to 143 ms | `en_release` in the CI run of commit 33a5cb4; at slow_cold the bench's predicted third edge came over 1 ms late and the run stopped: it now takes the edge from its first run |
 | VDDL, tt / slow_cold / fast_hot | 0.530 / 0.450 / 0.586 V | above the POR release | vddl_reg_load.sp (docs/notes/vddl.md) |
 | crossings | every block's shortest bench ran; three budgets missed | | docs/notes/crossings.md |
 | simulation speed, slowest corner | co-simulated 357 CPU-s per simulated s at slow_cold (goal 100); `whole` 2,839 at fast_hot (goal 500) | | `make speed` of commit 33a5cb4 (docs/notes/simulation.md) |

@@ -484,6 +484,23 @@ until the CI run after the mends:
 - **stab_prog 12.6 degrees and stab_guard with no unity-gain crossing at slow_cold.** Their
   operating points were not settled. Mended: longer transients to find them (Hold, above).
 
+## The CI run of commit 33a5cb4
+
+Its two failures were both benches cut short by a longer period at slow_cold, where comparator_lo
+no longer trips early (period about 124 ms there in hold, 125 ms at mid code in the trim):
+
+- **`whole` at slow_cold ended before the eleventh edge.** Its span was 1.3 s; edges 9 and 10 came
+  at 1.066 and 1.190 s, so the eleventh fell near 1.314 s, and the period and hold current rested
+  on it (startup and function_every_corner failed there; READY itself was at 0.942 s). Fix: the
+  span is 1.6 s, still checked every 0.1 s from 0.95 s, so the other corners end where they did.
+- **`en_release` at slow_cold stopped** with 'the third edge after the release came before EN
+  fell': EN was dropped 1 ms ahead of a third edge predicted from the first two, and the second
+  period came more than 1 ms shorter than the first. Fix: the first run goes on to the third edge
+  and the second run, identical up to the drop, drops EN 1 ms ahead of that measured edge
+  (model/enable.py, tests/test_enable.py).
+
+Neither fix has been through CI yet.
+
 ## Hold core layout
 
 Drawn by scripts/layout/hold_core.py; checks from `signoff run signoff/hold_core.toml`

@@ -19,8 +19,8 @@ extracted hold core. A row that is not closed says so, and its item stands in si
 | R5 | programming cannot both converge and hold | Mc and Chold sized together, current-output A1, wide M0 units | core_program.sp at slow_cold, first programming from 0 V | bn2 within 1 mV of bn 0.28 s into P1, -179 uV at the end of P1, -2.2 uV over its last 100 ms | closed |
 | R6 | equalising switch leaks into bn1 | two stacked hv switches | core_sequence.sp: bn1 - bn2 in hold | tt -6.7 uV, slow_cold -6.6 uV, fast_hot -32.6 uV | closed |
 | R7 | level shifters cannot flip at VDDL's floor | current-limited shifter | level_up_floor.sp; crossings | floor 0.24 / 0.30 / 0.16 V (tt / slow_cold / fast_hot) and 0.34 V at ss 0 C 1.32 V, against VDDL 0.45 to 0.59 V; the POR asserts under the floor at slow_cold and at that crossing | open for the POR's assert level (por_assert_slow_cold) |
-| R8 | trim residual budget | T(16) near 102 ms; other errors within 0.3%; the down element Md so that a refresh can lower bn2 | `trim` at every corner and its 10 mismatch samples in CI; `signoff sim ... trim --corner fast_hot` | CI run of commit 09b2c38: tt +0.713%, slow_cold +0.823%, fast_hot -15.57%; 10 mismatch samples at tt -1.006% to +0.868%; with Md (signoff sim, extracted hold core): fast_hot -1.72% | open at fast_hot (trim_residual): the refresh's P2 residue and A0's code-dependent offset |
-| R9 | trimmed period budget | rhigh share in every unit; comparator_lo's pair wells on VDD | resistor_unit.sp at 0, 27, 70 C; `trimmed` at 12 supply and temperature points in CI; `signoff sim ... trimmed --corner slow_cold` | unit 98.04 / 98.02 / 98.13 kOhm (typ); CI run of commit 09b2c38: nine points within -1.45% to +1.69%, slow_cold at 0 C -20.1% (1.0 V) and -13.6% (1.32 V), tt at 0 C 1.32 V stopped; after the mends, slow_cold -1.83% to -0.73% at its four points (signoff sim, extracted hold core) | mended; the next CI run shows all twelve |
+| R8 | trim residual budget | T(16) near 102 ms; other errors within 0.3%; the down element Md so that a refresh can lower bn2 | `trim` at every corner and its 10 mismatch samples in CI | CI run of commit 33a5cb4: tt +0.886%, slow_cold -1.031%, fast_hot -1.72% (-15.57% before Md, CI run of commit 09b2c38); 10 mismatch samples at tt -0.219% to +1.168% | open at fast_hot (trim_residual): the refresh's P2 residue and A0's code-dependent offset |
+| R9 | trimmed period budget | rhigh share in every unit; comparator_lo's pair wells on VDD | resistor_unit.sp at 0, 27, 70 C; `trimmed` at 12 supply and temperature points in CI | unit 98.04 / 98.02 / 98.13 kOhm (typ); CI run of commit 33a5cb4: all twelve within -1.83% to +2.66% (the run of 09b2c38 had -20.1% and -13.6% at ss 0 C) | met |
 | R10 | offsets as changes over supply | each offset budgeted as its change from 1.0 to 1.32 V | core_sequence.sp at 1.0, 1.2, 1.32 V (earlier netlist); crossings (stab_bias.sp at code 31) | earlier netlist, tt: A0 0.25 mV change, A1 0.06 mV; ff 70 C: A0 3.28 mV at 1.32 V and 4.19 mV at 1.0 V, a change of 0.91 mV against 0.3 mV | open at ff (a0_offset_change_crossing) |
 | R11 | hold power shares | sequencer's VDDL current measured first | sequencer_leak.sp; hold_offset.sp (hold core's VDD current); `whole.power_nw` in CI | sequencer 3.29 nA at VDDL 0.53 V, tt (3.95 nW); hold core 322 pA (0.39 nW); `whole` at tt in the CI run of commit 09b2c38: 5.42 nW | met |
 | R12 | droop budget missed the 240 s row | 5 aA per pF | hold_droop.sp at fast_hot and tt 70 C | with Mc's n-well junction (12 pA out of bn1 at 70 C, in the bench since it was found) and the down element Md: 18.1 mV in 240 s at fast_hot (budget 1.2 mV), 2.77 mV at tt 70 C; 3.08 and 0.41 mV before either; the model's rows are not built | open (drift_240s, mc_well_leak, model) |
@@ -31,7 +31,7 @@ extracted hold core. A row that is not closed says so, and its item stands in si
 | S5 | offset of A1 and the mirror unbudgeted | 1.3 mV at 3 sigma | hold_offset.sp, 30 seeds at tt | 1.01 mV at 3 sigma (A1 0.83 mV, mirror 0.54 mV) | met on the schematic; not a signoff row (offset_mismatch) |
 | L1 | whole-macro transient too slow and fragile | co-simulated long benches, fewer sequencer cells, `make speed` | `make speed`; runs of docs/notes/simulation.md | `make speed`: co-simulated deck 225 / 262 / 219 CPU-s per simulated second (tt / slow_cold / fast_hot, goal 100); `whole` 2,886 / 2,734 / 3,179 (goal 500); whole with gear of order 2 stops at the POR decision at slow_cold | open (ci_time) |
 | L2 | hold power over its limit | three attempts: fewer cells, fewer flip-flops, lower VDDL | sequencer_leak.sp per attempt; `whole.power_nw` in CI | 4.7 nA (landed, 0.60 V), 3.58 nA (17 flip-flops, 0.60 V), 3.29 nA (0.53 V) at tt; the whole macro 5.42 nW at tt (CI run of commit 09b2c38) | met |
-| L3 | trim, trimmed, supply never ran | co-simulated sequencer, limits from measured times; supply step and pins through filters, chgtol 1e-16 and 50 us steps; the command benches on the extracted hold core | the three benches at every corner in CI; signoff sim of the stopped cases | the CI run of commit 09b2c38 ran all to their end but trimmed at tt 0 C 1.32 V and supply at fast_hot ('timestep too small'); after the mends +0.849% (trimmed, tt 0 C 1.32 V, schematic core) and +0.714% (supply, fast_hot, extracted core) | mended; see R8 for trim at fast_hot |
+| L3 | trim, trimmed, supply never ran | co-simulated sequencer, limits from measured times; supply step and pins through filters, chgtol 1e-16 and 50 us steps; the command benches on the extracted hold core | the three benches at every corner in CI | CI run of commit 33a5cb4: every run reached its end; supply +0.842 / -0.199 / +0.714%; trimmed as R9; trim as R8 | met but trim at fast_hot (R8) |
 | L4 | POR can release below the floor | detector widened for tap 3; floor replicas in the bench | por_powerup.sp, por_threshold.sp at three corners and the crossings | see R1 and R7 | open (por_release_fast_hot, por_assert_slow_cold) |
 | L5 | hold droop over budget at 70 C | Mc 0.15/500 um, Chold 64 pF, guard pair and mirrors larger; fix for the well junction not yet built (a guard with a second gain stage, or Mc's well on its own node) | hold_droop.sp at fast_hot and tt 70 C with its two known cases | 8.86 / 18.1 mV in 120 / 240 s at fast_hot with Mc's n-well junction and Md (1.54 / 3.08 mV before either); no leak reads 0.003 mV; the 3.5 POhm case reads its own charge within 1.1% | open (drift_120s, drift_240s, mc_well_leak) |
 | L6 | offsets referred to bn2 | one pair for A1 and A2, larger units | hold_offset.sp, 30 seeds; core_sequence.sp | 1.01 mV at 3 sigma; residues as S1 | offset met; residues open |
