@@ -57,7 +57,7 @@ docs/review.md, names the run behind each review finding.
 | programming residue after P2, tt / slow_cold / fast_hot | -211.1 / -737.0 / +138.8 uV; a refresh -436.8 / -758.3 / -2.5 uV (missed) | 30 uV (project rows) | `program` in the CI run of commit 33a5cb4 (extracted hold core with Md) |
 | trimmed period error at 12 supply and temperature points | -1.83% to +2.66% (fast_hot 70 C 1.0 V the largest) | 4% | `trimmed` in the CI run of commit 33a5cb4 (extracted hold core); the CI run of commit 09b2c38 had -20.1% and -13.6% at ss 0 C from comparator_lo's drag on t2 |
 | period change, 1.0 to 1.32 V, tt / slow_cold / fast_hot | +0.842% / -0.199% / +0.714% | 2% | `supply` in the CI run of commit 33a5cb4 (extracted hold core, filtered supply step and pins) |
-| EN released near a clock edge: READY after, first period, tt / fast_hot | 0.786 / 0.640 s; 102.76 / 82.58 ms | 1.2 s; 78 to 143 ms | `en_release` in the CI run of commit 33a5cb4; at slow_cold the bench's predicted third edge came over 1 ms late and the run stopped: it now takes the edge from its first run |
+| EN released near a clock edge: READY after, first period, tt / slow_cold / fast_hot | 0.786 / 0.940 / 0.640 s; 102.76 / 124.66 / 82.58 ms | 1.2 s; 78 to 143 ms | `en_release` in the CI run of commit 33a5cb4 at tt and fast_hot; slow_cold, where that run's predicted third edge came over 1 ms late and the bench stopped, from `signoff sim signoff/sleep_timer.toml en_release --corner slow_cold` after the bench takes the edge from its first run |
 | VDDL, tt / slow_cold / fast_hot | 0.530 / 0.450 / 0.586 V | above the POR release | vddl_reg_load.sp (docs/notes/vddl.md) |
 | crossings | every block's shortest bench ran; three budgets missed | | docs/notes/crossings.md |
 | simulation speed, slowest corner | co-simulated 357 CPU-s per simulated s at slow_cold (goal 100); `whole` 2,839 at fast_hot (goal 500) | | `make speed` of commit 33a5cb4 (docs/notes/simulation.md) |
