@@ -44,7 +44,7 @@ docs/review.md, names the run behind each review finding.
 | hold core drawn: DRC, LVS, extraction | 0 errors, match (80 devices), 11.3 pF of wiring; 577.1 x 210.6 um | 0, match | `signoff run signoff/hold_core.toml`: SIGNOFF PASS (extracted layout; docs/notes/hold_layout.md) |
 | held mirror ratio, tt / slow_cold / fast_hot | 196.95 / 197.38 / 196.48 | 195 to 205 | the same run (extracted layout) |
 | untrimmed period at start of hold, mid code, tt | 101.83 ms | 75 to 125 ms | `whole` at tt in the CI run of commit 33a5cb4 (extracted hold core, sequencer in transistors) |
-| first hold period, mid code, tt / slow_cold / fast_hot | 101.83 / none / 82.07 ms | 78 to 143 ms | `whole`, the same run; at slow_cold its 1.3 s span ended 14 ms before the eleventh edge (edges 9 and 10 124.3 ms apart), so the row failed there; the span is now 1.6 s, not yet run in CI |
+| first hold period, mid code, tt / slow_cold / fast_hot | 101.83 / 124.26 / 82.07 ms | 78 to 143 ms | `whole` in the CI run of commit 33a5cb4 at tt and fast_hot; slow_cold, where that run's 1.3 s span ended 14 ms before the eleventh edge, from `signoff sim signoff/sleep_timer.toml whole --corner slow_cold` with the 1.6 s span |
 | READY from the start of the VDD ramp, tt / slow_cold / fast_hot | 0.787 / 0.942 / 0.639 s | 1.2 s | `whole`, the same run (slow_cold read from its log; the row failed there with the period, above) |
 | trim residual, tt / slow_cold / fast_hot; 10 mismatch samples at tt | +0.886% / -1.031% / -1.72% (missed at fast_hot; -15.57% before the down element Md); -0.219% to +1.168% | 1.5% | `trim` in the CI run of commit 33a5cb4 (sequencer co-simulated, extracted hold core) |
 | hold current of the sequencer, tt, VDDL 0.53 V | 3.29 nA (3.95 nW from VDD) | share 2.0 nW | sequencer_leak.sp (docs/notes/sequencer.md) |

@@ -499,7 +499,7 @@ no longer trips early (period about 124 ms there in hold, 125 ms at mid code in 
   and the second run, identical up to the drop, drops EN 1 ms ahead of that measured edge
   (model/enable.py, tests/test_enable.py).
 
-Neither fix has been through CI yet. `signoff sim signoff/sleep_timer.toml en_release --corner slow_cold` with the mend: READY 0.940 s after the last release, first period 124.66 ms (met); `whole` at slow_cold with the 1.6 s span was started the same way but had not finished when these notes were written.
+Neither fix has been through CI yet. `signoff sim signoff/sleep_timer.toml en_release --corner slow_cold` with the mend: READY 0.940 s after the last release, first period 124.66 ms (met); `signoff sim signoff/sleep_timer.toml whole --corner slow_cold` with the 1.6 s span: period 124.26 ms, READY 0.942 s (met).
 
 ## Hold core layout
 
