@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/sleep_timer.toml
 LAYOUT_CONFIG := signoff/hold_core.toml
 
-.PHONY: all tables test signoff check run pending records clean
+.PHONY: all tables test signoff check run pending records clean logic logic-flow
 all: build/sequencer.spice build/cosim/sequencer.vvp build/layout/hold_core.gds
 
 include mk/sequencer.mk
@@ -18,6 +18,14 @@ tables:
 # UNIT TESTS OF THE PROJECT'S OWN MEASUREMENTS AND SCRIPTS
 test: build/sequencer.spice
 	$(PYTHON) -m pytest -q tests
+
+# SEQUENCER LOGIC outside sign-off: the Icarus bench and reset test (build/logic), and the OpenROAD
+# flow with its timing at the kit's slow and fast corners (build/flow); each prints its figures
+logic:
+	$(PYTHON) benches/logic.py
+
+logic-flow:
+	$(PYTHON) benches/flow.py
 
 # SIGN-OFF: every configuration, whole: the drawn hold core, then the macro
 signoff: all
