@@ -324,6 +324,24 @@ in short (all schematic simulations, block benches named there):
   fast_hot with a 100 ms ramp rst_n still rises while VDDL is under the shifters' floor
   (por_powerup.sp, 558 mV; listed, por_release_fast_hot). docs/notes/vddl.md.
 
+## Sequencer logic sign-off
+
+- **The first timing script printed setup 0.0010 ns and hold 0.0000 ns.** Cause: OpenSTA's
+  sta::worst_slack_cmd returns seconds (1 ms of output budget read as 0.001). Fix: the user
+  command worst_slack, in the SDC's ns; the report then gave 999996.8 and 0.126 ns
+  (flow/timing.tcl, `python3 benches/flow.py`).
+- **The flow added a buffer on each port.** The first routed block had 57 cells, four output
+  buffers and one input buffer beyond the clock tree (hold 0.1251 ns at fast, `signoff sim ...
+  flow --corner tt`, routed layout). Each added cell leaks in hold, and the outputs drive level
+  shifters of a few fF: DONT_BUFFER_PORTS = 1 (flow/config.mk) left 52 cells, hold 0.1259 ns. The
+  clock tree of five sg13g2_buf_2 stays: Liberty's fanout limit of 8 against 17 flip-flops
+  (the simulated netlist's single buf_1 on 17 is not what the flow routes; docs/notes/sequencer.md).
+- **The strict parser refused the reset test's own report of the planted fault.** Icarus pads a
+  string from a conditional to its widest choice ("  ready = x"), which the UNKNOWN pattern did
+  not allow, so the bench exited with an unparsed line instead of a count. Fix: the pattern takes
+  any spaces before the name; the fault's copy then gave unknown_outputs = 714
+  (`signoff sim signoff/sleep_timer.toml logic --corner tt` on the patched copy).
+
 ## Simulation of the whole macro
 
 **'Timestep too small' at switching events.** Whole-macro and block transients stopped at
