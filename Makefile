@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/sleep_timer.toml
 LAYOUT_CONFIG := signoff/hold_core.toml
 
-.PHONY: all tables test signoff check run pending records clean
+.PHONY: all tables test signoff check run pending records clean datasheet-data datasheet-plots
 all: build/sequencer.spice build/cosim/sequencer.vvp build/layout/hold_core.gds
 
 include mk/sequencer.mk
@@ -37,6 +37,15 @@ check: test all
 # THE MACRO AT TYPICAL: period, READY time and hold power
 run: build/sequencer.spice
 	$(SIGNOFF) sim $(CONFIG) whole --corner tt
+
+# DATASHEET: the block runs behind its plots (about 5 CPU-minutes, one at a time), then the plots
+datasheet-data:
+	$(PYTHON) scripts/datasheet_runs.py droop
+	$(PYTHON) scripts/datasheet_runs.py codes
+	$(PYTHON) scripts/datasheet_runs.py startup
+
+datasheet-plots:
+	$(PYTHON) scripts/datasheet_plots.py
 
 clean:
 	rm -rf build
