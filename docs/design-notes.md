@@ -575,3 +575,24 @@ each settled block's shortest bench, schematic, `python3 scripts/block.py --suit
 - **A0's offset changes by 0.91 mV from 1.32 to 1.0 V at ff 70 C.** stab_bias.sp, code 31:
   3.28 mV at fast_hot, 4.19 mV at 1.0 V, against the 0.3 mV change budget (R10), whose own run
   is core_sequence.sp at tt; 0.27 mV at ss 0 C. Cause not traced. Fix: none yet, listed.
+
+## Datasheet
+
+The datasheet's plots come from block runs that scripts/datasheet_runs.py makes (the bench's
+circuit and analyses as they are, with a wrdata added) and from the CI run of commit 33a5cb4.
+
+- **The first start-up CSV missed the bias loop's start.** bias_start.sp at tt put its waveform on
+  a 0.5 ms grid, and the loop settles 0.072 ms after its enable at 2 ms, so the start was one
+  point. Fix: a 20 us grid over the first 6 ms (300 rows); the CSV header keeps the bench's own
+  settle figure.
+- **bn2's own voltage in the droop bench is not the droop.** The 1 nF steadying capacitor that
+  hold_droop.sp adds to bn2 divides it, and the kit's gate resistance leaves rounding noise on
+  it (raw bn2 -3.75 mV in 240 s at tt 70 C against the bench's -2.77 mV). Fix: the CSV carries
+  the charge into bn2 from 1.0 s over the cell's 73.18 pF, the bench's own figure, and the script
+  stops if it differs by more than 1% from the bench at 120 or 240 s (it matched to the fourth
+  digit).
+- **Only two trim codes have a transistor period at tt.** The trim bench measures mid code and
+  the chosen code, and a whole-macro run a code is about 47 CPU-minutes. The plot adds nine codes
+  of bias_code.sp at tt (76 s in all): the mid-code period scaled by the live current. They lie
+  within 0.09% of the law, since A0's offset moves only from 1.347 to 1.354 mV over the codes at
+  tt; fast_hot (3.3 mV, moving 0.9 mV) was not run.
