@@ -167,7 +167,8 @@ def plot_period_code(plt, trim_csv, codes_csv):
     ax.set_xlabel("trim code k")
     ax.set_ylabel("period, ms")
     ax.set_title("Period against trim code, 27 C, 1.2 V")
-    ax.legend(loc="lower right", fontsize=6.5)
+    ax.set_ylim(50, 195)
+    ax.legend(loc="upper left", fontsize=6.5)
     fig.subplots_adjust(bottom=0.19)
     return save(plt, fig, "datasheet_period_code.png",
                 f"law: model/trim.py; points: trim bench, CI run of commit {TRIM_COMMIT} (extracted hold "

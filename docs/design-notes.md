@@ -587,7 +587,7 @@ circuit and analyses as they are, with a wrdata added) and from the CI run of co
   settle figure.
 - **bn2's own voltage in the droop bench is not the droop.** The 1 nF steadying capacitor that
   hold_droop.sp adds to bn2 divides it, and the kit's gate resistance leaves rounding noise on
-  it (raw bn2 -3.75 mV in 240 s at tt 70 C against the bench's -2.77 mV). Fix: the CSV carries
+  it (raw bn2 -3.80 mV in 240 s at tt 70 C, guard at -3 sigma, against the bench's -2.77 mV). Fix: the CSV carries
   the charge into bn2 from 1.0 s over the cell's 73.18 pF, the bench's own figure, and the script
   stops if it differs by more than 1% from the bench at 120 or 240 s (it matched to the fourth
   digit).
