@@ -117,7 +117,7 @@ signoff/pending with their best figure.
 | start-up: READY from the start of the VDD ramp | 1.2 s | 0.787 / 0.942 / 0.639 s | 0.258 s | slow_cold | extracted core, sequencer in transistors | `whole`, CI run of commit 33a5cb4 (slow_cold: `signoff sim signoff/sleep_timer.toml whole --corner slow_cold`, 1.6 s span) |
 | start-up: READY after EN is released near a clock edge | 1.2 s | 0.786 / 0.940 / 0.640 s | 0.260 s | slow_cold | extracted core, sequencer co-simulated | `en_release`, CI run of commit 33a5cb4 (slow_cold: `signoff sim signoff/sleep_timer.toml en_release --corner slow_cold`) |
 | bias loop start-up | 10 ms | 0.177 / 5.89 / 0.020 ms | 4.11 ms | slow_cold | extracted core | `bias_start`, CI run of commit 33a5cb4 |
-| drift over a 120 s hold at 70 C | at most 5% | not measured (unmet): the model is not built; bn2 droops 8.86 mV at fast_hot, against the 1.9 mV that 5% allows at n = 1.3 | - | fast_hot | schematic | hold_droop.sp (docs/notes/hold.md) |
+| drift over a 120 s hold at 70 C | at most 5% | not measured (unmet): the model is not built; bn2 droops 8.86 mV at fast_hot, against the 1.9 mV that 5% allows at n = 1.3, and 1.36 mV at tt, 70 C | - | fast_hot | schematic | hold_droop.sp (docs/notes/hold.md; tt: `python3 scripts/datasheet_runs.py droop`) |
 | hold power | at most 6 nW | 5.53 nW | 0.47 nW | tt, 27 C, 1.2 V | extracted core, sequencer in transistors | `whole`, CI run of commit 33a5cb4 |
 | stretch: average power with a 120 s refresh | at most 8 nW | not measured: the model is not built | - | - | - | - |
 | stretch: drift over 240 s at 70 C | at most 5% | not measured: the model is not built; bn2 droops 18.1 mV at fast_hot, 2.77 mV at tt (expected unmet) | - | fast_hot | schematic | hold_droop.sp |
@@ -217,5 +217,6 @@ docs/data/. Made for this datasheet, all schematic, one thread each:
 | `python3 scripts/datasheet_runs.py signoff RUN --commit 33a5cb4` | the trim and trimmed benches of the CI run of commit 33a5cb4, read from its build folder | - |
 
 Not run for it: the whole macro or the trim bench at codes other than those the trim routine
-chose, the droop at slow_cold with 70 C, and any run on the extracted core beyond those of the CI
-run of commit 33a5cb4 and the two signoff sims named above.
+chose, bias_code.sp at slow_cold and fast_hot, the droop at slow_cold with 70 C, and any run on
+the extracted core beyond those of the CI run of commit 33a5cb4 and the two signoff sims named
+above. The layout picture is the committed one (`make hold-core-png` was not rerun).
