@@ -1,6 +1,8 @@
 # OpenROAD-flow-scripts settings for the sequencer (platform ihp-sg13g2), read by benches/flow.py.
 # The flow places and routes the project's own synthesised netlist (build/sequencer.v from
-# synth/sequencer.ys), so the routed block is the netlist that the macro's benches simulate.
+# synth/sequencer.ys). Its clock tree (five sg13g2_buf_2, from Liberty's fanout limit of 8) takes
+# the place of the one clock buffer u_clk_buf that the simulated netlist keeps: the routed block
+# and the simulated one differ there (listed in signoff/pending as flow_clock_tree).
 # SEQ_ROOT is the project's root, set by the driver.
 export DESIGN_NAME     = sequencer
 export DESIGN_NICKNAME = sequencer
