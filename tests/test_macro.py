@@ -1,6 +1,6 @@
 import pytest
 
-from model import macro
+from benches.drivers import macro
 
 
 def test_trim_pins_follow_the_code():

@@ -1,6 +1,6 @@
 import pytest
 
-from model import supply
+from benches.drivers import supply
 
 
 def test_known_answer():

@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from model import trim
+from benches.drivers import trim
 
 
 def test_known_answer():

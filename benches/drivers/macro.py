@@ -4,8 +4,8 @@ import os
 import re
 from pathlib import Path
 
-from model import ngspice
-from model.session import Session
+from benches.drivers import ngspice
+from benches.drivers.session import Session
 
 CODES = 32
 

@@ -369,7 +369,7 @@ it. Cause, as far as these runs show: a step of maxstep length across the POR's 
 decision, from which Newton runs away to NaN (the OSDI device models limit no voltage steps). Not fixed: `whole` keeps
 backward Euler (maxord 1, maxstep 1 ms), which ran the present netlist at slow_cold through the
 first 0.3 s (801 CPU-s, 23970 of 50244 points rejected); the earlier stop at 0.10 s did not
-recur. Runs: benches/whole.sp with model.ngspice.corner_header("slow_cold") in place of
+recur. Runs: benches/whole.sp with benches.drivers.ngspice.corner_header("slow_cold") in place of
 signoff's header, run in batch with the options named (schematic; scratch decks, not kept).
 
 **The co-simulated trim check stopped on a time reversal at slow_cold.** `signoff sim
@@ -377,7 +377,7 @@ signoff/sleep_timer.toml trimmed --corner slow_cold --at vdd=1.0 --at temp=0` fo
 (mid period 124.853 ms, code 6) and then stopped 74.7 ms into its second run: 'Error: time
 reversal (0.07466722879->0.07466722823) in Icarus Shim VPI!'. Cause: d_cosim steps Icarus when a
 time point has converged; ngspice then rejected that point and retried 0.56 ns earlier, and
-Icarus cannot step back. The shim prints the line as an error, and model/session.py fails a run
+Icarus cannot step back. The shim prints the line as an error, and benches/drivers/session.py fails a run
 on any line that starts with 'error'. The batch deck (benches/cosim/macro.sp, slow_cold) printed
 three such lines, at 92.2 ms, 917.6 ms and 1037.9 ms, at clock and phase edges, and ran to the
 end. With `irreversible=0` on the d_cosim model the line went away, but the first 0.12 s took
@@ -387,13 +387,13 @@ not a fix. Open; see docs/notes/simulation.md.
 **A supply step in one time point stopped `supply` at fast_hot.** The CI run of commit 09b2c38
 stopped at 0.900 s. `signoff sim signoff/sleep_timer.toml supply --corner fast_hot --samples 0 -j 1`
 stopped the same way, at 0.90002 s: the first time point after the run was stopped at 0.9 s, where
-model/supply.py raised VDD from 1.0 to 1.32 V by changing a DC source (`alter vstep`) between two
+benches/drivers/supply.py raised VDD from 1.0 to 1.32 V by changing a DC source (`alter vstep`) between two
 steps of the run. A scratch copy of that run's deck (`.save all`, the same stops, `set ngdebug`)
 shows VDD still at 1.0 V at the last accepted point and every node NaN at the first try after the
 change ('node en is nan'). A source changed between two time points gives the integrator no
 breakpoint and no history: everything on VDD had to move 0.32 V in one step, and Newton ran to
 NaN; at tt and slow_cold the first try had converged. Fix, in the bench: VDD follows the changed
-source through a first-order filter of 1 ms (model/macro.py, SUPPLY_TAU_S), as a regulator's
+source through a first-order filter of 1 ms (benches/drivers/macro.py, SUPPLY_TAU_S), as a regulator's
 output moves, and the refresh comes 10 ms (ten time constants) later. The same command then ran
 through: change_pct +0.3318% (low 82.288 ms, high 82.561 ms) with the old options, and +0.3153%
 (low 82.4032 ms, high 82.6630 ms; 833 CPU-s) with the options below (schematic hold core, as
@@ -415,7 +415,7 @@ error test does not see it. With swimpact = 0 in a copy of the models (diagnosis
 deck ran past 0.4 s, which points at the kit's impact-ionisation branch as where the iterate
 overflows, as in the oscillator bench (above); not proven, since that copy also changes the history. Nothing in the circuit is wrong at the trip; the answer is an
 option. Runs of that second run alone (code 15, tt, 0 C, 1.32 V, the bench's own netlist with the
-schematic hold core; build/scratch driver of model/macro.py), first hold period and READY:
+schematic hold core; build/scratch driver of benches/drivers/macro.py), first hold period and READY:
 
 | options | period, ms | READY, s | CPU s |
 |---|---|---|---|
@@ -427,7 +427,7 @@ schematic hold core; build/scratch driver of model/macro.py), first hold period 
 chgtol 1e-16 runs the trip and moves no figure (1e-17 gives the same, and the trim step at 27 C,
 1.2 V gave 102.7069 ms against 102.7066 ms at 1e-15), but at 200 us the period is 0.19% short of
 the tight run, outside the 0.05% that a new option set must meet. At 50 us it is within 0.001%
-and READY within 1 us. The co-simulated decks (model/macro.py, benches/cosim/macro.sp) now take
+and READY within 1 us. The co-simulated decks (benches/drivers/macro.py, benches/cosim/macro.sp) now take
 chgtol 1e-16 and a 50 us maximum step: 34% more CPU time in this run, 88% for supply at
 fast_hot. The old 200 us step made every co-simulated period about 0.17% short: the trim step at tt, 27 C, 1.2 V gives 102.8811 ms against
 102.7066 ms. With these options the command that stopped ends with code 15 (mid period
@@ -440,14 +440,14 @@ netlist: signoff's, with Magic's hold_core.spice from a deck bench), the second 
 Neither cause lies in the hold core or the bias loop.
 
 **With the extracted hold core, supply at fast_hot stopped at the refresh request.** The same
-scratch netlist in model/supply.py at fast_hot (present options, filtered supply step) stopped at
+scratch netlist in benches/drivers/supply.py at fast_hot (present options, filtered supply step) stopped at
 0.811005 s, 5 us after `alter vref dc=0` ended the 1 ms refresh request at a stop (0.811 s): the
 REFRESH pin's source is changed between two time points, as VDD was. With the schematic core the
 same two changes ran through at every corner, here and in CI. Not mended yet: the refresh request
 (Run.refresh) and the code change (Run.set_code) should reach their pins as the supply step now
 does, or as EN does, as a source whose edges are breakpoints (a PWL altered at a stop, with a stop
 at each corner). Mended as the supply step was: REFRESH and each trim pin now follow their source
-through a 10 us first-order filter (model/macro.py, PIN_TAU_S).
+through a 10 us first-order filter (benches/drivers/macro.py, PIN_TAU_S).
 
 ## Sign-off with the extracted hold core
 
@@ -476,7 +476,7 @@ until the CI run after the mends:
   (with the sequencer for the kit cells of the top's buffers) and the deck includes the top
   itself; `signoff sim` then hands them netlists/hold_core.spice. With the extraction, supply at
   fast_hot stopped when the refresh request ended (above); REFRESH and the trim pins now reach the
-  macro through 10 us filters (model/macro.py, PIN_TAU_S), as the supply step does.
+  macro through 10 us filters (benches/drivers/macro.py, PIN_TAU_S), as the supply step does.
 - **bias_start at slow_cold, 12.44 ms against 10 ms** (6.44 ms with the schematic core). Mended in
   the divider (Bias loop, above).
 - **stab_bias gave no figure at tt and fast_hot within 20 minutes** (its transient operating point
@@ -497,7 +497,7 @@ no longer trips early (period about 124 ms there in hold, 125 ms at mid code in 
   fell': EN was dropped 1 ms ahead of a third edge predicted from the first two, and the second
   period came more than 1 ms shorter than the first. Fix: the first run goes on to the third edge
   and the second run, identical up to the drop, drops EN 1 ms ahead of that measured edge
-  (model/enable.py, tests/test_enable.py).
+  (benches/drivers/enable.py, tests/test_enable.py).
 
 Neither fix has been through CI yet. `signoff sim signoff/sleep_timer.toml en_release --corner slow_cold` with the mend: READY 0.940 s after the last release, first period 124.66 ms (met); `signoff sim signoff/sleep_timer.toml whole --corner slow_cold` with the 1.6 s span: period 124.26 ms, READY 0.942 s (met).
 
