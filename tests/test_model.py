@@ -108,3 +108,11 @@ def test_agreement_error_sign():
     assert error_pct(100.0, 102.0) == pytest.approx(-1.96078, rel=1e-5)
     with pytest.raises(timer.ModelError):
         error_pct(100.0, None)
+
+
+def test_extracted_core_stands_for_its_cells():
+    netlist = "".join(f".subckt {name} a b\n.ends\n" for name in ("divider", "bias_loop", "hold_core"))
+    deck = blocks.deck_text("bias_code.sp", "* header", netlist)
+    assert "cells/hold_core.spice" not in deck and "* hold_mirror from the netlist" in deck
+    with pytest.raises(blocks.BlockError):
+        blocks.deck_text("bias_code.sp", "* header", netlist.replace("hold_core", "other"))

@@ -11,6 +11,8 @@ INCLUDE = re.compile(r"^\.include\s+\.\./\.\./cells/([A-Za-z0-9_]+)\.spice\s*$",
 # its three cells, which the extracted core renumbers, so the model bench lists the three cells and
 # the wrapper is included; a netlist with the extracted core keeps it
 SCHEMATIC_WRAPPERS = ("hold_core",)
+# cells that the extracted hold core holds flat
+EXTRACTED_CHILDREN = {"hold_core": ("hold_mirror", "hold_node", "hold_amp")}
 
 
 class BlockError(RuntimeError):
@@ -36,8 +38,9 @@ def deck_text(bench, header, netlist, params=None, drop_temp=False):
     run's temperature holds."""
     text = (BLOCKS / bench).read_text()
     defined = {name.lower() for name in re.findall(r"^\.subckt\s+(\S+)", netlist, re.M | re.I)}
+    flattened = {child for parent, children in EXTRACTED_CHILDREN.items() if parent in defined for child in children}
     for name in INCLUDE.findall(text):
-        if name not in SCHEMATIC_WRAPPERS and name.lower() not in defined:
+        if name not in SCHEMATIC_WRAPPERS and name.lower() not in defined | flattened:
             raise BlockError(f"{bench}: cell {name} is not in the netlist")
 
     def include(match):
