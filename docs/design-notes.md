@@ -575,3 +575,21 @@ each settled block's shortest bench, schematic, `python3 scripts/block.py --suit
 - **A0's offset changes by 0.91 mV from 1.32 to 1.0 V at ff 70 C.** stab_bias.sp, code 31:
   3.28 mV at fast_hot, 4.19 mV at 1.0 V, against the 0.3 mV change budget (R10), whose own run
   is core_sequence.sp at tt; 0.27 mV at ss 0 C. Cause not traced. Fix: none yet, listed.
+
+## Model
+
+- **Period from the oscillator's own stand-in current.** oscillator_period.sp feeds the ramp with
+  VDD / (8 x 5.1 MOhm) / 200, not the current that the bias loop sets at mid code, so a model
+  period from it would not be the macro's. Fix: the model bench runs bias_code.sp at code 16 and
+  hold_mirror.sp with that Iref, and drives the oscillator deck with the held current (its `iosc`
+  parameter). Model period 101.20 ms at tt (`python3 -m benches.drivers.model_bench --corner tt
+  --no-droop`, schematic) and 101.19 ms on the extracted hold core (agree at tt, signoff sim),
+  against 101.83 ms of `whole` in the CI run of commit 33a5cb4.
+- **agree found no hold_mirror in its netlist.** The block decks include the hold core's three
+  cells, which the extracted core holds flat. Fix: where the netlist defines hold_core, its
+  cells' includes are dropped (benches/drivers/blocks.py); the model bench, which probes inside
+  the cells, lists the three cells instead and includes the schematic wrapper.
+- **Drift at fast_hot four times the limit.** The model bench at fast_hot (signoff sim, schematic)
+  gives a droop of -8.86 mV in 120 s and a sensitivity of -2.39% per mV, so +21.2% in 120 s and
+  +43.3% in 240 s against 5%. Cause: the droop of the hold stage (Mc's n-well on bn1, Hold above),
+  not the model. Fix: none in the model; listed.

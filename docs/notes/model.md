@@ -47,9 +47,18 @@ Runs: fast_hot is `signoff sim signoff/sleep_timer.toml model --corner fast_hot 
 (1018 CPU-s, 17 minutes alone, most of it the droop's three transients). tt is
 `python3 -m benches.drivers.model_bench --corner tt --no-droop` (period and power only, 27 C).
 
-Against the whole macro's first hold period at mid code in the CI run of commit 33a5cb4 (101.83
-and 82.07 ms), the model's period is -0.62% at tt and +0.40% at fast_hot. The agree bench makes
-this comparison in one run at the corner.
+## Agreement with the transistors
+
+The agree bench (benches/drivers/agree.py) computes the model's period from the same block runs at
+mid code, with the hold core as the netlist gives it, and runs the whole macro once at the same
+corner (sequencer co-simulated, Macro.period at code 16, the first full hold period).
+
+| corner | model, ms | macro, ms | period_error_pct | run |
+|---|---|---|---|---|
+| tt | 101.19 | 101.77 | -0.563 (met) | `signoff sim signoff/sleep_timer.toml agree --corner tt --samples 0 -j 1`, extracted hold core, sequencer co-simulated; 385 CPU-s |
+
+Against `whole` in the CI run of commit 33a5cb4 (101.83 and 82.07 ms, extracted hold core), the
+model bench's periods above are -0.62% at tt and +0.40% at fast_hot.
 
 The drift misses the specification at fast_hot by four times: Mc's n-well draws 12 pA from bn1 at
 70 C and moves the guard's offset (docs/notes/hold.md). The model only multiplies that droop by
