@@ -593,3 +593,7 @@ each settled block's shortest bench, schematic, `python3 scripts/block.py --suit
   gives a droop of -8.86 mV in 120 s and a sensitivity of -2.39% per mV, so +21.2% in 120 s and
   +43.3% in 240 s against 5%. Cause: the droop of the hold stage (Mc's n-well on bn1, Hold above),
   not the model. Fix: none in the model; listed.
+- **Jitter deck did not finish.** A .noise deck of comparator_hi that found its trip by a DC sweep
+  of the ramp level (401 points, the tap behind 300 MOhm) ran past 300 s at tt. Fix: not yet built;
+  the trip could come from comparator_hi_ramp.sp's transient instead. The kit's rppd and rhigh
+  were checked to make thermal noise in .noise (resistor_noise.sp, 4kTR within 0.1%).

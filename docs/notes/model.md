@@ -68,8 +68,19 @@ the period's sensitivity, so the fix lies in the hold stage.
 
 - The drift at tt and slow_cold with 70 C (the drift rows run there in sign-off).
 - The jitter estimate: no .noise deck of the comparators and the ramp is built, so no
-  jitter_estimate_us is printed. benches/blocks/resistor_noise.sp is a first check that the kit's
-  rppd and rhigh make noise in .noise, not yet run.
+  jitter_estimate_us is printed (model/timer.py has its equations). The kit's resistors do make
+  noise in .noise: benches/blocks/resistor_noise.sp (`python3 scripts/block.py resistor_noise.sp`,
+  tt) gives 38.95 nV/rtHz at 10 kHz for an rppd of 91.5 kOhm and 40.46 nV/rtHz for an rhigh of
+  98.8 kOhm, 4kTR within 0.1%. A first comparator .noise deck, which found the trip with a DC
+  sweep behind the tap's 300 MOhm, did not finish in 300 s and is not kept.
 - The comparator offsets and the guard's 3-sigma offset are recorded figures of 30-sample runs,
   not rerun in the bench: 30 seeds of hold_offset.sp alone take about 30 minutes.
 - The hold power in the average is the CI figure of `whole`, not a run of this bench.
+
+## Planted fault
+
+tests/faults/comparator_hi_tap.patch takes comparator_hi's threshold from t5 in place of t6 in the
+top cell. The macro's swing falls to 3/8 of VDD, while the model's block runs keep the
+oscillator's own taps, so the agree bench sees the difference. On a patched copy, `signoff sim
+signoff/sleep_timer.toml agree --corner tt` gave a macro period of 76.39 ms and a period error of
++32.48% against 2% (extracted hold core, sequencer co-simulated).
