@@ -94,16 +94,13 @@ def rows(table, **match):
 
 
 # TRIM LAW
-# model/trim.py holds the law; the drivers may move, so the module is looked up by name
+# benches/drivers/trim.py holds the law that the tester's routine uses
 
 def trim_law():
-    for name in ("benches.drivers.trim", "model.trim"):
-        try:
-            return importlib.import_module(name)
-        except ModuleNotFoundError as exc:
-            if exc.name not in (name, name.rpartition(".")[0], name.split(".")[0]):
-                raise
-    raise DataError("the trim law (model/trim.py or benches/drivers/trim.py) is not found")
+    try:
+        return importlib.import_module("benches.drivers.trim")
+    except ModuleNotFoundError as exc:
+        raise DataError(f"the trim law (benches/drivers/trim.py) is not found: {exc}") from exc
 
 
 def law_periods(trim, mid_period_ms):
@@ -171,7 +168,7 @@ def plot_period_code(plt, trim_csv, codes_csv):
     ax.legend(loc="upper left", fontsize=6.5)
     fig.subplots_adjust(bottom=0.19)
     return save(plt, fig, "datasheet_period_code.png",
-                f"law: model/trim.py; points: trim bench, CI run of commit {TRIM_COMMIT} (extracted hold "
+                f"law: benches/drivers/trim.py; points: trim bench, CI run of commit {TRIM_COMMIT} (extracted hold "
                 "core, sequencer co-simulated); crosses: bias_code.sp at tt, schematic "
                 "(docs/data/bias_code_tt.csv)")
 

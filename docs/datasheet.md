@@ -48,7 +48,7 @@ phase lasts whole periods.
 | P4a guard; READY rises at the first one | 1 | on | A2 | held |
 | P4 hold, until 1200 periods or REFRESH | 1200 | off | A2 | held |
 
-Counted in rising CLK edges (model/macro.py, EDGE_ constants; docs/notes/sequencer.md):
+Counted in rising CLK edges (benches/drivers/macro.py, EDGE_ constants; docs/notes/sequencer.md):
 
 | event | edge |
 |---|---|
@@ -72,7 +72,7 @@ The code sets R(k) = R0 + k Ru, so the period is linear in the code:
     T(k) = Tc (0.70 + 0.60 k / 31) + 2 tc,   k = 0 .. 31,  mid code 16,  tc = 0.249 ms
 
 One code moves the period by 1.94% of Tc, so the best code leaves at most 0.97% of quantisation.
-The tester's routine (model/trim.py) takes one measurement, computes one code and checks once, at
+The tester's routine (benches/drivers/trim.py) takes one measurement, computes one code and checks once, at
 27 C and 1.2 V:
 
 1. Power up at code 16 and measure the first hold period, T(16) (edges 9 to 10).
