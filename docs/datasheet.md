@@ -117,10 +117,10 @@ signoff/pending with their best figure.
 | start-up: READY from the start of the VDD ramp | 1.2 s | 0.787 / 0.942 / 0.639 s | 0.258 s | slow_cold | extracted core, sequencer in transistors | `whole`, CI run of commit 33a5cb4 (slow_cold: `signoff sim signoff/sleep_timer.toml whole --corner slow_cold`, 1.6 s span) |
 | start-up: READY after EN is released near a clock edge | 1.2 s | 0.786 / 0.940 / 0.640 s | 0.260 s | slow_cold | extracted core, sequencer co-simulated | `en_release`, CI run of commit 33a5cb4 (slow_cold: `signoff sim signoff/sleep_timer.toml en_release --corner slow_cold`) |
 | bias loop start-up | 10 ms | 0.177 / 5.89 / 0.020 ms | 4.11 ms | slow_cold | extracted core | `bias_start`, CI run of commit 33a5cb4 |
-| drift over a 120 s hold at 70 C | at most 5% | not measured (unmet): the model is not built; bn2 droops 8.86 mV at fast_hot, against the 1.9 mV that 5% allows at n = 1.3, and 1.36 mV at tt, 70 C | - | fast_hot | schematic | hold_droop.sp (docs/notes/hold.md; tt: `python3 scripts/datasheet_runs.py droop`) |
+| drift over a 120 s hold at 70 C | at most 5% | +21.2% (unmet): bn2 droops -8.86 mV in 120 s times -2.39% per mV | -16.2 points | fast_hot, 70 C | model (schematic hold core) | `signoff sim signoff/sleep_timer.toml model --corner fast_hot`; tt and slow_cold at 70 C not run |
 | hold power | at most 6 nW | 5.53 nW | 0.47 nW | tt, 27 C, 1.2 V | extracted core, sequencer in transistors | `whole`, CI run of commit 33a5cb4 |
-| stretch: average power with a 120 s refresh | at most 8 nW | not measured: the model is not built | - | - | - | - |
-| stretch: drift over 240 s at 70 C | at most 5% | not measured: the model is not built; bn2 droops 18.1 mV at fast_hot, 2.77 mV at tt (expected unmet) | - | fast_hot | schematic | hold_droop.sp |
+| stretch: average power with a 120 s refresh | at most 8 nW | 6.40 nW | 1.60 nW | tt | model (hold power 5.53 nW of `whole`, CI run of commit 33a5cb4, extracted core; refresh energy from schematic block runs) | `python3 -m benches.drivers.model_bench --corner tt --no-droop` |
+| stretch: drift over 240 s at 70 C | at most 5% | +43.3% (unmet): -18.13 mV in 240 s | -38.3 points | fast_hot, 70 C | model (schematic hold core) | `signoff sim ... model --corner fast_hot` |
 
 The rows that the project adds for the function, stability and the hold stage:
 
@@ -135,8 +135,9 @@ The rows that the project adds for the function, stability and the hold stage:
 | comparator offset, hi / lo, 3 sigma of 30 samples | 3 mV | 1.97 / 2.04 mV | 0.96 mV | schematic | `comp_hi`, `comp_lo`, the same, tt |
 | programming residue bn2 - bn after P2 | 30 uV | -211.1 / -737.0 / +138.8 uV (unmet) | -707 uV (slow_cold) | extracted core | `program`, the same |
 | the same after a refresh | 30 uV | -436.8 / -758.3 / -2.5 uV (unmet) | -728 uV (slow_cold) | extracted core | `program`, the same |
-| model against transistors, period | 2% | not built | - | - | - |
-| sequencer bench, reset test, flow and slack | - | not built as signoff benches | - | - | signoff/pending |
+| model against transistors, period, mid code | within 2% | -0.563% (tt: model 101.19 ms, macro 101.77 ms), +0.478% (fast_hot: 82.40 against 82.01 ms) | 1.44 points | extracted core, sequencer co-simulated | `signoff sim signoff/sleep_timer.toml agree --corner tt` and `--corner fast_hot` |
+| sequencer bench / reset test | 0 failures / 0 unknown outputs | 0 of 8105 edges / 0 of 3417 checks | - | RTL in Icarus | `signoff sim signoff/sleep_timer.toml logic --corner tt` |
+| sequencer routed: setup / hold slack, kit slow and fast Liberty, 5% derate; route violations | >= 0 ns / >= 0 ns / 0 | 999996.8 ns (a 50 ms clock) / 0.126 ns (fast) / 0 | 0.126 ns | OpenROAD-flow-scripts layout with extracted parasitics | `signoff sim signoff/sleep_timer.toml flow --corner tt` |
 
 ![Trimmed period at the corners](datasheet_trimmed.png)
 
