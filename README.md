@@ -66,7 +66,7 @@ CSVs in docs/data/).
 | VDDL, tt / slow_cold / fast_hot | 0.530 / 0.450 / 0.586 V | above the POR release | vddl_reg_load.sp (docs/notes/vddl.md) |
 | crossings | every block's shortest bench ran; three budgets missed | | docs/notes/crossings.md |
 | model period at mid code, tt / fast_hot | 101.20 / 82.40 ms | | model bench (docs/notes/model.md): `python3 -m benches.drivers.model_bench --corner tt --no-droop` and `signoff sim signoff/sleep_timer.toml model --corner fast_hot` (schematic hold core) |
-| model against transistors, mid code, tt | -0.56% (model 101.19 ms, macro 101.77 ms, sequencer co-simulated) | 2% | `signoff sim signoff/sleep_timer.toml agree --corner tt` (extracted hold core) |
+| model against transistors, mid code, tt / slow_cold / fast_hot | -0.56% / -2.42% (missed) / +0.48% (tt: model 101.19 ms, macro 101.77 ms; sequencer co-simulated) | 2% | `signoff sim signoff/sleep_timer.toml agree --corner C` (extracted hold core) |
 | period drift at 70 C, fast_hot, 120 / 240 s | +21.2% / +43.3% (missed) | 5% | model bench at fast_hot, signoff sim (droop -8.86 / -18.13 mV times -2.39% per mV; schematic hold core) |
 | average power with a 120 s refresh, tt | 6.40 nW | 8 nW (stretch) | model bench at tt, period and power only, `--no-droop` (hold power of `whole` in the CI run of commit 33a5cb4 plus the P1 supply current of bias_code.sp for ten periods) |
 | simulation speed, slowest corner | co-simulated 357 CPU-s per simulated s at slow_cold (goal 100); `whole` 2,839 at fast_hot (goal 500) | | `make speed` of commit 33a5cb4 (docs/notes/simulation.md) |

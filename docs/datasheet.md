@@ -135,7 +135,7 @@ The rows that the project adds for the function, stability and the hold stage:
 | comparator offset, hi / lo, 3 sigma of 30 samples | 3 mV | 1.97 / 2.04 mV | 0.96 mV | schematic | `comp_hi`, `comp_lo`, the same, tt |
 | programming residue bn2 - bn after P2 | 30 uV | -211.1 / -737.0 / +138.8 uV (unmet) | -707 uV (slow_cold) | extracted core | `program`, the same |
 | the same after a refresh | 30 uV | -436.8 / -758.3 / -2.5 uV (unmet) | -728 uV (slow_cold) | extracted core | `program`, the same |
-| model against transistors, period, mid code | within 2% | -0.563% (tt: model 101.19 ms, macro 101.77 ms), +0.478% (fast_hot: 82.40 against 82.01 ms) | 1.44 points | extracted core, sequencer co-simulated | `signoff sim signoff/sleep_timer.toml agree --corner tt` and `--corner fast_hot` |
+| model against transistors, period, mid code | within 2% | -0.563% (tt: model 101.19 ms, macro 101.77 ms), -2.42% (slow_cold: 121.61 against 124.63 ms, unmet), +0.478% (fast_hot: 82.40 against 82.01 ms) | -0.42 points (slow_cold) | extracted core, sequencer co-simulated | `signoff sim signoff/sleep_timer.toml agree --corner C` at each corner |
 | sequencer bench / reset test | 0 failures / 0 unknown outputs | 0 of 8105 edges / 0 of 3417 checks | - | RTL in Icarus | `signoff sim signoff/sleep_timer.toml logic --corner tt` |
 | sequencer routed: setup / hold slack, kit slow and fast Liberty, 5% derate; route violations | >= 0 ns / >= 0 ns / 0 | 999996.8 ns (a 50 ms clock) / 0.126 ns (fast) / 0 | 0.126 ns | OpenROAD-flow-scripts layout with extracted parasitics | `signoff sim signoff/sleep_timer.toml flow --corner tt` |
 

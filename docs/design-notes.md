@@ -636,3 +636,9 @@ circuit and analyses as they are, with a wrdata added) and from the CI run of co
   of the ramp level (401 points, the tap behind 300 MOhm) ran past 300 s at tt. Fix: not yet built;
   the trip could come from comparator_hi_ramp.sp's transient instead. The kit's rppd and rhigh
   were checked to make thermal noise in .noise (resistor_noise.sp, 4kTR within 0.1%).
+- **Agreement missed at slow_cold (attempt 1).** agree at slow_cold (signoff sim, extracted hold
+  core, sequencer co-simulated): model 121.61 ms against the macro's 124.63 ms, -2.42% against 2%;
+  tt -0.563% and fast_hot +0.478% met. Likely cause, not yet tested: the model sets bn2 equal to bn,
+  while the macro holds the programming residue (-737 uV at slow_cold in the CI run of commit
+  5d310d4), worth about +2% of period there at -2.8% per mV. Fix to try: a residue term from
+  core_sequence.sp fed to hold_mirror.sp's dbn2. Listed (model_agreement).
