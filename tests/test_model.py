@@ -116,3 +116,15 @@ def test_extracted_core_stands_for_its_cells():
     assert "cells/hold_core.spice" not in deck and "* hold_mirror from the netlist" in deck
     with pytest.raises(blocks.BlockError):
         blocks.deck_text("bias_code.sp", "* header", netlist.replace("hold_core", "other"))
+
+
+def test_header_temp_reads_the_one_temp_line():
+    assert blocks.header_temp(".lib x tt\n.temp 70\n.param vdd=1.2\n") == 70.0
+    assert blocks.header_temp(".TEMP -5\n") == -5.0
+
+
+def test_header_temp_missing_or_twice_fails():
+    with pytest.raises(blocks.BlockError):
+        blocks.header_temp(".lib x tt\n")
+    with pytest.raises(blocks.BlockError):
+        blocks.header_temp(".temp 27\n.temp 70\n")

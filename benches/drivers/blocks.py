@@ -32,6 +32,14 @@ def corner_inputs(corner=None):
     return ngspice.corner_header(corner), "\n".join(p.read_text() for p in cells)
 
 
+def header_temp(header):
+    """The temperature that a corner header sets: its one .temp line; none or several fails."""
+    found = re.findall(r"^\s*\.temp\s+([-+0-9.eE]+)\s*$", header, re.M | re.I)
+    if len(found) != 1:
+        raise BlockError(f"the corner header has {len(found)} .temp lines, not one")
+    return float(found[0])
+
+
 def deck_text(bench, header, netlist, params=None, drop_temp=False):
     """The block deck with the header after its title, its cell includes replaced by the netlist
     and its .param lines set from PARAMS. drop_temp removes the deck's own .temp, so that the

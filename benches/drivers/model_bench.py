@@ -6,13 +6,14 @@ import sys
 from pathlib import Path
 
 from benches.drivers import ngspice
-from benches.drivers.blocks import BlockError, corner_inputs, run_block
+from benches.drivers.blocks import BlockError, corner_inputs, header_temp, run_block
 from model import timer
 
 MID_CODE = 16
 STEP_MV = 1.0              # bn2 step of the sensitivity run
 REFRESH_PERIODS = 10       # a refresh from its request: synchronise, P0, P1 x5, P2, P3, P4a
 REFRESH_INTERVAL_S = 120.0
+DRIFT_TEMP_C = 70         # the specification's temperature of the drift rows
 VDDL_RATIO = 0.44          # VDDL / VDD, as the co-simulated decks take it
 # recorded figures, not rerun here: the 30-sample mismatch runs cost more than this bench's budget
 COMPARATOR_OFFSET_3SIGMA_MV = {"hi": 1.97, "lo": 2.04}   # comp_hi, comp_lo in the CI run of commit 33a5cb4, tt
@@ -111,6 +112,12 @@ def main(argv=None):
           "of divider, bias loop and hold core in P1 (bias_code.sp at code 16) for ten periods", flush=True)
 
     if args.no_droop:
+        return 0
+    # the drift rows are the specification's at 70 C; at another temperature this bench gives the
+    # period and the power alone (the droop deck at abstol 1e-18 also aborts at 27 C and 0 C)
+    if header_temp(header) != DRIFT_TEMP_C:
+        print(f"note: drift not computed at {header_temp(header):g} C: the specification states it at "
+              f"{DRIFT_TEMP_C} C", flush=True)
         return 0
 
     # DRIFT
