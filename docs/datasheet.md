@@ -117,10 +117,10 @@ signoff/pending with their best figure.
 | start-up: READY from the start of the VDD ramp | 1.2 s | 0.787 / 0.942 / 0.639 s | 0.258 s | slow_cold | extracted core, sequencer in transistors | `whole`, CI run of commit 33a5cb4 (slow_cold: `signoff sim signoff/sleep_timer.toml whole --corner slow_cold`, 1.6 s span) |
 | start-up: READY after EN is released near a clock edge | 1.2 s | 0.786 / 0.940 / 0.640 s | 0.260 s | slow_cold | extracted core, sequencer co-simulated | `en_release`, CI run of commit 33a5cb4 (slow_cold: `signoff sim signoff/sleep_timer.toml en_release --corner slow_cold`) |
 | bias loop start-up | 10 ms | 0.177 / 5.89 / 0.020 ms | 4.11 ms | slow_cold | extracted core | `bias_start`, CI run of commit 33a5cb4 |
-| drift over a 120 s hold at 70 C | at most 5% | +21.2% (unmet): bn2 droops -8.86 mV in 120 s times -2.39% per mV | -16.2 points | fast_hot, 70 C | model (schematic hold core) | `signoff sim signoff/sleep_timer.toml model --corner fast_hot`; tt and slow_cold at 70 C not run |
+| drift over a 120 s hold at 70 C | at most 5% | +3.22% / +0.73% / +21.2% (unmet at fast_hot: bn2 droops -8.86 mV in 120 s times -2.39% per mV) | -16.2 points | tt / slow_cold / fast_hot, 70 C | model (schematic hold core) | `signoff sim signoff/sleep_timer.toml model --corner C` |
 | hold power | at most 6 nW | 5.53 nW | 0.47 nW | tt, 27 C, 1.2 V | extracted core, sequencer in transistors | `whole`, CI run of commit 33a5cb4 |
 | stretch: average power with a 120 s refresh | at most 8 nW | 6.40 nW | 1.60 nW | tt | model (hold power 5.53 nW of `whole`, CI run of commit 33a5cb4, extracted core; refresh energy from schematic block runs) | `python3 -m benches.drivers.model_bench --corner tt --no-droop` |
-| stretch: drift over 240 s at 70 C | at most 5% | +43.3% (unmet): -18.13 mV in 240 s | -38.3 points | fast_hot, 70 C | model (schematic hold core) | `signoff sim ... model --corner fast_hot` |
+| stretch: drift over 240 s at 70 C | at most 5% | +6.57% at tt (unmet), +1.49% at slow_cold, +43.3% at fast_hot (unmet: -18.13 mV in 240 s) | -38.3 points | tt / slow_cold / fast_hot, 70 C | model (schematic hold core) | `signoff sim ... model --corner fast_hot` |
 
 The rows that the project adds for the function, stability and the hold stage:
 

@@ -642,3 +642,17 @@ circuit and analyses as they are, with a wrdata added) and from the CI run of co
   while the macro holds the programming residue (-737 uV at slow_cold in the CI run of commit
   5d310d4), worth about +2% of period there at -2.8% per mV. Fix to try: a residue term from
   core_sequence.sp fed to hold_mirror.sp's dbn2. Listed (model_agreement).
+- **The model bench failed at tt and slow_cold.** signoff runs it at the corner's own temperature
+  (for the power row) and at 70 C (for the drift rows); hold_droop.sp at abstol 1e-18 aborted at
+  27 C ('tran simulation(s) aborted') and 0 C (ngspice exited 1), so the 27 C run printed no
+  average power. Fix (commit 19e94a0): the drift is computed only at 70 C, the specification's
+  temperature of those rows; signoff sim model --corner tt then gives 6.40 nW and +3.22% drift in
+  120 s (schematic hold core); slow_cold +0.73% (signoff sim before the fix, its 70 C run).
+- **Agreement, attempt 2: the programming residue in the model.** bn2 held at bn plus
+  core_sequence.sp's after_p2_uv (hold_mirror.sp's dbn2): agree at tt +0.027% (model 101.79 ms
+  against 101.77 ms) and slow_cold -0.17% (124.41 against 124.63 ms), signoff sim, extracted hold
+  core, sequencer co-simulated; this confirms the cause of attempt 1's -2.42%. At fast_hot its
+  oscillator deck stopped with 'timestep too small' at node nd (12.19 ms, Iosc 182.84 pA, 50 us
+  steps); with 20 us steps the deck gives 82.12 ms against the macro's 82.01 ms, +0.14%
+  (scripts/block.py oscillator_period.sp at fast_hot, schematic). Not yet landed: it needs a CI
+  run, which did not fit in the time left after the CI run of commit 19e94a0.
