@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/sleep_timer.toml
 LAYOUT_CONFIG := signoff/hold_core.toml
 
-.PHONY: all tables test signoff check run pending records clean logic logic-flow datasheet-data datasheet-plots
+.PHONY: all tables test signoff check run pending records clean
 all: build/sequencer.spice build/cosim/sequencer.vvp build/layout/hold_core.gds
 
 include mk/sequencer.mk
@@ -18,14 +18,6 @@ tables:
 # UNIT TESTS OF THE PROJECT'S OWN MEASUREMENTS AND SCRIPTS
 test: build/sequencer.spice
 	$(PYTHON) -m pytest -q tests
-
-# SEQUENCER LOGIC outside sign-off: the Icarus bench and reset test (build/logic), and the OpenROAD
-# flow with its timing at the kit's slow and fast corners (build/flow); each prints its figures
-logic:
-	$(PYTHON) benches/logic.py
-
-logic-flow:
-	$(PYTHON) benches/flow.py
 
 # SIGN-OFF: every configuration, whole: the drawn hold core, then the macro
 signoff: all
@@ -45,15 +37,6 @@ check: test all
 # THE MACRO AT TYPICAL: period, READY time and hold power
 run: build/sequencer.spice
 	$(SIGNOFF) sim $(CONFIG) whole --corner tt
-
-# DATASHEET: the block runs behind its plots (about 5 CPU-minutes, one at a time), then the plots
-datasheet-data:
-	$(PYTHON) scripts/datasheet_runs.py droop
-	$(PYTHON) scripts/datasheet_runs.py codes
-	$(PYTHON) scripts/datasheet_runs.py startup
-
-datasheet-plots:
-	$(PYTHON) scripts/datasheet_plots.py
 
 clean:
 	rm -rf build

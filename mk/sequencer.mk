@@ -33,7 +33,7 @@ SEQ_LOGS := $(SEQ_RUNS)/logic-tt-0.53.log $(SEQ_RUNS)/logic-slow_cold-0.45.log \
 	$(foreach r,tt-0.53 slow_cold-0.45 fast_hot-0.59,$(foreach c,lo hi,$(SEQ_RUNS)/leak-$(r)-$(c)-18.log))
 
 $(SEQ_RUNS)/init/.spiceinit:
-	$(PYTHON) -c 'from benches.drivers.ngspice import spiceinit; spiceinit("$(SEQ_RUNS)/init")'
+	$(PYTHON) -c 'from model.ngspice import spiceinit; spiceinit("$(SEQ_RUNS)/init")'
 
 $(SEQ_NOIG)/.done:
 	rm -rf $(SEQ_NOIG) && cp -r $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models $(SEQ_NOIG)
@@ -41,7 +41,7 @@ $(SEQ_NOIG)/.done:
 	grep -q 'swigate       =  0.0' $(SEQ_NOIG)/sg13g2_moslv_parm.lib && touch $@
 
 # header: corner (1), vddl (2), models folder (3), into file (4)
-seq_header = $(PYTHON) -c 'import sys; from benches.drivers.ngspice import corner_header; print(corner_header(sys.argv[1]))' $(1) \
+seq_header = $(PYTHON) -c 'import sys; from model.ngspice import corner_header; print(corner_header(sys.argv[1]))' $(1) \
 	| sed 's|$(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models|$(3)|' > $(4); echo ".param vddl=$(2)" >> $(4)
 seq_check = if grep -q "FAIL\|logic_fail = [1-9]\|too small\|^Error" $(1).tmp; then grep "FAIL\|logic_fail\|too small\|^Error" $(1).tmp; exit 1; fi; mv $(1).tmp $(1)
 

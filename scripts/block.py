@@ -9,7 +9,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from benches.drivers.ngspice import CORNERS, corner_header, figures, run  # noqa: E402
+from model.ngspice import CORNERS, corner_header, figures, run  # noqa: E402
 
 BENCHES = ROOT / "benches" / "blocks"
 

@@ -15,7 +15,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from benches.drivers.ngspice import CORNERS, corner_header, spiceinit  # noqa: E402
+from model.ngspice import CORNERS, corner_header, spiceinit  # noqa: E402
 
 LANDED_S_PER_S = 3440.0   # the landed `whole` deck (maxord 1, maxstep 1m), tt, schematic, before these decks changed
 SPAN_S = 0.3              # simulated span of every benchmark run

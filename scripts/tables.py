@@ -9,7 +9,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from benches.drivers.ngspice import MODELS, run  # noqa: E402
+from model.ngspice import MODELS, run  # noqa: E402
 
 TEMPS = (0, 27, 70)
 WIDTH_UM = 10.0

@@ -1,7 +1,7 @@
 import pytest
 
-from benches.drivers import enable
-from benches.drivers.macro import MacroError
+from model import enable
+from model.macro import MacroError
 
 
 def test_known_answer():

@@ -1,6 +1,6 @@
 import pytest
 
-from benches.drivers import macro
+from model import macro
 
 
 def test_trim_pins_follow_the_code():

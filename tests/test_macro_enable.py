@@ -1,6 +1,6 @@
 import pytest
 
-from benches.drivers import macro
+from model import macro
 
 
 def test_enable_changes_become_breakpoints_of_a_pwl():

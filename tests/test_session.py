@@ -4,8 +4,8 @@ import io
 
 import pytest
 
-from benches.drivers import ngspice
-from benches.drivers.session import DONE, Session
+from model import ngspice
+from model.session import DONE, Session
 
 
 def test_reversal_known_answer():

@@ -1,6 +1,6 @@
 import pytest
 
-from benches.drivers import supply
+from model import supply
 
 
 def test_known_answer():

@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from benches.drivers import trim
+from model import trim
 
 
 def test_known_answer():

@@ -47,7 +47,7 @@ vb31 b31 0 dc 0
 * the code as a node, for the control section
 vcode ncode 0 dc {code}
 
-.save i(vdd) v(VDD) v(t7) v(bn) v(xbias.n1) v(xbias.fg) v(xbias.xamp.sx) v(xbias.xamp.sk) v(xbias.xamp.tail) v(xbias.xamp.da) i(vlive) i(vrk) i(vr31) v(ncode)
+.save v(VDD) v(t7) v(bn) v(xbias.n1) v(xbias.fg) v(xbias.xamp.sx) v(xbias.xamp.sk) v(xbias.xamp.tail) v(xbias.xamp.da) i(vlive) i(vrk) i(vr31) v(ncode)
 .tran 10u 40m 0 50u
 
 .control
@@ -68,7 +68,6 @@ meas tran sx_v avg v(xbias.xamp.sx) from=35m to=40m
 meas tran tail_v avg v(xbias.xamp.tail) from=35m to=40m
 meas tran da_v avg v(xbias.xamp.da) from=35m to=40m
 meas tran k avg v(ncode) from=35m to=40m
-meas tran idd avg i(vdd) from=35m to=40m
 let live_na = i_live * 1e9
 let ref_na = i_rk * 1e9
 let nominal_na = i_r31 * 67 / (36 + k) * 1e9
@@ -81,7 +80,6 @@ let fg_mv = fg_v * 1e3
 let sx_mv = sx_v * 1e3
 let tail_mv = tail_v * 1e3
 let da_mv = da_v * 1e3
-let supply_na = -idd * 1e9
-print supply_na live_na ref_na nominal_na live_err_pct string_err_pct vr_mv a0_offset_mv bn_mv fg_mv sx_mv tail_mv da_mv
+print live_na ref_na nominal_na live_err_pct string_err_pct vr_mv a0_offset_mv bn_mv fg_mv sx_mv tail_mv da_mv
 .endc
 .end

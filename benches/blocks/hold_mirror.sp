@@ -14,9 +14,6 @@ hold mirror: M0 (20 units) against M1H (10 in series) with bn2 at bn, the hold c
 .param iref=29.4n
 * bn2 has no DC path but Mc's gate: it starts at bn2ic (.ic), which the second run sets to bn
 .param bn2ic=0.35
-* bn2 set this far above bn in the second run: the model's period sensitivity to bn2
-.param dbn2=0
-.csparam dbn2={dbn2}
 .ic v(xhold.bn2)={bn2ic}
 
 vdd VDD 0 {vdd}
@@ -45,8 +42,7 @@ if bn1st > 1e8
   echo "hold_mirror: no bn in the first run"
   quit 1
 end
-let bn2set = bn1st + dbn2
-alterparam bn2ic = $&bn2set
+alterparam bn2ic = $&bn1st
 reset
 let bnv = 1e9
 let ih = 1e9

@@ -2,7 +2,7 @@ macro, co-simulated sequencer: power-up with EN high, mid code 16, through the f
 * Everything but the sequencer's logic is transistors (sleep_timer_core); the synthesised sequencer
 * runs in Icarus through d_cosim with kit buffers at transistor level on every pin
 * (benches/cosim/sequencer_cosim.spice). $ROOT is the project's root; build/cosim/sequencer.vvp
-* comes from `make all`. Run after a corner header (benches.drivers.ngspice.corner_header), as whole.sp.
+* comes from `make all`. Run after a corner header (model.ngspice.corner_header), as whole.sp.
 .include ../../cells/sleep_timer.spice
 .include sequencer_cosim.spice
 .model sequencer_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/sequencer.vvp"]
@@ -28,7 +28,7 @@ xdut VDD 0 EN REFRESH TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 CLK READY VDDL clk_l rst_l r
 xseq clk_l rst_l REFRESH ready_l bias_l p1_l guard_l VDDL 0 sequencer_cosim vddl={vdd*vddl_ratio}
 
 * gear of order 2: with order 1 ngspice aborts at the end of a run with XSPICE elements; chgtol
-* 1e-16 and steps of 50 us at most, as in benches/drivers/macro.py (at 1e-15 a step was taken across a
+* 1e-16 and steps of 50 us at most, as in model/macro.py (at 1e-15 a step was taken across a
 * comparator trip and Newton ran to NaN; at 200 us the period was 0.19% off a tight run)
 .options method=gear reltol=1e-4 abstol=1e-15 chgtol=1e-16
 .save v(VDD) v(CLK) v(READY) i(vsup) v(xdut.bn) v(xdut.xhold.bn2) v(xdut.ramp)

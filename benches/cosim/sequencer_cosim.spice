@@ -5,7 +5,7 @@
 * the model sequencer_logic (d_cosim, simulation "ivlng", the compiled vvp file as its argument).
 
 * VDDL / VDD, the one place it is set: 0.530 V at 1.2 V, tt (vddl_reg_load.sp: tap 3 plus the
-* regulator's offset). The bridges' threshold and output swing follow it; benches/drivers/macro.py reads it here.
+* regulator's offset). The bridges' threshold and output swing follow it; model/macro.py reads it here.
 .param vddl_ratio=0.44
 
 .subckt sequencer_cosim clk rst_n refresh ready bias_on p1 guard VDDL VSS vddl={vdd*vddl_ratio}

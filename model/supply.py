@@ -4,8 +4,8 @@ import argparse
 import os
 import sys
 
-from benches.drivers import ngspice
-from benches.drivers.macro import EDGE_HOLD, EDGE_REFRESH, EDGE_WAKE, Macro, MacroError
+from model import ngspice
+from model.macro import EDGE_HOLD, EDGE_REFRESH, EDGE_WAKE, Macro, MacroError
 
 LOW_V = 1.0
 HIGH_V = 1.32
@@ -20,7 +20,7 @@ def change_pct(low_ms, high_ms):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m benches.drivers.supply")
+    parser = argparse.ArgumentParser(prog="python3 -m model.supply")
     parser.add_argument("--corner", help="outside signoff: the corner to run at")
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "build/supply"))
     args = parser.parse_args(argv)

@@ -4,15 +4,15 @@ The supply ramps with EN low, and EN rises RELEASE_S later: the oscillator must 
 run finds the first three clock edges after that release. A second run, identical up to then, drops
 EN EARLY_S ahead of the third edge, the one that steps P1 on, and raises it OFF_S later: the
 programming must start again and complete, READY rise, and the first hold period after the last
-release is printed. EN's changes are placed before each run starts (benches.drivers.macro.enable_source).
+release is printed. EN's changes are placed before each run starts (model.macro.enable_source).
 """
 
 import argparse
 import os
 import sys
 
-from benches.drivers import ngspice
-from benches.drivers.macro import EDGE_HOLD, Macro, MacroError
+from model import ngspice
+from model.macro import EDGE_HOLD, Macro, MacroError
 
 MID_CODE = 16
 RELEASE_S = 0.3
@@ -57,7 +57,7 @@ def first_edges(macro):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m benches.drivers.enable")
+    parser = argparse.ArgumentParser(prog="python3 -m model.enable")
     parser.add_argument("--corner", help="outside signoff: the corner to run at")
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "build/enable"))
     args = parser.parse_args(argv)

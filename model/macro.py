@@ -4,8 +4,8 @@ import os
 import re
 from pathlib import Path
 
-from benches.drivers import ngspice
-from benches.drivers.session import Session
+from model import ngspice
+from model.session import Session
 
 CODES = 32
 

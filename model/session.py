@@ -5,7 +5,7 @@ import re
 import subprocess
 from pathlib import Path
 
-from benches.drivers import ngspice
+from model import ngspice
 
 DONE = "__session_done__"
 REVERSAL = re.compile(r"^error: time reversal \(([-+0-9.eE]+)->([-+0-9.eE]+)\) in icarus shim vpi!$", re.I)

@@ -10,8 +10,8 @@ import os
 import sys
 from pathlib import Path
 
-from benches.drivers import ngspice
-from benches.drivers.macro import EDGE_HOLD, EDGE_REFRESH, Macro, MacroError
+from model import ngspice
+from model.macro import EDGE_HOLD, EDGE_REFRESH, Macro, MacroError
 
 CODES = 32
 MID_CODE = 16
@@ -64,7 +64,7 @@ def trim(macro, verify=True):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m benches.drivers.trim")
+    parser = argparse.ArgumentParser(prog="python3 -m model.trim")
     parser.add_argument("mode", choices=["bench", "trimmed"])
     parser.add_argument("--corner", help="outside signoff: the corner to run at")
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "build/trim"))

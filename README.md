@@ -38,9 +38,6 @@ docs/design-notes.md) and every other block from its schematic; its
 figures are in build/signoff/sleep_timer/report.json and spec/values.csv of that run. The rest are
 block runs (`python3 scripts/block.py BENCH --corner C`), all schematic. The review table,
 docs/review.md, names the run behind each review finding.
-The datasheet, docs/datasheet.md, holds these figures with their margins, the trim routine, the
-phases of a refresh, the power by block and the plots (made by `make datasheet-plots` from the
-CSVs in docs/data/).
 
 | figure | value | limit | run |
 |---|---|---|---|
@@ -61,14 +58,8 @@ CSVs in docs/data/).
 | trimmed period error at 12 supply and temperature points | -1.83% to +2.66% (fast_hot 70 C 1.0 V the largest) | 4% | `trimmed` in the CI run of commit 33a5cb4 (extracted hold core); the CI run of commit 09b2c38 had -20.1% and -13.6% at ss 0 C from comparator_lo's drag on t2 |
 | period change, 1.0 to 1.32 V, tt / slow_cold / fast_hot | +0.842% / -0.199% / +0.714% | 2% | `supply` in the CI run of commit 33a5cb4 (extracted hold core, filtered supply step and pins) |
 | EN released near a clock edge: READY after, first period, tt / slow_cold / fast_hot | 0.786 / 0.940 / 0.640 s; 102.76 / 124.66 / 82.58 ms | 1.2 s; 78 to 143 ms | `en_release` in the CI run of commit 33a5cb4 at tt and fast_hot; slow_cold, where that run's predicted third edge came over 1 ms late and the bench stopped, from `signoff sim signoff/sleep_timer.toml en_release --corner slow_cold` after the bench takes the edge from its first run |
-| sequencer RTL: bench failures; outputs X or Z after reset | 0 of 8105 edges; 0 of 3417 checks | 0; 0 | `logic` (`signoff sim signoff/sleep_timer.toml logic --corner tt`, RTL in Icarus; docs/notes/sequencer.md) |
-| sequencer routed: worst setup / hold slack at the kit's slow and fast Liberty corners, 5% derate; route violations | 999996.8 / 0.126 ns; 0 | 0 ns; 0 | `flow` (`signoff sim signoff/sleep_timer.toml flow --corner tt`, OpenROAD-flow-scripts, routed layout with RCX parasitics) |
 | VDDL, tt / slow_cold / fast_hot | 0.530 / 0.450 / 0.586 V | above the POR release | vddl_reg_load.sp (docs/notes/vddl.md) |
 | crossings | every block's shortest bench ran; three budgets missed | | docs/notes/crossings.md |
-| model period at mid code, tt / fast_hot | 101.20 / 82.40 ms | | model bench (docs/notes/model.md): `python3 -m benches.drivers.model_bench --corner tt --no-droop` and `signoff sim signoff/sleep_timer.toml model --corner fast_hot` (schematic hold core) |
-| model against transistors, mid code, tt / slow_cold / fast_hot | -0.56% / -2.42% (missed) / +0.48% (tt: model 101.19 ms, macro 101.77 ms; sequencer co-simulated) | 2% | `signoff sim signoff/sleep_timer.toml agree --corner C` (extracted hold core) |
-| period drift at 70 C, fast_hot, 120 / 240 s | +21.2% / +43.3% (missed) | 5% | model bench at fast_hot, signoff sim (droop -8.86 / -18.13 mV times -2.39% per mV; schematic hold core) |
-| average power with a 120 s refresh, tt | 6.40 nW | 8 nW (stretch) | model bench at tt, period and power only, `--no-droop` (hold power of `whole` in the CI run of commit 33a5cb4 plus the P1 supply current of bias_code.sp for ten periods) |
 | simulation speed, slowest corner | co-simulated 357 CPU-s per simulated s at slow_cold (goal 100); `whole` 2,839 at fast_hot (goal 500) | | `make speed` of commit 33a5cb4 (docs/notes/simulation.md) |
 
 Rows of the specification that are not met, and every bench, cell and fault not built yet, stand
@@ -78,10 +69,7 @@ in `signoff/pending` with their reasons.
 
     make run      # the macro at typical: prints period_ms, ready_s and power_nw
     make check    # the README's test command: unit tests, then sign-off, then the pending list
-    make logic    # the sequencer's Icarus bench and reset test: failures, unknown_outputs
-    make logic-flow  # the sequencer through OpenROAD: setup and hold slack, route violations
     make speed    # CPU seconds per simulated second of the two whole-macro decks (a benchmark)
-    make datasheet-plots   # the datasheet's plots from docs/data/ (make datasheet-data reruns its block runs)
 
 `make check` runs `signoff run` whole on signoff/hold_core.toml (the drawn hold core) and on
 signoff/sleep_timer.toml (the macro). signoff is a tool this project
@@ -97,12 +85,10 @@ the hold core's layout (build/layout; no GDS is committed).
 |---|---|
 | cells/ | one block a file, hand-written SPICE; cells/sleep_timer.spice is the top |
 | rtl/, synth/, mk/ | the sequencer's SystemVerilog, its Yosys script and make rules |
-| benches/ | whole-macro deck (whole.sp), block benches (benches/blocks/), the logic and flow drivers (logic.py, flow.py) |
-| model/ | the behavioural model of period, drift, offset, jitter and power (Python) |
-| benches/drivers/ | ngspice runs, the trim routine and the command benches that drive the macro (Python) |
-| scripts/ | table generator, netlist conversion, block bench runner, speed benchmark, hold core layout generator (scripts/layout/), the datasheet's runs and plots |
+| benches/ | whole-macro deck (whole.sp) and block benches (benches/blocks/) |
+| model/ | ngspice runs, the trim routine and the supply bench (Python) |
+| scripts/ | table generator, netlist conversion, block bench runner, speed benchmark, hold core layout generator (scripts/layout/) |
 | tables/ | gm/ID, leakage, tunnelling and resistor tables (generated by scripts/tables.py) |
-| flow/ | the sequencer's OpenROAD-flow-scripts settings, SDC and timing script (run by benches/flow.py) |
 | signoff/ | configuration, the locked limits and the pending list |
-| docs/ | the datasheet (docs/datasheet.md) and its plots and data (docs/data/), design notes, block notes (docs/notes/), the review table (docs/review.md) and the hold core's layout picture |
+| docs/ | design notes, block notes (docs/notes/), the review table (docs/review.md) and the hold core's layout picture |
 | tests/ | unit tests of the project's own measurements and scripts |

@@ -324,24 +324,6 @@ in short (all schematic simulations, block benches named there):
   fast_hot with a 100 ms ramp rst_n still rises while VDDL is under the shifters' floor
   (por_powerup.sp, 558 mV; listed, por_release_fast_hot). docs/notes/vddl.md.
 
-## Sequencer logic sign-off
-
-- **The first timing script printed setup 0.0010 ns and hold 0.0000 ns.** Cause: OpenSTA's
-  sta::worst_slack_cmd returns seconds (1 ms of output budget read as 0.001). Fix: the user
-  command worst_slack, in the SDC's ns; the report then gave 999996.8 and 0.126 ns
-  (flow/timing.tcl, `python3 benches/flow.py`).
-- **The flow added a buffer on each port.** The first routed block had 57 cells, four output
-  buffers and one input buffer beyond the clock tree (hold 0.1251 ns at fast, `signoff sim ...
-  flow --corner tt`, routed layout). Each added cell leaks in hold, and the outputs drive level
-  shifters of a few fF: DONT_BUFFER_PORTS = 1 (flow/config.mk) left 52 cells, hold 0.1259 ns. The
-  clock tree of five sg13g2_buf_2 stays: Liberty's fanout limit of 8 against 17 flip-flops
-  (the simulated netlist's single buf_1 on 17 is not what the flow routes; docs/notes/sequencer.md).
-- **The strict parser refused the reset test's own report of the planted fault.** Icarus pads a
-  string from a conditional to its widest choice ("  ready = x"), which the UNKNOWN pattern did
-  not allow, so the bench exited with an unparsed line instead of a count. Fix: the pattern takes
-  any spaces before the name; the fault's copy then gave unknown_outputs = 714
-  (`signoff sim signoff/sleep_timer.toml logic --corner tt` on the patched copy).
-
 ## Simulation of the whole macro
 
 **'Timestep too small' at switching events.** Whole-macro and block transients stopped at
@@ -387,7 +369,7 @@ it. Cause, as far as these runs show: a step of maxstep length across the POR's 
 decision, from which Newton runs away to NaN (the OSDI device models limit no voltage steps). Not fixed: `whole` keeps
 backward Euler (maxord 1, maxstep 1 ms), which ran the present netlist at slow_cold through the
 first 0.3 s (801 CPU-s, 23970 of 50244 points rejected); the earlier stop at 0.10 s did not
-recur. Runs: benches/whole.sp with benches.drivers.ngspice.corner_header("slow_cold") in place of
+recur. Runs: benches/whole.sp with model.ngspice.corner_header("slow_cold") in place of
 signoff's header, run in batch with the options named (schematic; scratch decks, not kept).
 
 **The co-simulated trim check stopped on a time reversal at slow_cold.** `signoff sim
@@ -395,7 +377,7 @@ signoff/sleep_timer.toml trimmed --corner slow_cold --at vdd=1.0 --at temp=0` fo
 (mid period 124.853 ms, code 6) and then stopped 74.7 ms into its second run: 'Error: time
 reversal (0.07466722879->0.07466722823) in Icarus Shim VPI!'. Cause: d_cosim steps Icarus when a
 time point has converged; ngspice then rejected that point and retried 0.56 ns earlier, and
-Icarus cannot step back. The shim prints the line as an error, and benches/drivers/session.py fails a run
+Icarus cannot step back. The shim prints the line as an error, and model/session.py fails a run
 on any line that starts with 'error'. The batch deck (benches/cosim/macro.sp, slow_cold) printed
 three such lines, at 92.2 ms, 917.6 ms and 1037.9 ms, at clock and phase edges, and ran to the
 end. With `irreversible=0` on the d_cosim model the line went away, but the first 0.12 s took
@@ -405,13 +387,13 @@ not a fix. Open; see docs/notes/simulation.md.
 **A supply step in one time point stopped `supply` at fast_hot.** The CI run of commit 09b2c38
 stopped at 0.900 s. `signoff sim signoff/sleep_timer.toml supply --corner fast_hot --samples 0 -j 1`
 stopped the same way, at 0.90002 s: the first time point after the run was stopped at 0.9 s, where
-benches/drivers/supply.py raised VDD from 1.0 to 1.32 V by changing a DC source (`alter vstep`) between two
+model/supply.py raised VDD from 1.0 to 1.32 V by changing a DC source (`alter vstep`) between two
 steps of the run. A scratch copy of that run's deck (`.save all`, the same stops, `set ngdebug`)
 shows VDD still at 1.0 V at the last accepted point and every node NaN at the first try after the
 change ('node en is nan'). A source changed between two time points gives the integrator no
 breakpoint and no history: everything on VDD had to move 0.32 V in one step, and Newton ran to
 NaN; at tt and slow_cold the first try had converged. Fix, in the bench: VDD follows the changed
-source through a first-order filter of 1 ms (benches/drivers/macro.py, SUPPLY_TAU_S), as a regulator's
+source through a first-order filter of 1 ms (model/macro.py, SUPPLY_TAU_S), as a regulator's
 output moves, and the refresh comes 10 ms (ten time constants) later. The same command then ran
 through: change_pct +0.3318% (low 82.288 ms, high 82.561 ms) with the old options, and +0.3153%
 (low 82.4032 ms, high 82.6630 ms; 833 CPU-s) with the options below (schematic hold core, as
@@ -433,7 +415,7 @@ error test does not see it. With swimpact = 0 in a copy of the models (diagnosis
 deck ran past 0.4 s, which points at the kit's impact-ionisation branch as where the iterate
 overflows, as in the oscillator bench (above); not proven, since that copy also changes the history. Nothing in the circuit is wrong at the trip; the answer is an
 option. Runs of that second run alone (code 15, tt, 0 C, 1.32 V, the bench's own netlist with the
-schematic hold core; build/scratch driver of benches/drivers/macro.py), first hold period and READY:
+schematic hold core; build/scratch driver of model/macro.py), first hold period and READY:
 
 | options | period, ms | READY, s | CPU s |
 |---|---|---|---|
@@ -445,7 +427,7 @@ schematic hold core; build/scratch driver of benches/drivers/macro.py), first ho
 chgtol 1e-16 runs the trip and moves no figure (1e-17 gives the same, and the trim step at 27 C,
 1.2 V gave 102.7069 ms against 102.7066 ms at 1e-15), but at 200 us the period is 0.19% short of
 the tight run, outside the 0.05% that a new option set must meet. At 50 us it is within 0.001%
-and READY within 1 us. The co-simulated decks (benches/drivers/macro.py, benches/cosim/macro.sp) now take
+and READY within 1 us. The co-simulated decks (model/macro.py, benches/cosim/macro.sp) now take
 chgtol 1e-16 and a 50 us maximum step: 34% more CPU time in this run, 88% for supply at
 fast_hot. The old 200 us step made every co-simulated period about 0.17% short: the trim step at tt, 27 C, 1.2 V gives 102.8811 ms against
 102.7066 ms. With these options the command that stopped ends with code 15 (mid period
@@ -458,14 +440,14 @@ netlist: signoff's, with Magic's hold_core.spice from a deck bench), the second 
 Neither cause lies in the hold core or the bias loop.
 
 **With the extracted hold core, supply at fast_hot stopped at the refresh request.** The same
-scratch netlist in benches/drivers/supply.py at fast_hot (present options, filtered supply step) stopped at
+scratch netlist in model/supply.py at fast_hot (present options, filtered supply step) stopped at
 0.811005 s, 5 us after `alter vref dc=0` ended the 1 ms refresh request at a stop (0.811 s): the
 REFRESH pin's source is changed between two time points, as VDD was. With the schematic core the
 same two changes ran through at every corner, here and in CI. Not mended yet: the refresh request
 (Run.refresh) and the code change (Run.set_code) should reach their pins as the supply step now
 does, or as EN does, as a source whose edges are breakpoints (a PWL altered at a stop, with a stop
 at each corner). Mended as the supply step was: REFRESH and each trim pin now follow their source
-through a 10 us first-order filter (benches/drivers/macro.py, PIN_TAU_S).
+through a 10 us first-order filter (model/macro.py, PIN_TAU_S).
 
 ## Sign-off with the extracted hold core
 
@@ -494,7 +476,7 @@ until the CI run after the mends:
   (with the sequencer for the kit cells of the top's buffers) and the deck includes the top
   itself; `signoff sim` then hands them netlists/hold_core.spice. With the extraction, supply at
   fast_hot stopped when the refresh request ended (above); REFRESH and the trim pins now reach the
-  macro through 10 us filters (benches/drivers/macro.py, PIN_TAU_S), as the supply step does.
+  macro through 10 us filters (model/macro.py, PIN_TAU_S), as the supply step does.
 - **bias_start at slow_cold, 12.44 ms against 10 ms** (6.44 ms with the schematic core). Mended in
   the divider (Bias loop, above).
 - **stab_bias gave no figure at tt and fast_hot within 20 minutes** (its transient operating point
@@ -515,7 +497,7 @@ no longer trips early (period about 124 ms there in hold, 125 ms at mid code in 
   fell': EN was dropped 1 ms ahead of a third edge predicted from the first two, and the second
   period came more than 1 ms shorter than the first. Fix: the first run goes on to the third edge
   and the second run, identical up to the drop, drops EN 1 ms ahead of that measured edge
-  (benches/drivers/enable.py, tests/test_enable.py).
+  (model/enable.py, tests/test_enable.py).
 
 Neither fix has been through CI yet. `signoff sim signoff/sleep_timer.toml en_release --corner slow_cold` with the mend: READY 0.940 s after the last release, first period 124.66 ms (met); `signoff sim signoff/sleep_timer.toml whole --corner slow_cold` with the 1.6 s span: period 124.26 ms, READY 0.942 s (met).
 
@@ -593,66 +575,3 @@ each settled block's shortest bench, schematic, `python3 scripts/block.py --suit
 - **A0's offset changes by 0.91 mV from 1.32 to 1.0 V at ff 70 C.** stab_bias.sp, code 31:
   3.28 mV at fast_hot, 4.19 mV at 1.0 V, against the 0.3 mV change budget (R10), whose own run
   is core_sequence.sp at tt; 0.27 mV at ss 0 C. Cause not traced. Fix: none yet, listed.
-
-## Datasheet
-
-The datasheet's plots come from block runs that scripts/datasheet_runs.py makes (the bench's
-circuit and analyses as they are, with a wrdata added) and from the CI run of commit 33a5cb4.
-
-- **The first start-up CSV missed the bias loop's start.** bias_start.sp at tt put its waveform on
-  a 0.5 ms grid, and the loop settles 0.072 ms after its enable at 2 ms, so the start was one
-  point. Fix: a 20 us grid over the first 6 ms (300 rows); the CSV header keeps the bench's own
-  settle figure.
-- **bn2's own voltage in the droop bench is not the droop.** The 1 nF steadying capacitor that
-  hold_droop.sp adds to bn2 divides it, and the kit's gate resistance leaves rounding noise on
-  it (raw bn2 -3.80 mV in 240 s at tt 70 C, guard at -3 sigma, against the bench's -2.77 mV). Fix: the CSV carries
-  the charge into bn2 from 1.0 s over the cell's 73.18 pF, the bench's own figure, and the script
-  stops if it differs by more than 1% from the bench at 120 or 240 s (it matched to the fourth
-  digit).
-- **Only two trim codes have a transistor period at tt.** The trim bench measures mid code and
-  the chosen code, and a whole-macro run a code is about 47 CPU-minutes. The plot adds nine codes
-  of bias_code.sp at tt (76 s in all): the mid-code period scaled by the live current. They lie
-  within 0.09% of the law, since A0's offset moves only from 1.347 to 1.354 mV over the codes at
-  tt; fast_hot (3.3 mV, moving 0.9 mV) was not run.
-
-## Model
-
-- **Period from the oscillator's own stand-in current.** oscillator_period.sp feeds the ramp with
-  VDD / (8 x 5.1 MOhm) / 200, not the current that the bias loop sets at mid code, so a model
-  period from it would not be the macro's. Fix: the model bench runs bias_code.sp at code 16 and
-  hold_mirror.sp with that Iref, and drives the oscillator deck with the held current (its `iosc`
-  parameter). Model period 101.20 ms at tt (`python3 -m benches.drivers.model_bench --corner tt
-  --no-droop`, schematic) and 101.19 ms on the extracted hold core (agree at tt, signoff sim),
-  against 101.83 ms of `whole` in the CI run of commit 33a5cb4.
-- **agree found no hold_mirror in its netlist.** The block decks include the hold core's three
-  cells, which the extracted core holds flat. Fix: where the netlist defines hold_core, its
-  cells' includes are dropped (benches/drivers/blocks.py); the model bench, which probes inside
-  the cells, lists the three cells instead and includes the schematic wrapper.
-- **Drift at fast_hot four times the limit.** The model bench at fast_hot (signoff sim, schematic)
-  gives a droop of -8.86 mV in 120 s and a sensitivity of -2.39% per mV, so +21.2% in 120 s and
-  +43.3% in 240 s against 5%. Cause: the droop of the hold stage (Mc's n-well on bn1, Hold above),
-  not the model. Fix: none in the model; listed.
-- **Jitter deck did not finish.** A .noise deck of comparator_hi that found its trip by a DC sweep
-  of the ramp level (401 points, the tap behind 300 MOhm) ran past 300 s at tt. Fix: not yet built;
-  the trip could come from comparator_hi_ramp.sp's transient instead. The kit's rppd and rhigh
-  were checked to make thermal noise in .noise (resistor_noise.sp, 4kTR within 0.1%).
-- **Agreement missed at slow_cold (attempt 1).** agree at slow_cold (signoff sim, extracted hold
-  core, sequencer co-simulated): model 121.61 ms against the macro's 124.63 ms, -2.42% against 2%;
-  tt -0.563% and fast_hot +0.478% met. Likely cause, not yet tested: the model sets bn2 equal to bn,
-  while the macro holds the programming residue (-737 uV at slow_cold in the CI run of commit
-  5d310d4), worth about +2% of period there at -2.8% per mV. Fix to try: a residue term from
-  core_sequence.sp fed to hold_mirror.sp's dbn2. Listed (model_agreement).
-- **The model bench failed at tt and slow_cold.** signoff runs it at the corner's own temperature
-  (for the power row) and at 70 C (for the drift rows); hold_droop.sp at abstol 1e-18 aborted at
-  27 C ('tran simulation(s) aborted') and 0 C (ngspice exited 1), so the 27 C run printed no
-  average power. Fix (commit 19e94a0): the drift is computed only at 70 C, the specification's
-  temperature of those rows; signoff sim model --corner tt then gives 6.40 nW and +3.22% drift in
-  120 s (schematic hold core); slow_cold +0.73% (signoff sim before the fix, its 70 C run).
-- **Agreement, attempt 2: the programming residue in the model.** bn2 held at bn plus
-  core_sequence.sp's after_p2_uv (hold_mirror.sp's dbn2): agree at tt +0.027% (model 101.79 ms
-  against 101.77 ms) and slow_cold -0.17% (124.41 against 124.63 ms), signoff sim, extracted hold
-  core, sequencer co-simulated; this confirms the cause of attempt 1's -2.42%. At fast_hot its
-  oscillator deck stopped with 'timestep too small' at node nd (12.19 ms, Iosc 182.84 pA, 50 us
-  steps); with 20 us steps the deck gives 82.12 ms against the macro's 82.01 ms, +0.14%
-  (scripts/block.py oscillator_period.sp at fast_hot, schematic). Not yet landed: it needs a CI
-  run, which did not fit in the time left after the CI run of commit 19e94a0.

@@ -25,7 +25,7 @@ extracted hold core. A row that is not closed says so, and its item stands in si
 | R11 | hold power shares | sequencer's VDDL current measured first | sequencer_leak.sp; hold_offset.sp (hold core's VDD current); `whole.power_nw` in CI | sequencer 3.29 nA at VDDL 0.53 V, tt (3.95 nW); hold core 322 pA (0.39 nW); `whole` at tt in the CI run of commit 09b2c38: 5.42 nW | met |
 | R12 | droop budget missed the 240 s row | 5 aA per pF | hold_droop.sp at fast_hot and tt 70 C | with Mc's n-well junction (12 pA out of bn1 at 70 C, in the bench since it was found) and the down element Md: 18.1 mV in 240 s at fast_hot (budget 1.2 mV), 2.77 mV at tt 70 C; 3.08 and 0.41 mV before either; the model's rows are not built | open (drift_240s, mc_well_leak, model) |
 | S1 | Mc's capacitance steps bn2 at P2 | none yet | core_sequence.sp at three corners | after P2: -419.7 / -670.2 / +15.6 uV (tt / slow_cold / fast_hot) against 30 uV; first programming and refresh agree within 12 uV | open (program_residue, refresh_residue) |
-| S2 | EN released near a clock edge | EN enters the POR | en_release (benches/drivers/enable.py) in CI at every corner | CI run of commit 09b2c38: READY 0.787 / 0.765 / 0.642 s after the release, first period 102.70 / 98.75 / 82.83 ms (tt / slow_cold / fast_hot); CI run of commit 33a5cb4: tt 0.786 s, 102.76 ms, fast_hot 0.640 s, 82.58 ms, slow_cold stopped by the bench's edge prediction, now mended (design notes) | open until the next CI run shows slow_cold |
+| S2 | EN released near a clock edge | EN enters the POR | en_release (model/enable.py) in CI at every corner | CI run of commit 09b2c38: READY 0.787 / 0.765 / 0.642 s after the release, first period 102.70 / 98.75 / 82.83 ms (tt / slow_cold / fast_hot); CI run of commit 33a5cb4: tt 0.786 s, 102.76 ms, fast_hot 0.640 s, 82.58 ms, slow_cold stopped by the bench's edge prediction, now mended (design notes) | open until the next CI run shows slow_cold |
 | S3 | short REFRESH lost, long one repeats | catch flip-flop cleared in P0, synchroniser | sequencer_tb.sv; sequencer_pulse.sp at slow_cold, VDDL 0.45 V | 8105 edges, 0 failures; 50 ns caught, 20 ns not (100 ns stated) | closed |
 | S4 | drift row blind to the guard's random offset | droop bench forces the 3-sigma offset both ways | hold_droop.sp | guard offset 0.72 mV at 3 sigma (hold_offset.sp, 30 seeds) forced both ways, worse kept: 8.86 mV in 120 s at fast_hot with the well junction and Md (1.54 mV before) | bench built; the model row is open |
 | S5 | offset of A1 and the mirror unbudgeted | 1.3 mV at 3 sigma | hold_offset.sp, 30 seeds at tt | 1.01 mV at 3 sigma (A1 0.83 mV, mirror 0.54 mV) | met on the schematic; not a signoff row (offset_mismatch) |

@@ -31,52 +31,6 @@ the same bench through its first 6865 edges; the steps after that force the stat
 the illegal code and the counter into lock-up, nets that the netlist drives, and fail there (29
 failures from edge 6866), as forcing a driven net in a gate netlist does.
 
-## LOGIC SIGN-OFF (signoff benches `logic` and `flow`)
-
-`logic` (benches/logic.py) compiles rtl/sequencer.sv with each of two benches in Icarus and parses
-their output line by line: an unknown line, a missing tool, a non-zero exit, a missing $finish or
-a count that disagrees with its detail lines fails the bench.
-
-- benches/blocks/sequencer_tb.sv (above): 8105 edges, failures = 0.
-- benches/blocks/sequencer_reset_tb.sv: reset from unknown contents at power-up and from 200
-  arbitrary ones (every fourth all X; the others random with a fixed seed, the illegal state
-  010 and counter lock-up among them), asserted at a random point of the cycle, held for 4 clock
-  edges with refresh driven X and pulsing, then released and followed for 10 edges. Every output
-  bit (ready, bias_on, p1, guard) that is X or Z counts once at each check: 3417 checks,
-  unknown_outputs = 0.
-
-Run: `signoff sim signoff/sleep_timer.toml logic --corner tt` (RTL): failures 0, unknown_outputs 0.
-The planted fault tests/faults/ready_not_reset.patch (ready left out of the reset branch), applied
-to a scratch copy, gave failures 35 and unknown_outputs 714 in the same run.
-
-`flow` (benches/flow.py; settings in flow/) runs OpenROAD-flow-scripts (platform ihp-sg13g2,
-one thread) on the netlist of synth/sequencer.ys (build/sequencer.v), repairing at the kit's slow
-(1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners, then times the routed block with its
-extracted parasitics at each corner alone, with set_timing_derate early 0.95 and late 1.05.
-
-| figure | slow | fast | sign-off figure |
-|---|---|---|---|
-| worst setup slack (an output against its 1 ms settling budget) | 999996.8 ns | 999997.6 ns | setup_slack_ns = 999996.8162 |
-| worst hold slack (at fast: count[5] to count[6]) | 0.300 ns | 0.126 ns | hold_slack_ns = 0.1259 |
-| detailed-route violations | | | drc_violations = 0 (12 after the first iteration) |
-
-Run: `python3 benches/flow.py` (`make logic-flow`) of commit 26ea52a, routed layout with RCX
-parasitics: 52.7 s wall, 40.2 s CPU alone; `signoff sim signoff/sleep_timer.toml flow --corner
-tt` gives the same figures in 56.3 s wall. Die 100.8 x 100.8 um, 1129 um2 of cells (27%); the picture is
-docs/sequencer_routed.png (the flow's own routing view).
-
-Constraints (flow/sequencer.sdc): clk at 50 ms, below the application's shortest period (trim
-code 0 at the fast corner, 0.70 x 82 ms); refresh a clock of its own (100 ns pulses) and rst_n on a
-virtual clock, both asynchronous to clk; outputs to settle within 1 ms of the edge into 5 fF; input
-slews 2.5 ns, the end of Liberty's tables (the real clock edge is about 1 us). Recovery and
-removal of the counter's clear by the phase decode are timed within clk (removal slack 0.413 ns at fast).
-
-What the routed block is not: the flow removes the netlist's clock buffer u_clk_buf and builds a
-tree of five sg13g2_buf_2 (Liberty's fanout limit of 8 against 17 flip-flops), and its placer adds
-one sg13g2_buf_1; the macro's benches simulate build/sequencer.spice, in which one buf_1 drives all
-17 flip-flops. The flow's cells are timed at the Liberty corners (1.08 to 1.32 V), not at VDDL
-(0.45 to 0.59 V), where the transistor-level runs below are the check.
-
 ## TRANSISTOR LEVEL (schematic, kit cell SPICE)
 
 Benches in benches/blocks, run by `make -j3 -f mk/sequencer.mk sequencer-spice` (logs in

@@ -3,7 +3,7 @@
 All figures here are schematic simulations (no layout is extracted into these benches; the command
 benches get the hold core's schematic from signoff too, docs/design-notes.md), on the
 kit's models as they are, one ngspice thread a run. Each names its run. "Batch" runs are the
-deck with benches.drivers.ngspice.corner_header(CORNER) in place of signoff's header, the project's cells
+deck with model.ngspice.corner_header(CORNER) in place of signoff's header, the project's cells
 and the kit's standard cells included, run with `ngspice -b`; CPU time is the ngspice child's
 user plus system time (wait4). `signoff sim` times are user plus system of the whole command
 (/usr/bin/time), wall time beside them.
@@ -14,19 +14,19 @@ user plus system time (wait4). `signoff sim` times are user plus system of the w
   transistors in 47 kit cells, against about 340 in the analog blocks). It carries the hold-power
   row, so the sequencer's own leakage must be in it.
 - The co-simulated deck (benches/cosim/macro.sp) and the command benches (supply, trim, trimmed,
-  en_release; benches/drivers/macro.py): the sequencer's logic in Icarus through d_cosim, kit buffers in
+  en_release; model/macro.py): the sequencer's logic in Icarus through d_cosim, kit buffers in
   transistors on its pins. The logic's own leakage is not in these runs.
 - VDDL / VDD for the bridges is set in one place, `.param vddl_ratio=0.44` in
   benches/cosim/sequencer_cosim.spice (0.530 V at 1.2 V, tt, vddl_reg_load.sp). macro.sp uses it
-  directly and benches/drivers/macro.py reads it from there (VDDL_RATIO).
+  directly and model/macro.py reads it from there (VDDL_RATIO).
 
 ## Options and why
 
 | deck | options | why |
 |---|---|---|
 | `whole` | gear, maxord 1, reltol 1e-4, abstol 1e-15, chgtol 1e-16, KLU, maxstep 1 ms (unchanged) | gear of order 2 stops at the POR decision at slow_cold (below) |
-| co-simulated (macro.sp, benches/drivers/macro.py) | gear (order 2), reltol 1e-4, abstol 1e-15, chgtol 1e-16, maxstep 50 us | with maxord 1 ngspice aborts at the end of a run with XSPICE elements; reltol 1e-3 stopped at 0.23 s and maxstep of 500 us or more stopped (earlier netlist, tt); chgtol 1e-15 stopped `trimmed` at tt, 0 C, 1.32 V (a 200 us step across a comparator_lo trip), and 200 us steps left the period 0.19% short of a tight run (below) |
-| co-simulated, supply step | VDD follows the stepped source through a 1 ms first-order filter (benches/drivers/macro.py, SUPPLY_TAU_S) | a step between two time points stopped `supply` at fast_hot |
+| co-simulated (macro.sp, model/macro.py) | gear (order 2), reltol 1e-4, abstol 1e-15, chgtol 1e-16, maxstep 50 us | with maxord 1 ngspice aborts at the end of a run with XSPICE elements; reltol 1e-3 stopped at 0.23 s and maxstep of 500 us or more stopped (earlier netlist, tt); chgtol 1e-15 stopped `trimmed` at tt, 0 C, 1.32 V (a 200 us step across a comparator_lo trip), and 200 us steps left the period 0.19% short of a tight run (below) |
+| co-simulated, supply step | VDD follows the stepped source through a 1 ms first-order filter (model/macro.py, SUPPLY_TAU_S) | a step between two time points stopped `supply` at fast_hot |
 
 Robustness on the present netlist (runs of this note):
 
@@ -45,21 +45,21 @@ Robustness on the present netlist (runs of this note):
   second run (docs/design-notes.md). Open.
 - supply at fast_hot stopped in CI at 0.900 s: VDD was stepped 0.32 V between two time points
   (`alter` at a stop), every node NaN at the first try after it. The step now reaches VDD
-  through a 1 ms filter (benches/drivers/macro.py); the run goes through (figures in the table below).
+  through a 1 ms filter (model/macro.py); the run goes through (figures in the table below).
 - trimmed at tt, 0 C, 1.32 V stopped in CI at 0.324 s: a 200 us step across a comparator_lo
   trip, where o1's charge is under chgtol 1e-15, ran Newton to NaN, and ngspice retries from
   that iterate. chgtol 1e-16 carries it; 50 us steps make the period match a tight run (above).
   Both in docs/design-notes.md, Simulation of the whole macro.
 - With the hold core's extraction in a scratch netlist, supply at fast_hot stopped at 0.811005 s,
   just after the REFRESH source was changed at a stop (the end of the refresh request). Open: the
-  pin changes of benches/drivers/macro.py other than EN and VDD are still steps between two time points.
+  pin changes of model/macro.py other than EN and VDD are still steps between two time points.
 - Not run on the present netlist: `whole` and the co-simulated deck at tt and fast_hot over their
   full span, and the command benches other than trim and trimmed. Nothing here is verified at
   all three corners.
 
 Tight-run comparison of the present co-simulated options (chgtol 1e-16, maxstep 50 us), on the
 run that stopped in CI: `trimmed`'s second run, code 15, tt, 0 C, 1.32 V, the bench's own netlist
-(schematic hold core), through benches/drivers/macro.py from a scratch driver. First hold period and READY:
+(schematic hold core), through model/macro.py from a scratch driver. First hold period and READY:
 100.8492 ms and 0.769019 s (421 CPU-s) against 100.8503 ms and 0.769018 s for a tight run
 (reltol 5e-5, chgtol 1e-17, maxstep 50 us; 609 CPU-s): within 0.001% and 1 us. The former
 maxstep of 200 us gave 100.6625 ms (0.19% short) with chgtol 1e-16 and 100.6627 ms with 1e-17, so
@@ -129,7 +129,7 @@ these command benches). The present options (50 us steps, chgtol 1e-16) cost 32%
 to 88% (supply at fast_hot) more CPU time than the old ones; the CI budget below is of the old
 options and is now short by as much.
 
-In the command benches the run is stopped every 0.1 s to count edges (benches/drivers/macro.py), so each
+In the command benches the run is stopped every 0.1 s to count edges (model/macro.py), so each
 costs more than a batch run of the same span: trim took 209 CPU-s per simulated second at
 slow_cold against 211 for the batch co-simulated deck over 1.3 s.
 
@@ -161,7 +161,7 @@ without easing a limit (item 5 applied):
    A cache of the mid-code period was built and withdrawn for that reason.
 3. The co-simulated benches at their goal of 100 CPU-s per simulated second would halve trim,
    trimmed, supply and en_release: about 14,300 to 7,150 CPU-s after item 2.
-4. benches/drivers/macro.py stops the run every 0.1 s and counts edges afterwards, so each measured period
+4. model/macro.py stops the run every 0.1 s and counts edges afterwards, so each measured period
    overshoots its edge by 0.05 s on average, and each resume starts the integration again.
    Running to just past the predicted edge (the previous period known) saves a few percent.
 
