@@ -53,7 +53,9 @@ xdum ih ih VDD VDD sg13_hv_pmos w=32u l=4u ng=1 as=10.88p ad=10.88p ps=64.68u pd
 * from zero at the full supply for 50 ms (ngspice's transient op, 10 us by default, which ended on
 * the loop's off state)
 optran 1 1 1 10u 50m 0
-* double injection: Tv from the voltage run, Ti from the current run, T = (Tv Ti - 1) / (Tv + Ti + 2)
+* double injection: Tv from the voltage run, Ti from the current run, T = (Tv Ti - 1) / (Tv + Ti + 2);
+* of iinj's current, i(vprobe) flows into A0's output and the rest into Mf's gate, and Ti is their
+* ratio (tests/test_loop_gain.py runs these lines on a loop of known gain)
 op
 let bn_mv = v(bn) * 1e3
 let vr_mv = (v(VDD) - v(n1)) * 1e3
@@ -67,7 +69,7 @@ alter vprobe ac = 0
 alter iinj ac = 1
 ac dec 20 1m 100meg
 let tv = -{$vplot}.v(fga) / {$vplot}.v(fgs)
-let ti = -i(vprobe) / (1 - i(vprobe))
+let ti = i(vprobe) / (1 - i(vprobe))
 let loop = (tv * ti - 1) / (tv + ti + 2)
 let loop_mag = mag(loop)
 let loop_ph = cph(loop) * 180 / pi
