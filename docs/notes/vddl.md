@@ -86,8 +86,9 @@ which gives the hysteresis. Once VDDL is valid the detector draws only the refer
   up with VDD and rst_n stays low while the picoamp currents cannot follow.
 - The threshold is set by hv NMOS subthreshold current against a gate-tunnelling current. It
   follows process and temperature in the same direction as the level shifter's floor and
-  moves only about 30 mV per 0.2 V of VDD, so during a slow VDD ramp the reset releases near
-  VDD = 0.8 V and never with VDDL below the level shifter's floor.
+  moves only about 30 mV per 0.2 V of VDD, so during a slow VDD ramp the reset releases with
+  VDDL above the level shifter's floor at tt and at slow_cold. At 70 C it can release with VDDL
+  under that floor, with typical as well as fast transistors (listed).
 
 ### level_up (VDD VDDL VSS rst_n in out)
 
@@ -279,10 +280,12 @@ figures are in docs/notes/crossings.md.
   VDD), above its 2.0 nW share, and 225 nA at fast_hot. Lowering VDDL does not help much
   (3.5 nA at 0.45 V). The measured table is in docs/notes/sequencer.md.
 - **Release at low VDD.** The reset depends on VDDL only, as specified. In a 100 ms ramp it
-  releases at VDD = 0.73 V at tt and 0.66 V at fast_hot, with VDDL above the shifter's
-  floor but long before the analog blocks see 1.0 V (at fast_hot rst_n starts rising at
-  VDD = 0.5 V, see the por table). The whole-macro start-up run
-  must show that the first clock edges are harmless there.
+  releases at VDD = 0.73 V at tt and 0.66 V at fast_hot, long before the analog blocks see
+  1.0 V. At 70 C the release fails with typical as well as fast transistors: rst_n rises while
+  VDDL is still under the level shifters' floor (at fast_hot from VDD = 0.5 V, see the por
+  table). The POR tables run the 100 ms ramp at 70 C only at fast_hot, so no figure is given
+  here for typical transistors at 70 C. Listed (por_release_fast_hot in signoff/pending). The
+  whole-macro start-up run must show that the first clock edges are harmless there.
 - **Slow_cold margin.** The reset asserts 31 mV above the level shifter's floor at slow_cold.
   No mismatch run has been made on either cell.
 - **cap_cmim has no leakage model.** The reservoir, the compensation and the POR's coupling
