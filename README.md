@@ -52,7 +52,8 @@ docs/review.md, names the run behind each review finding.
 | offset at bn2, A1 with the mirror, 3 sigma | 1.01 mV | 1.3 mV | hold_offset.sp, 30 seeds at tt (docs/notes/hold.md) |
 | droop of bn2 in 120 / 240 s, fast_hot, guard offset 3 sigma | 8.86 / 18.1 mV with Mc's n-well junction and the down element Md (1.54 / 3.08 without either) (missed) | 1.9 mV in 120 s (5%), 240 s: 1.2 mV budget | hold_droop.sp, schematic, the junction from the kit's ddnwpsub model (docs/notes/hold.md) |
 | programming and guard loops, phase margin, tt / slow_cold / fast_hot | 82.5 / 78.2 / 79.3 and 82.7 / 82.7 / 82.8 degrees | 45 | stab_prog, stab_guard in the CI run of commit 33a5cb4 (the core's schematic cells), their operating points settled by longer transients (docs/notes/hold.md) |
-| bias loop phase margin and start-up, tt / slow_cold / fast_hot | 136.8 / 140.4 / 136.7 degrees; 0.177 / 5.89 / 0.020 ms | 45 degrees, 10 ms | stab_bias, bias_start in the CI run of commit 33a5cb4 (extracted hold core, divider 4/5; docs/notes/bias.md) |
+| bias loop phase margin, code 31, tt / slow_cold / fast_hot | 49.3 / 51.8 / 47.4 degrees | 45 degrees | `signoff sim signoff/sleep_timer.toml stab_bias` at commit 0d6c355 (extracted hold core, divider 4/5; docs/notes/bias.md) |
+| bias loop start-up, tt / slow_cold / fast_hot | 0.177 / 5.89 / 0.020 ms | 10 ms | bias_start in the CI run of commit 33a5cb4 (extracted hold core, divider 4/5; docs/notes/bias.md) |
 | comparator random offset, hi / lo, 3 sigma | 1.97 / 2.04 mV | 3 mV | comp_hi, comp_lo in the CI run of commit 33a5cb4, 30 samples at tt |
 | programming residue after P2, tt / slow_cold / fast_hot | -211.1 / -737.0 / +138.8 uV; a refresh -436.8 / -758.3 / -2.5 uV (missed) | 30 uV (project rows) | `program` in the CI run of commit 33a5cb4 (extracted hold core with Md) |
 | trimmed period error at 12 supply and temperature points | -1.83% to +2.66% (fast_hot 70 C 1.0 V the largest) | 4% | `trimmed` in the CI run of commit 33a5cb4 (extracted hold core); the CI run of commit 09b2c38 had -20.1% and -13.6% at ss 0 C from comparator_lo's drag on t2 |

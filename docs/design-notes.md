@@ -242,8 +242,18 @@ core's layout.
 **stab_bias gave no figure in 20 minutes at tt and fast_hot with the extracted core.** Cause: the
 Gear method that sign-off sets for every deck; the 50 ms optran ran past 8 minutes at tt where
 trap takes about a minute (block run with the extracted netlist). Fix: method=trap in the bench's
-options; the operating point is the same optran's. signoff sim: 136.8 / 140.4 / 136.7 degrees at
-tt / slow_cold / fast_hot.
+options; the operating point is the same optran's.
+
+**stab_bias read about 137 degrees of phase margin where the bias loop has 47 to 52.** Cause: the
+bench's double injection took Ti = -i(vprobe) / (1 - i(vprobe)). Of the injected current,
+i(vprobe) flows into A0's output and the rest into Mf's gate, and Ti is their ratio with a plus
+sign; with the minus sign (Tv Ti - 1) / (Tv + Ti + 2) is not the loop gain. The formula had no
+known-answer test, so the wrong margins stood in the README and the notes, and the row could not
+have seen the loop lose its margin. Fix: the sign, and tests/test_loop_gain.py, which runs the
+bench's own lines on a loop of known gain with a loaded break (with the old sign it missed the
+exact loop gain by a factor of about 1e9 at its worst point). `signoff sim` at code 31 (commit
+0d6c355, extracted core): 49.3 / 51.8 / 47.4 degrees at tt / slow_cold / fast_hot; the crossings
+48.4 to 51.5 (schematic). The row holds by 2.4 degrees at fast_hot; the circuit is unchanged.
 
 ## Oscillator
 

@@ -13,7 +13,7 @@ extracted hold core. A row that is not closed says so, and its item stands in si
 | # | finding (short) | fix | test or run | result | status |
 |---|---|---|---|---|---|
 | R1 | no power-on reset: deadlock | POR holds the sequencer and the level shifters; illegal states decode to reset | `whole` (EN high) in CI; por_powerup.sp at three corners, 10 us and 100 ms ramps; sequencer_tb.sv forced into P4 | por_powerup: the sequencer is in its reset state at release in all six runs, release 70 to 251 mV above the shifters' floor; at fast_hot with the 100 ms ramp rst_n follows VDD to 558 mV while VDDL is under the floor (docs/notes/vddl.md); with typical transistors at 70 C it fails too (no bench run there). sequencer_tb: 0 failures | open at 70 C, 100 ms ramp, typical and fast transistors (por_release_fast_hot) |
-| R2 | A0 cannot drive M0's gate | PMOS follower Mf, M0 a diode | core_sequence.sp: A0's output against its floor and ceiling (earlier hold core); stab_bias, bias_start in CI | earlier netlist: tt 1.0 V 151 mV over the floor and 254 mV under the ceiling, 1.32 V 208 and 302 mV, fast_hot 214 and 208 mV; not repeated on the resized hold core | shown on the earlier netlist |
+| R2 | A0 cannot drive M0's gate | PMOS follower Mf, M0 a diode | core_sequence.sp: A0's output against its floor and ceiling (earlier hold core); stab_bias (its double injection run on a known loop by tests/test_loop_gain.py), bias_start in CI | earlier netlist: tt 1.0 V 151 mV over the floor and 254 mV under the ceiling, 1.32 V 208 and 302 mV, fast_hot 214 and 208 mV; not repeated on the resized hold core. Bias loop margin 49.3 / 51.8 / 47.4 degrees (signoff sim, extracted core; docs/notes/bias.md) | shown on the earlier netlist |
 | R3 | bias loop switched under A1 | P0 wake and P4a guard phases | core_sequence.sp, refresh after a 0.2 s hold: bn2 - bn before P0 | tt -527.9 uV, slow_cold -789.5 uV, fast_hot -45.7 uV (docs/notes/hold.md): bn2 is not pulled by the switching; the level is the programming residue of S1 | shown; the residue is S1 |
 | R4 | CI time | co-simulated long benches, faults on short benches, times recorded | docs/notes/simulation.md; the CI run | estimate 7.8 core-hours of simulation against 3 | open (ci_time) |
 | R5 | programming cannot both converge and hold | Mc and Chold sized together, current-output A1, wide M0 units | core_program.sp at slow_cold, first programming from 0 V | bn2 within 1 mV of bn 0.28 s into P1, -179 uV at the end of P1, -2.2 uV over its last 100 ms | closed |

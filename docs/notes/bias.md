@@ -10,27 +10,38 @@ enable switch and the start-up) and `bias_source` (R1 with its trim string, and 
 
 Bench `benches/blocks/stab_bias.sp` breaks the loop at fg with a zero-volt source and a current
 source (double injection, T = (Tv Ti - 1) / (Tv + Ti + 2)), so the operating point is the closed
-loop's. The loads are the hold stage in P1 and diodes like the ramp's reference units on ilive and
-iheld. Code 31 (the longest R1) is the bench's code: at every corner it gave the least margin of
-codes 0, 16 and 31.
+loop's. Tv is -v(fga) / v(fgs) from the voltage run. Ti is the ratio of the injected current that
+flows into A0's output, i(vprobe), to the part that flows into Mf's gate, 1 - i(vprobe).
+tests/test_loop_gain.py runs the bench's probe and analysis lines on a loop of known gain with a
+capacitive load at the break and holds the result to the exact loop gain within 1e-6. The loads
+are the hold stage in P1 and diodes like the ramp's reference units on ilive and iheld. Code 31
+(the longest R1) is the bench's code: at every corner it gives the least margin of codes 0, 16
+and 31 (table below).
 
 The operating point of this loop is not found by Newton iteration at slow_cold: gmin and source
 stepping fail, and ngspice's default transient fallback (10 us) ends on the loop's off state. The
 bench lets that fallback run for 50 ms from zero at the full supply (`optran`), as the macro starts.
-
-| figure (schematic, code 31) | tt | slow_cold | fast_hot |
-|---|---|---|---|
-| bn, mV | 335.8 | 418.1 | 217.9 |
-| Vr = VDD - n1, mV | 149.3 | 127.4 | 161.8 |
-| A0 offset n1 - t7, mV | 1.36 | 1.12 | 3.31 |
-| loop gain at DC, dB | 41.1 | 41.1 | 41.4 |
-| unity-gain frequency, kHz | 101.8 | 74.1 | 120.6 |
-| phase margin, degrees | 137.6 | 140.3 | 139.4 |
-
 The bench sets gmin to 1e-15 S: at the default 1e-12 S the divider's 3 pA at slow_cold leaked
 away and Vr read 163 mV in place of 127 mV.
 
-Codes 0 and 16 (before the start-up fix below) gave 142 to 146 degrees.
+`signoff sim signoff/sleep_timer.toml stab_bias --corner tt,slow_cold,fast_hot --at code=0,16,31`
+at commit 0d6c355 (extracted hold core, divider 4/5):
+
+| figure (extracted hold core, code 31) | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| bn, mV | 335.9 | 417.7 | 218.5 |
+| Vr = VDD - n1, mV | 149.0 | 125.8 | 161.8 |
+| A0 offset n1 - t7, mV | 1.35 | 1.11 | 3.28 |
+| loop gain at DC, dB | 40.6 | 41.0 | 38.3 |
+| unity-gain frequency, kHz | 117.3 | 84.5 | 141.0 |
+| phase margin, degrees | 49.3 | 51.8 | 47.4 |
+| phase margin at code 0 / code 16, degrees | 53.4 / 52.7 (code 16 schematic) | 57.1 / 54.9 | 50.6 / 50.3 |
+
+At tt, code 16, the run with the extracted core was still in its optran when signoff stopped it
+at 20 minutes. The figure in the table for it is the schematic block run
+(`python3 scripts/block.py stab_bias.sp --corner tt --param code=16`), whose code-16 run at
+slow_cold gives 55.2 degrees against 54.9 with the extraction. The least margin is 2.4 degrees
+above the row's 45, at fast_hot.
 
 ## Start-up (bias_start)
 
@@ -122,17 +133,7 @@ The fix that belongs to the layout is to route t5 away from bn (or shield it) in
 
 ## Stability bench run time with the extracted hold core
 
-stab_bias gave no figure within its 20 minutes at tt and fast_hot in sign-off. The same deck with
-the extracted netlist as a block run took 67 s at tt (136.3 degrees); with sign-off's `method=gear`
-added it was still in its optran after 8 minutes. The bench now sets `method=trap` in its own
-options line; the operating point is still the closed loop's, reached by the same 50 ms optran
-from zero. `signoff sim signoff/sleep_timer.toml stab_bias` (extracted core, divider 4/5):
-
-| figure | tt | slow_cold | fast_hot |
-|---|---|---|---|
-| bn, mV | 335.9 | 417.7 | 218.5 |
-| Vr, mV | 149.0 | 125.8 | 161.8 |
-| A0 offset, mV | 1.35 | 1.11 | 3.28 |
-| unity-gain frequency, kHz | 104.3 | 76.2 | 124.5 |
-| phase margin, degrees | 136.8 | 140.4 | 136.7 |
-| wall time of the signoff sim | about 10 s | 413 s | 44 s |
+With sign-off's `method=gear` the bench's 50 ms optran on the extracted netlist was still running
+after 8 minutes at tt, where the same deck with `method=trap` takes about a minute (block run).
+The bench therefore sets `method=trap` in its own options line. The operating point is still the
+closed loop's, reached by the same optran from zero.

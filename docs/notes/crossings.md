@@ -28,9 +28,13 @@ runs at a time at most, one thread each:
         ramp_sources.sp sr_latch_logic.sp oscillator_period.sp bias_start.sp stab_bias.sp \
         por_threshold.sp level_up_floor.sp hold_mirror.sp             # build/crossings/suite_main.log
     python3 scripts/block.py --suite-crossings level_up_switch.sp      # build/crossings/suite_level_up_switch.log
+    python3 scripts/block.py --suite-crossings stab_bias.sp            # build/crossings/suite_stab_bias.log
 
-The first two ran side by side; the third ran after the first, because the level shifter's
-switching bench takes its VDDL from the regulator's run at the same case (CROSSING_VDDL). Every
+The stab_bias rows below come from the last of these, a later run of that bench alone on the
+cells of commit 0d6c355 (divider units at 4/5 among the changes since the others ran); the first
+three suites gave the rest. The first two ran side by side; the third ran after the first,
+because the level shifter's switching bench takes its VDDL from the regulator's run at the same
+case (CROSSING_VDDL). Every
 suite run exited 0: no run stopped and no bench reported fail != 0. Each run's deck and log are under
 build/blocks/BLOCK/BENCH_CASE/ (for example build/blocks/oscillator/oscillator_period_fast_hot_1.0V).
 The SHA-256 of every cell and bench at the start is in build/crossings/inputs.sha256. The hold
@@ -80,10 +84,10 @@ clock-edge dip (docs/notes/vddl.md). "fail" is the bench's own flag; benches wit
 | | | VDD current over a period, pA | 897 | 820 | 698 | 1033 | |
 | bias loop | bias_start.sp (code 16) | bias loop current, nA | 31.8 | 30.8 | 30.4 | 35.1 | yes: ran, settles within 10 ms |
 | | | settling from power-up / after a hold, ms | 1.36 / 1.33 | 0.030 / 0.030 | 6.54 / 4.80 | 0.024 / 0.024 | |
-| bias loop | stab_bias.sp (code 31) | phase margin, degrees | 134.5 | 148.4 | 141.6 | 137.3 | yes: ran, at least 45 degrees |
-| | | loop gain at DC, dB / unity-gain frequency, kHz | 41.6 / 109.6 | 39.8 / 85.1 | 41.1 / 97.3 | 41.7 / 98.3 | |
-| | | bn / Vr, mV | 426.5 / 165.3 | 206.4 / 121.0 | 425.3 / 127.4 | 209.4 / 161.3 | |
-| | | A0 offset n1 - t7, mV | 1.39 | **4.19** | 1.12 | 3.80 | **no at ff 70 C 1.0 V**: 0.91 mV change from 1.32 V (3.28 mV, scratch run below) against the 0.3 mV change budget |
+| bias loop | stab_bias.sp (code 31) | phase margin, degrees | 51.0 | 50.1 | 51.5 | 48.4 | yes: ran, at least 45 degrees |
+| | | loop gain at DC, dB / unity-gain frequency, kHz | 41.5 / 121.7 | 37.0 / 95.3 | 41.0 / 106.7 | 37.9 / 111.0 | |
+| | | bn / Vr, mV | 426.4 / 164.5 | 206.4 / 120.9 | 424.8 / 125.7 | 209.3 / 161.3 | |
+| | | A0 offset n1 - t7, mV | 1.39 | **4.19** | 1.11 | 3.80 | **no at ff 70 C 1.0 V**: 0.91 mV change from 1.32 V (3.28 mV, scratch run below) against the 0.3 mV change budget |
 | vddl_reg | vddl_reg_load.sp (tap 3) | VDDL, V | 0.5696 | 0.4667 | 0.4485 | 0.5857 | yes: fail 0 |
 | | | above the tap (3/8 VDD), mV | 74.6 | 91.7 | 73.5 | 90.8 | |
 | | | dip at the first rising / falling clock edge, mV | 12.0 / 6.6 | 12.9 / 7.8 | 10.6 / 6.2 | 15.8 / 10.2 | |
