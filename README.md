@@ -41,8 +41,8 @@ docs/review.md, names the run behind each review finding.
 
 | figure | value | limit | run |
 |---|---|---|---|
-| hold core drawn: DRC, LVS, extraction | 0 errors, match (80 devices), 11.3 pF of wiring; 577.1 x 210.6 um | 0, match | `signoff run signoff/hold_core.toml`: SIGNOFF PASS (extracted layout; docs/notes/hold_layout.md) |
-| held mirror ratio, tt / slow_cold / fast_hot | 196.95 / 197.38 / 196.48 | 195 to 205 | the same run (extracted layout) |
+| hold core drawn: DRC, LVS, extraction | 0 errors, match (80 devices), 11.8 pF of wiring; 577.1 x 231.4 um | 0, match | `signoff run signoff/hold_core.toml`: SIGNOFF PASS (extracted layout; docs/notes/hold_layout.md) |
+| held mirror ratio, tt / slow_cold / fast_hot | 196.94 / 197.37 / 196.48 | 195 to 205 | the same run (extracted layout) |
 | untrimmed period at start of hold, mid code, tt | 101.83 ms | 75 to 125 ms | `whole` at tt in the CI run of commit 33a5cb4 (extracted hold core, sequencer in transistors) |
 | first hold period, mid code, tt / slow_cold / fast_hot | 101.83 / 124.26 / 82.07 ms | 78 to 143 ms | `whole` in the CI run of commit 33a5cb4 at tt and fast_hot; slow_cold, where that run's 1.3 s span ended 14 ms before the eleventh edge, from `signoff sim signoff/sleep_timer.toml whole --corner slow_cold` with the 1.6 s span |
 | READY from the start of the VDD ramp, tt / slow_cold / fast_hot | 0.787 / 0.942 / 0.639 s | 1.2 s | `whole`, the same run (slow_cold read from its log; the row failed there with the period, above) |
