@@ -17,9 +17,8 @@ go by the device's own name. Rows, bottom to top:
                                            the local logic) in parts no taller than the mirror's
     pair        XMP1, XMP2                 quarters in one row, A B A B B A B A, dummies at the
                                            ends
-    nmirror     XMN1..XMN4                 equal parts in rows, point-symmetric (common
-                                           centroid), dummies at the ends; parts with a long
-                                           channel get a substrate tie strip under their row
+    nmirror     XMN1..XMN4                 halves in two rows, 1 2 3 4 over 4 3 2 1 (common
+                                           centroid), dummies at the ends
     mirror      XM0_*, XM1L_*, XM1H_*      one array of equal units in two rows, point-symmetric
                                            (common centroid in x and y), a dummy at each row
                                            end; the series stacks follow a snake, so each inner
@@ -34,12 +33,9 @@ go by the device's own name. Rows, bottom to top:
                                            VSS under it as a shield
     XCW_*       cparasitic estimates       not drawn (the layout has its own wires)
 
-A PMOS part is at most TAP_REACH tall (its W), so that the well tie strip under its row reaches
-its far edge (LU.a); so is an NMOS part whose channel is too long for the substrate tap columns
-beside it to reach its middle, and its row has a substrate tie strip under it (LU.b). MOS
-devices and cap_cmim come from the kit's PCells (KLayout, library SG13_dev, through
-scripts/layout/pcells.py); taps, tie strips, gate contacts and all wiring are drawn here with
-gdstk.
+A PMOS part is at most 2 * TAP_REACH wide, so that the well tie strip under its row reaches its
+far edge (LU.a). MOS devices and cap_cmim come from the kit's PCells (KLayout, library SG13_dev,
+through scripts/layout/pcells.py); taps, gate contacts and all wiring are drawn here with gdstk.
 Wiring: Metal1 stubs from each terminal into a channel beside its row (sources and drains
 below, gates above), Metal2 tracks along the channel, Metal3 spines between channels (ports,
 VSS and bn2 in a corridor on the left, with the port labels; other nets among their own pins),
@@ -319,15 +315,11 @@ def tap_item(kind, net):
 
 
 class Segment:
-    def __init__(self, items, well=None, hv=True, taps=True, tap_net="VSS", tap_groups=None,
-                 strip=False):
+    def __init__(self, items, well=None, hv=True, taps=True, tap_net="VSS", tap_groups=None):
         """well: the NWell's net for PMOS, None on the substrate. tap_groups: item counts
-        between inner taps; by default every source and drain within TAP_REACH of a tap.
-        strip: a substrate tie strip under the band of an NMOS segment, for parts whose
-        channel is too long for the tap columns beside them to reach its middle (LU.b)."""
+        between inner taps; by default every source and drain within TAP_REACH of a tap."""
         self.items, self.well, self.hv = items, well, hv
         self.taps, self.tap_net, self.tap_groups = taps, tap_net, tap_groups
-        self.strip = bool(strip) and not well
 
 
 class Row:
@@ -370,10 +362,8 @@ class Row:
             self.items += items
         self.width = x
         self.band = max(band, TAP_W)
-        # a tie strip under the band (the well tie of a PMOS segment, the substrate tie of an
-        # NMOS one with long parts) moves the first source-drain track down below it
-        self.has_strip = any(seg.well or seg.strip for seg in self.segments)
-        self.sd_margin = CH_MARGIN_WELL if self.has_strip else CH_MARGIN
+        self.has_well = any(seg.well for seg in self.segments)
+        self.sd_margin = CH_MARGIN_WELL if self.has_well else CH_MARGIN
 
     @staticmethod
     def tap_plan(items):
@@ -397,32 +387,24 @@ class Row:
         self.gate_top = top_gate
         for seg in self.segments:
             xa, xb = ox + seg.x0, ox + seg.x1
-            low = oy - (WELL_BOTTOM if self.has_strip else 0.0)
+            low = oy - (WELL_BOTTOM if self.has_well else 0.0)
             if seg.well:
                 dw.rect("NWell", xa - WELL_M, low, xb + WELL_M, oy + self.band + WELL_M)
-                self.draw_strip(dw, seg, ox, oy)
-            elif seg.strip:
                 self.draw_strip(dw, seg, ox, oy)
             if seg.hv:
                 dw.rect("TGO", xa - TGO_M, min(low, oy - TGO_M), xb + TGO_M, oy + top_gate + TGO_M)
 
     def draw_strip(self, dw, seg, ox, oy):
-        """A tie along the bottom of the band, joined to the tap columns in Activ, with contacts
-        between the Metal1 stubs: in a PMOS segment an n+ well tie (LU.a: 20 um from any P+
-        Activ in the well to a well tie), in an NMOS segment a p+ substrate tie in pSD (LU.b:
-        20 um from any N+ Activ on the substrate to a substrate tie)."""
+        """A well tie along the bottom of the band (LU.a: 20 um from any P+ Activ to a tie),
+        joined to the tap columns in Activ, with contacts between the Metal1 stubs."""
         y1 = oy - STRIP_TOP
         y0 = y1 - STRIP_H
         xa, xb = ox + seg.x0, ox + seg.x1
         dw.rect("Activ", xa, y0, xb, y1)
-        if not seg.well:
-            dw.rect("pSD", xa - 0.1, y0 - 0.1, xb + 0.1, y1 + 0.1)
         stubs = []
         for it in seg.placed:
             if it.kind == "tap":
                 dw.rect("Activ", ox + it.x, y0, ox + it.x + TAP_W, oy + 0.01)
-                if not seg.well:
-                    dw.rect("pSD", ox + it.x - 0.1, y0 - 0.1, ox + it.x + TAP_W + 0.1, oy + 0.1)
                 stubs.append(ox + it.x + TAP_W / 2)
             else:
                 stubs += [ox + it.x - it.mos.act[0] + xc for xc, _, _ in it.mos.strips]
@@ -662,27 +644,22 @@ class Plan:
 
     def cc_rows(self, role, devs, max_rows, extra=()):
         """One matched group, each device split into equal parallel parts, point-symmetric over
-        as few rows as fit ROW_BUDGET. A PMOS part is at most TAP_REACH tall (its W), so that
-        the well tie under its row reaches its far edge (LU.a). An NMOS part whose channel
-        middle lies farther than TAP_REACH from the tap columns at its ends gets a substrate tie
-        strip under its row, and is at most TAP_REACH tall for the same reason (LU.b)."""
+        as few rows as fit ROW_BUDGET. A PMOS part is at most 2 * TAP_REACH wide, so that the
+        well tie under its row reaches its far edge (LU.a)."""
         if not devs and not extra:
             return []
         devs = sorted(devs, key=lambda d: d["name"])
         pmos = MOS_PCELL[devs[0]["model"]][1] == "p" if devs else True
         wmax = max(spice_value(d["params"]["w"]) * 1e6 for d in devs) if devs else 0
-        lmax = max([spice_value(d["params"]["l"]) * 1e6 for d in devs] + [0])
-        # the channel's middle from the tap columns beside the part (its Activ is about
-        # L + 0.68 um long)
-        strip = not pmos and (lmax + 0.68) / 2 + GAP_TAP > TAP_REACH
         split = 1
         if devs and all(d["params"].get("ng", "1") == "1" and
                         spice_value(d["params"]["w"]) >= 2e-6 for d in devs):
             split = 2
-            if pmos or strip:
+            if pmos:
                 split = 2 * int(math.ceil(wmax / (2 * TAP_REACH) - 1e-9))
                 split = max(split, 2)
         n = len(devs) * split
+        lmax = max([spice_value(d["params"]["l"]) * 1e6 for d in devs] + [0])
         per_col = lmax + 0.68 + GAP_TAP * 2 + TAP_W
         cols = max(1, min(n, int(ROW_BUDGET // per_col))) if n else 0
         nrows = int(math.ceil(n / cols)) if n else 1
@@ -722,7 +699,7 @@ class Plan:
                     items += [(self.key(d, w / k), d["name"], d["nets"][:3])] * k
                 well = well or extra[0]["nets"][3]
             rows.append(("%s%d" % (role, r), [{"items": items, "well": well, "hv": True,
-                                              "tap_groups": None, "strip": strip}]))
+                                              "tap_groups": None}]))
         return rows
 
     def mirror_rows(self, devs, nrows=2):
@@ -842,8 +819,7 @@ def build(netlist, outdir):
             items = []
             for key, dname, (d, g, sn) in s["items"]:
                 items.append(mos_item(dname or "dummy", mos_of(key), d, g, sn))
-            segments.append(Segment(items, well=s["well"], hv=s["hv"], tap_groups=s["tap_groups"],
-                                    strip=s.get("strip", False)))
+            segments.append(Segment(items, well=s["well"], hv=s["hv"], tap_groups=s["tap_groups"]))
         rows.append(Row(name, segments))
     rows = merge_small(rows)
 
@@ -924,7 +900,7 @@ def build(netlist, outdir):
         n_sd = tracks[(ri, "sd")][1]
         n_g = tracks[(ri, "g")][1]
         below = r.sd_margin + n_sd * TRACK_PITCH + 0.3
-        if r.has_strip:
+        if r.has_well:
             below = max(below, WELL_BOTTOM + 0.3)
         gate_top = max([it.mos.act[3] - it.mos.act[1] for it in r.items if it.kind == "mos"]
                        + [0.0]) + CONT_POLY_ACT + CONT + CONT_ENC

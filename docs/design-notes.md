@@ -526,12 +526,12 @@ Drawn by scripts/layout/hold_core.py; checks from `signoff run signoff/hold_core
   the Metal1 stubs, and PMOS parts at most 18 um wide (MQ and the pair in quarters).
 - **LU.b: a dummy with no substrate tap.** The last tap of each row was never drawn, so the
   dummy at the right end of a mirror row had none within 20 um. Fix: a tap at both ends.
-- **LU.b: the middle of the NMOS mirror's 135 um channels more than 20 um from a substrate
-  tie.** Eight parts (MN1 to MN4 in halves of 30/135 um) had substrate taps only in the columns
-  at their ends, about 68 um from the channel's middle. signoff's DRC passed them: the kit
-  deck's LU.b, as signoff runs it, passes an N+ Activ polygon when any part of it is within
-  20 um of a tie. Fix: a p+ substrate tie strip under each band of the NMOS mirror, and parts of
-  at most 18 um (W), so quarters of 15/135 um in four rows; 577.1 x 231.4 um (133,555 um2).
+- **LU.b: the middle of the NMOS mirror's 135 um channels about 69 um from a substrate tie (not
+  fixed).** The eight 30/135 um parts have taps only in the columns at their ends; signoff's DRC
+  passes them, as its LU.b judges each Activ polygon whole. Fix drawn in commit 89b9825 (main's
+  history): a p+ tie strip under each row and 15/135 um parts in four rows. Its CI run missed
+  trim_residual_mismatch (up to 2.267% at tt; 5 of 10 samples over 1.5%), cause not traced, so
+  it is not landed (README, Known issues).
 - **V4.b1: Via4 arrays of 4 by 4 at 0.22 um spacing.** Arrays over 3 by 3 need 0.29 um. Fixed in
   the via helper.
 - **Cnt.g, CntB.a1: tie strip contacts.** A contact shifted off a short strip to clear a stub

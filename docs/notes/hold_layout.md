@@ -22,24 +22,24 @@ Rows of devices, bottom to top; each row has a channel below it (sources, drains
 above it (gates), Metal1 stubs into Metal2 tracks. Nets that leave a channel climb on Metal3
 spines: the ports, VSS and bn2 in a corridor on the left edge (port labels on Metal3 at its foot,
 bn2 between VDD and VSS), the others among their own pins. Mc, 500 um long, sets the cell's
-width; the matched groups take rows up to 560 um wide, four of the NMOS mirror's 135 um parts
-to a row.
+width; the matched groups take rows up to 560 um wide, so the NMOS mirror needs two rows, not
+four.
 
 | row | devices | pattern |
 |---|---|---|
 | 1 | MQ1, MQ2 in quarters of 12.5/50 um, then MT and MTB as four 8/4 um parts each, MQ2E and the hv PMOS of the local logic; NWell on VDD | d Q1 Q2 Q1 Q2 Q2 Q1 Q2 Q1 d |
 | 2 | MP1, MP2 in quarters of 18/24 um; NWell on ta | d P1 P2 P1 P2 P2 P1 P2 P1 d |
-| 3 to 6 | MN1 to MN4 in quarters of 15/135 um, a p+ substrate tie strip under each row | rows 3, 4: d N1 N2 N3 N4 d, rows 5, 6: d N4 N3 N2 N1 d |
-| 7, 8 | the 40 mirror units and a unit dummy at each row end; beside row 8 the other hv NMOS: cascodes MKL, MKH, the switches, enables, ME1/ME2 and the logic's NMOS | below |
-| 9 | Mc, in its own NWell on bn1; at its right end Md (lv NMOS, gate on bn2) with a VSS substrate tap at each side | |
+| 3, 4 | MN1 to MN4 in halves of 30/135 um | row 3: d N1 N2 N3 N4 d, row 4: d N4 N3 N2 N1 d |
+| 5, 6 | the 40 mirror units and a unit dummy at each row end; beside row 6 the other hv NMOS: cascodes MKL, MKH, the switches, enables, ME1/ME2 and the logic's NMOS | below |
+| 7 | Mc, in its own NWell on bn1; at its right end Md (lv NMOS, gate on bn2) with a VSS substrate tap at each side | |
 
 d: a dummy as tall as the row's parts and 4 um long (DUMMY_L; the unit dummies of the mirror
 array are whole units), gate, source and drain on the body net (VSS, VDD, ta), so LVS drops it.
 Each matched device's centroid is its group's centre: the PMOS mirror and the pair in one
-row read the same from both ends, the NMOS mirror is point-symmetric over its four rows.
+row read the same from both ends, the NMOS mirror is point-symmetric over its two rows.
 
-Chold: ten cap_cmim in a 5 by 2 grid over rows 1 to 6 (x 20 to 376 um, y 1 to 143.4 um; row 6's
-band ends at 144.2 um). Bottom plates (Metal5) abut into one plate on bn2; top plates (TopMetal1) are
+Chold: ten cap_cmim in a 5 by 2 grid over rows 1 to 4 and the foot of row 5 (x 20 to 376 um,
+y 1 to 143.4 um). Bottom plates (Metal5) abut into one plate on bn2; top plates (TopMetal1) are
 joined by 8 um bridges across their 1.9 um gaps and taken through a 4 by 4 TopVia1 array to a
 Metal5 island on VSS at the left. Under the plate, and 3 um beyond it, a Metal4 comb on VSS
 shields bn2 from the rows' wires: strips up to 28 um wide (Slt.c) joined by a bar on the right,
@@ -47,11 +47,8 @@ with their 1 um gaps inside device bands, where no Metal2 track runs, and an ope
 strap. No spine of another net passes over a device whose gate is bn2 (M1H, MP1, Mc, Md); bn1's
 spine runs past the right end of Mc's row.
 
-Every PMOS band has an n+ well tie along its bottom (LU.a), and every band of the NMOS mirror a
-p+ substrate tie (LU.b: 20 um at most from any N+ Activ on the substrate to a substrate tie; the
-tap columns at the ends of a 135 um channel are about 68 um from its middle), which is why a part
-of either is at most 18 um wide (W); substrate and well tap columns stand at the ends of each
-group and between parts.
+Every PMOS band has an n+ well tie along its bottom (LU.a), which is why a PMOS part is at most
+18 um wide; substrate and well tap columns stand at the ends of each group and between parts.
 
 ## Common centroid of the mirror
 
@@ -59,27 +56,28 @@ Two rows of 20 units, point-symmetric about the array's centre (unit (r, c) belo
 device as (1-r, 19-c)), so each device's centroid is the array's in x and in y. A = M0, L = M1L,
 H = M1H, d = dummy (gate, source and drain on VSS):
 
-    row 8:  d A L H A A L H A A L H A A L H A A L H A d
-    row 7:  d A H L A A H L A A H L A A H L A A H L A d
+    row 6:  d A L H A A L H A A L H A A L H A A L H A d
+    row 5:  d A H L A A H L A A H L A A H L A A H L A d
 
 Each row holds 10 M0, 5 M1L and 5 M1H units. The series stacks run as a snake: M1L_0..4 (and
-M1H_0..4) left to right in row 7, M1L_5..9 right to left in row 8, so each inner node is a short
+M1H_0..4) left to right in row 5, M1L_5..9 right to left in row 6, so each inner node is a short
 Metal2 track and the turn (l5, h5) one Metal3 jump. M1L and M1H stand side by side everywhere,
 so the live and the held copy see the same gradient.
 
 ## Results
 
 All from `signoff run signoff/hold_core.toml` on the layout that the generator draws from the
-netlist above (verdict SIGNOFF PASS), extracted layout unless a row says schematic: the run on
-the layout with the NMOS mirror in four rows, each over a substrate tie strip.
+netlist above (verdict SIGNOFF PASS), extracted layout unless a row says schematic. The size,
+LVS, wiring and ratio rows are from the run with Md; the extracted capacitances of nets below are
+from the run before Md was added (79 devices) and were not re-read.
 
 | figure | value |
 |---|---|
-| size, area | 577.1 x 231.4 um, 133,555 um2 (CELL.area_um2) |
+| size, area | 577.1 x 210.6 um, 121,516 um2 (CELL.area_um2) |
 | DRC | 0 violations in the kit's KLayout deck, main and extra rules, one thread; density and antenna rules not run (signoff's notes) |
 | LVS | match: 80 devices and 9 ports (Magic and netgen, parallel parts merged, dummies dropped) |
-| wiring capacitance | 11,846 fF in all (CELL.wiring_fF), no resistors (parasitics "c") |
-| held mirror ratio Iref / I(iheld), extracted | 196.94 tt, 197.37 slow_cold, 196.48 fast_hot (row 195 to 205) |
+| wiring capacitance | 11,314 fF in all (CELL.wiring_fF), no resistors (parasitics "c") |
+| held mirror ratio Iref / I(iheld), extracted | 196.95 tt, 197.38 slow_cold, 196.48 fast_hot (row 195 to 205) |
 | the same, schematic | 196.97 tt, 197.39 slow_cold, 196.50 fast_hot; ratio_live 196.94, 197.35, 196.48 (`python3 scripts/block.py hold_mirror.sp --corner tt\|slow_cold\|fast_hot`) |
 | planted fault hold_cap_top_via | caught by LVS: port VSS lacks the cap_cmim top plate, which floats on its own net |
 
@@ -96,33 +94,34 @@ net's gate area, an estimate of that share, not an extracted split.
 
 | net | extracted | of it gate area (estimate) | estimate (XCW_) |
 |---|---|---|---|
-| bn | 1006 (844 to VSS) | 619 | 30 |
-| bn2 | 4199 (3881 to VSS, 201 to xamp/ta, 64 to bn1) | 378 | 20 |
-| bn1 | 211 (135 to VSS, 64 to bn2) | 0 | 15 |
+| bn | 1031 (870 to VSS) | 619 | 30 |
+| bn2 | 4184 (3862 to VSS, 201 to xamp/ta, 65 to bn1) | 378 | 20 |
+| bn1 | 118 | 0 | 15 |
 | xamp/ta | 559 (201 the pair's MP1 gates over its well) | 14 (the pair's dummies) | 5 |
-| xamp/x1 | 2210 | 1547 | 5 |
-| xamp/gn2 | 1988 | 1547 | 3 |
-| xamp/q1 | 863 | 477 | 3 |
-| g2 | 258 | 165 | 2 |
-| xamp/x2, xmir/dl, xmir/dh | 184, 57, 54 | 0 | 5, 2, 2 |
-| xamp/eq, xamp/p1b, xamp/sq2 | 106, 122, 119 | 0 | 2, 3, 1 |
-| xamp/sn3, xamp/sn4, xamp/me, xamp/nx | 101, 193, 2.4, 1.3 | 0 | 1, 1, 1, 0.5 |
-| ilive, iheld | 107, 110 | 0 | none |
+| xamp/x1 | 1937 | 1547 | 5 |
+| xamp/gn2 | 1781 | 1547 | 3 |
+| xamp/q1 | 828 | 477 | 3 |
+| g2 | 257 | 165 | 2 |
+| xamp/x2, xmir/dl, xmir/dh | 137, 57, 54 | 0 | 5, 2, 2 |
+| xamp/eq, xamp/p1b, xamp/sq2 | 105, 121, 119 | 0 | 2, 3, 1 |
+| xamp/sn3, xamp/sn4, xamp/me, xamp/nx | 62, 108, 2.4, 1.3 | 0 | 1, 1, 1, 0.5 |
+| ilive, iheld | 103, 106 | 0 | none |
 
-Couplings into bn2 from the switched nets (same netlist): guard 0.35 fF, sn3 0.34 fF, p1 0.28 fF,
-sn4 0.24 fF, p1b 0.24 fF, eq 0.22 fF, sq2 0.16 fF; g2, the pair's other input, 3.7 fF. Of the
-others: bn1 64 fF, most likely in Mc's row, where Mc's 500 um gate lies over its own well and bn2's gate
+Couplings into bn2 from the switched nets (same netlist): guard 0.38 fF, sn3 0.34 fF, p1 0.29 fF,
+sn4 0.24 fF, p1b 0.24 fF, eq 0.23 fF, sq2 0.16 fF; g2, the pair's other input, 3.7 fF. Of the
+others: bn1 65 fF, most likely in Mc's row, where Mc's 500 um gate lies over its own well and bn2's gate
 track runs beside bn1's tie strip and track (7 fF of it the gate-area share; the rest not split
-up further); it adds to the step that Mc's capacitance puts on bn2 when bn1 moves. bn 6.1 fF.
-The shield and the M1H gates put 3881 fF from bn2 on VSS: less the M1H gates' share (206 fF by
-the estimate above), about 3.68 pF is the bottom plate over the shield, about 5% of Chold
+up further); it adds to the step that Mc's capacitance puts on bn2 when bn1 moves. bn 7.5 fF.
+The shield and the M1H gates put 3862 fF from bn2 on VSS: less the M1H gates' share (206 fF by
+the estimate above), about 3.66 pF is the bottom plate over the shield, about 5% of Chold
 (ten plates of 4900 um2 at the kit's nominal 1.5 fF/um2).
 
-Magic gives Md a source area of 11.8 um2 and a perimeter of 142 um (0.102 um2 and 1.28 um in
-the netlist) and Mc none; the cause is not traced (the diffusion on bn1 is Mc's tie strip and
-taps and Md's own source and drain). Md's bulk is VSS, so the benches that simulate the
-extracted core hold an n+ junction of that size from bn1 to the substrate, which the schematic
-does not.
+Magic gives Md a source area of 11.8 um2 and a perimeter of 142 um (0.102 um2 and 1.28 um in the
+netlist) and Mc none (read from build/signoff/hold_core/netlists/hold_core.spice of `signoff run
+signoff/hold_core.toml` on this layout); the cause is not traced (the diffusion on bn1 is Mc's
+tie strip and taps and Md's own source and drain). Md's bulk is VSS, so the benches that
+simulate the extracted core hold an n+ junction of that size from bn1 to the substrate, which
+the schematic does not.
 
 ## Open
 
@@ -132,6 +131,8 @@ does not.
   the netlist (as, ad): 5.6 fA into bn1 at ff 70 C and 0.22 V (tables/tunnel_down.csv). The
   11.8 um2 source area that the extraction gives Md (above) is a larger junction; its current in
   the extracted benches has not been read.
+- LU.b is missed: the middle of each of the NMOS mirror's eight 30/135 um parts lies about 69 um
+  from a substrate tie, against 20 um (README, Known issues).
 - The signoff configuration reads build/layout/hold_core.gds and hold_core_lvs.spice: run
   `make build/layout/hold_core.gds` first. Once cells/hold_core.spice drops its XCW_ lines,
   LVS can read it directly.
