@@ -82,8 +82,12 @@ under its name.
   (the tree of commit 89b9825 in main's history; every part within 16 um of a tie) passes
   `signoff run signoff/hold_core.toml`, but in the CI run of that commit (clean clone, 143
   minutes) the macro missed trim_residual_mismatch: 5 of 10 samples over 1.5%, up to 2.267% at
-  tt (-0.219% to +1.168% on this layout, CI run of commit 33a5cb4). The cause is not traced, and
-  that layout is not on main.
+  tt (-0.219% to +1.168% on this layout, CI run of commit 33a5cb4). Without mismatch the two
+  differ too: at tt the period after the refresh comes out 1.59% above the trim law's prediction
+  from the mid-code period on that layout, 1.07% on this one (the trim logs of the CI runs of
+  commits 89b9825 and 9d15a19), and the extracted capacitance of the amplifier's nets x1, gn2,
+  sn3 and sn4 is 12% to 79% larger there. The mechanism is not traced, and that layout is not on
+  main.
 
 ## Commands
 

@@ -530,8 +530,11 @@ Drawn by scripts/layout/hold_core.py; checks from `signoff run signoff/hold_core
   fixed).** The eight 30/135 um parts have taps only in the columns at their ends; signoff's DRC
   passes them, as its LU.b judges each Activ polygon whole. Fix drawn in commit 89b9825 (main's
   history): a p+ tie strip under each row and 15/135 um parts in four rows. Its CI run missed
-  trim_residual_mismatch (up to 2.267% at tt; 5 of 10 samples over 1.5%), cause not traced, so
-  it is not landed (README, Known issues).
+  trim_residual_mismatch (up to 2.267% at tt; 5 of 10 samples over 1.5%), so it is not landed
+  (README, Known issues). Not the mismatch draws alone: at tt without mismatch its period after
+  the refresh is 1.59% over the trim law's prediction, 1.07% on the landed layout (CI runs of
+  89b9825 and 9d15a19), with x1, gn2, sn3 and sn4 12% to 79% more capacitance. Mechanism not
+  traced.
 - **V4.b1: Via4 arrays of 4 by 4 at 0.22 um spacing.** Arrays over 3 by 3 need 0.29 um. Fixed in
   the via helper.
 - **Cnt.g, CntB.a1: tie strip contacts.** A contact shifted off a short strip to clear a stub
