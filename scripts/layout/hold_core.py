@@ -92,6 +92,8 @@ STRIP_H = 0.44       # its Activ height
 STRIP_PITCH = 9.0    # contacts along it (LU.d: 6 um at most from Activ to a Cont)
 WELL_BOTTOM = STRIP_TOP + STRIP_H + 0.66   # NWell below the band where a strip runs
 CH_MARGIN_WELL = WELL_BOTTOM - 0.5        # first track of a well row: below the strip's Metal1
+TOP_STRIP_GAP = 0.4  # substrate tie strip above a band: its bottom above the gate contacts' poly
+TOP_SHIFT = 1.0      # the gate channel's first track moves up by this over such a strip
 DUMMY_L = 4.0        # um: the dummies at the ends of the matched rows (pair, mirrors)
 TM1_SPACE = 1.64     # TM1.b: TopMetal1 space or notch
 SHIELD_STRIP = 28.0  # Metal4 shield under the hold capacitor: strips (Slt.c: 30 um without slits)
@@ -315,11 +317,15 @@ def tap_item(kind, net):
 
 
 class Segment:
-    def __init__(self, items, well=None, hv=True, taps=True, tap_net="VSS", tap_groups=None):
+    def __init__(self, items, well=None, hv=True, taps=True, tap_net="VSS", tap_groups=None,
+                 strip=False):
         """well: the NWell's net for PMOS, None on the substrate. tap_groups: item counts
-        between inner taps; by default every source and drain within TAP_REACH of a tap."""
+        between inner taps; by default every source and drain within TAP_REACH of a tap.
+        strip: substrate tie strips under and over the band of an NMOS segment, for parts
+        whose channel is too long for the tap columns beside them to reach its middle (LU.b)."""
         self.items, self.well, self.hv = items, well, hv
         self.taps, self.tap_net, self.tap_groups = taps, tap_net, tap_groups
+        self.strip = bool(strip) and not well
 
 
 class Row:
@@ -362,8 +368,13 @@ class Row:
             self.items += items
         self.width = x
         self.band = max(band, TAP_W)
-        self.has_well = any(seg.well for seg in self.segments)
-        self.sd_margin = CH_MARGIN_WELL if self.has_well else CH_MARGIN
+        # a tie strip under the band (the well tie of a PMOS segment, the substrate tie of an
+        # NMOS one with long parts) moves the first source-drain track down below it; a
+        # substrate tie strip over the band moves the first gate track up
+        self.has_strip = any(seg.well or seg.strip for seg in self.segments)
+        self.sd_margin = CH_MARGIN_WELL if self.has_strip else CH_MARGIN
+        self.top_strip = any(seg.strip for seg in self.segments)
+        self.g_shift = TOP_SHIFT if self.top_strip else 0.0
 
     @staticmethod
     def tap_plan(items):
@@ -387,27 +398,44 @@ class Row:
         self.gate_top = top_gate
         for seg in self.segments:
             xa, xb = ox + seg.x0, ox + seg.x1
-            low = oy - (WELL_BOTTOM if self.has_well else 0.0)
+            low = oy - (WELL_BOTTOM if self.has_strip else 0.0)
+            high = oy + top_gate + TGO_M
+            sd_x = [ox + it.x - it.mos.act[0] + xc for it in seg.placed if it.kind == "mos"
+                    for xc, _, _ in it.mos.strips]
             if seg.well:
                 dw.rect("NWell", xa - WELL_M, low, xb + WELL_M, oy + self.band + WELL_M)
-                self.draw_strip(dw, seg, ox, oy)
+                self.draw_strip(dw, seg, ox, oy, oy - STRIP_TOP, oy, sd_x)
+            elif seg.strip:
+                # under the band, between it and the source-drain channel, and over the gate
+                # contacts, below the gate channel: each reaches half the band
+                self.draw_strip(dw, seg, ox, oy, oy - STRIP_TOP, oy, sd_x)
+                g_x = [x for _, x, _ in self.pins["g"] if xa <= x <= xb]
+                y1 = oy + top_gate + TOP_STRIP_GAP + STRIP_H
+                self.draw_strip(dw, seg, ox, oy, y1, oy + self.band, g_x)
+                high = max(high, y1 + WELL_BOTTOM - STRIP_TOP - STRIP_H)
             if seg.hv:
-                dw.rect("TGO", xa - TGO_M, min(low, oy - TGO_M), xb + TGO_M, oy + top_gate + TGO_M)
+                dw.rect("TGO", xa - TGO_M, min(low, oy - TGO_M), xb + TGO_M, high)
 
-    def draw_strip(self, dw, seg, ox, oy):
-        """A well tie along the bottom of the band (LU.a: 20 um from any P+ Activ to a tie),
-        joined to the tap columns in Activ, with contacts between the Metal1 stubs."""
-        y1 = oy - STRIP_TOP
+    def draw_strip(self, dw, seg, ox, oy, y1, y_tap, stubs):
+        """A tie strip with its top at y1, joined in Activ to the tap columns (at y_tap, the
+        band's bottom or top), with contacts between the Metal1 stubs that cross it (at x in
+        stubs, and the tap columns): in a PMOS segment an n+ well tie (LU.a: 20 um from any P+
+        Activ in the well to a well tie), in an NMOS segment a p+ substrate tie in pSD (LU.b:
+        20 um from any N+ Activ on the substrate to a substrate tie)."""
         y0 = y1 - STRIP_H
         xa, xb = ox + seg.x0, ox + seg.x1
         dw.rect("Activ", xa, y0, xb, y1)
-        stubs = []
+        if not seg.well:
+            dw.rect("pSD", xa - 0.1, y0 - 0.1, xb + 0.1, y1 + 0.1)
+        stubs = list(stubs)
         for it in seg.placed:
             if it.kind == "tap":
-                dw.rect("Activ", ox + it.x, y0, ox + it.x + TAP_W, oy + 0.01)
+                # from the strip's far edge into the tap column by 10 nm
+                ja, jb = (y0, y_tap + 0.01) if y_tap >= y1 else (y_tap - 0.01, y1)
+                dw.rect("Activ", ox + it.x, ja, ox + it.x + TAP_W, jb)
+                if not seg.well:
+                    dw.rect("pSD", ox + it.x - 0.1, ja - 0.1, ox + it.x + TAP_W + 0.1, jb + 0.1)
                 stubs.append(ox + it.x + TAP_W / 2)
-            else:
-                stubs += [ox + it.x - it.mos.act[0] + xc for xc, _, _ in it.mos.strips]
         cy = snap((y0 + y1) / 2)
         n = max(1, int(math.ceil((xb - xa) / STRIP_PITCH)))
         step = (xb - xa) / n
@@ -651,6 +679,10 @@ class Plan:
         devs = sorted(devs, key=lambda d: d["name"])
         pmos = MOS_PCELL[devs[0]["model"]][1] == "p" if devs else True
         wmax = max(spice_value(d["params"]["w"]) * 1e6 for d in devs) if devs else 0
+        lmax = max([spice_value(d["params"]["l"]) * 1e6 for d in devs] + [0])
+        # an NMOS channel's middle from the tap columns beside the part (its Activ is about
+        # L + 0.68 um long): beyond TAP_REACH, tie strips under and over its row
+        strip = not pmos and (lmax + 0.68) / 2 + GAP_TAP > TAP_REACH
         split = 1
         if devs and all(d["params"].get("ng", "1") == "1" and
                         spice_value(d["params"]["w"]) >= 2e-6 for d in devs):
@@ -658,8 +690,10 @@ class Plan:
             if pmos:
                 split = 2 * int(math.ceil(wmax / (2 * TAP_REACH) - 1e-9))
                 split = max(split, 2)
+            elif strip:     # each strip reaches half the band, less its gap to the band
+                split = 2 * int(math.ceil(wmax / (2 * (2 * TAP_REACH - 2.0)) - 1e-9))
+                split = max(split, 2)
         n = len(devs) * split
-        lmax = max([spice_value(d["params"]["l"]) * 1e6 for d in devs] + [0])
         per_col = lmax + 0.68 + GAP_TAP * 2 + TAP_W
         cols = max(1, min(n, int(ROW_BUDGET // per_col))) if n else 0
         nrows = int(math.ceil(n / cols)) if n else 1
@@ -699,7 +733,7 @@ class Plan:
                     items += [(self.key(d, w / k), d["name"], d["nets"][:3])] * k
                 well = well or extra[0]["nets"][3]
             rows.append(("%s%d" % (role, r), [{"items": items, "well": well, "hv": True,
-                                              "tap_groups": None}]))
+                                              "tap_groups": None, "strip": strip}]))
         return rows
 
     def mirror_rows(self, devs, nrows=2):
@@ -819,7 +853,8 @@ def build(netlist, outdir):
             items = []
             for key, dname, (d, g, sn) in s["items"]:
                 items.append(mos_item(dname or "dummy", mos_of(key), d, g, sn))
-            segments.append(Segment(items, well=s["well"], hv=s["hv"], tap_groups=s["tap_groups"]))
+            segments.append(Segment(items, well=s["well"], hv=s["hv"], tap_groups=s["tap_groups"],
+                                    strip=s.get("strip", False)))
         rows.append(Row(name, segments))
     rows = merge_small(rows)
 
@@ -900,10 +935,11 @@ def build(netlist, outdir):
         n_sd = tracks[(ri, "sd")][1]
         n_g = tracks[(ri, "g")][1]
         below = r.sd_margin + n_sd * TRACK_PITCH + 0.3
-        if r.has_well:
+        if r.has_strip:
             below = max(below, WELL_BOTTOM + 0.3)
         gate_top = max([it.mos.act[3] - it.mos.act[1] for it in r.items if it.kind == "mos"]
                        + [0.0]) + CONT_POLY_ACT + CONT + CONT_ENC
+        gate_top += r.g_shift
         above = gate_top + CH_MARGIN + n_g * TRACK_PITCH + 0.3
         above = max(above, r.band + WELL_M + 0.3, gate_top + TGO_M + 0.3)
         oy = snap(y + below)
