@@ -17,7 +17,10 @@ crdy READY 0 1p
 
 xdut VDD 0 EN REFRESH TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 CLK READY sleep_timer
 
-.options method=gear maxord=1 reltol=1e-4 abstol=1e-15 chgtol=1e-16 klu
+* Backward Euler (gear of order 2 ran Newton to NaN across trips at 1 ms to 50 us steps). chgtol
+* 1e-15: at 1e-16 each hv logic edge took about 2,400 steps of 10 to 30 ps; 1e-15 cuts the CPU
+* time by 35 to 55% and moves period and READY by 0.1% at most (docs/notes/simulation.md)
+.options method=gear maxord=1 reltol=1e-4 abstol=1e-15 chgtol=1e-15 klu
 .save v(VDD) v(CLK) v(READY) i(vsup) v(xdut.xcore.bn) v(xdut.xcore.xhold.bn2) v(xdut.xcore.ramp)
 .tran 10u 1.6 0 1m
 

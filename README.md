@@ -41,7 +41,7 @@ docs/review.md, names the run behind each review finding.
 
 | figure | value | limit | run |
 |---|---|---|---|
-| hold core drawn: DRC, LVS, extraction | 0 errors in signoff's DRC (LU.b missed: Known issues, below), match (80 devices), 11.3 pF of wiring; 577.1 x 210.6 um | 0, match | `signoff run signoff/hold_core.toml`: SIGNOFF PASS (extracted layout; docs/notes/hold_layout.md) |
+| hold core drawn: DRC, LVS, extraction | 0 errors in signoff's DRC, every part of N+ Activ on the substrate within 16 um of a tie (LU.b: 20 um; a KLayout script outside the repository, docs/notes/hold_layout.md), match (80 devices), 11.3 pF of wiring; 577.1 x 214.4 um | 0, match | `signoff run signoff/hold_core.toml`: SIGNOFF PASS (extracted layout; docs/notes/hold_layout.md) |
 | held mirror ratio, tt / slow_cold / fast_hot | 196.95 / 197.38 / 196.48 | 195 to 205 | the same run (extracted layout) |
 | untrimmed period at start of hold, mid code, tt | 101.83 ms | 75 to 125 ms | `whole` at tt in the CI run of commit 33a5cb4 (extracted hold core, sequencer in transistors) |
 | first hold period, mid code, tt / slow_cold / fast_hot | 101.83 / 124.26 / 82.07 ms | 78 to 143 ms | `whole` in the CI run of commit 33a5cb4 at tt and fast_hot; slow_cold, where that run's 1.3 s span ended 14 ms before the eleventh edge, from `signoff sim signoff/sleep_timer.toml whole --corner slow_cold` with the 1.6 s span |
@@ -69,25 +69,7 @@ in `signoff/pending` with their reasons.
 ## Known issues
 
 Breaches of the kit's rules or of the project's own limits that `signoff run` does not show, each
-under its name.
-
-- `hold_core:drc:hold_core/LU.b`: KLayout, 8 of 'Max. space from each part of N+Activ outside
-  NWell to a substrate tie is 20.0 um' at (86.4, 69.66), (224.52, 69.66), (362.64, 69.66) and 5
-  more. These are the eight parts of the NMOS mirror (MN1 to MN4 in halves of 30/135 um, rows 3
-  and 4 of docs/notes/hold_layout.md), whose substrate taps are the columns at their ends: the
-  middle of each channel lies about 69 um from a tie (half its 135.7 um Activ and the 1 um gap
-  to the tap column). signoff's DRC passes the layout: the kit deck's LU.b, as signoff runs it,
-  passes an N+ Activ polygon when any part of it lies within 20 um of a tie. A layout with a p+
-  tie strip under each row of the mirror and its parts as quarters of 15/135 um in four rows
-  (the tree of commit 89b9825 in main's history; every part within 16 um of a tie) passes
-  `signoff run signoff/hold_core.toml`, but in the CI run of that commit (clean clone, 143
-  minutes) the macro missed trim_residual_mismatch: 5 of 10 samples over 1.5%, up to 2.267% at
-  tt (-0.219% to +1.168% on this layout, CI run of commit 33a5cb4). Without mismatch the two
-  differ too: at tt the period after the refresh comes out 1.59% above the trim law's prediction
-  from the mid-code period on that layout, 1.07% on this one (the trim logs of the CI runs of
-  commits 89b9825 and 9d15a19), and the extracted capacitance of the amplifier's nets x1, gn2,
-  sn3 and sn4 is 12% to 79% larger there. The mechanism is not traced, and that layout is not on
-  main.
+under its name. None is open.
 
 ## Commands
 

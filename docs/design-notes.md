@@ -526,15 +526,20 @@ Drawn by scripts/layout/hold_core.py; checks from `signoff run signoff/hold_core
   the Metal1 stubs, and PMOS parts at most 18 um wide (MQ and the pair in quarters).
 - **LU.b: a dummy with no substrate tap.** The last tap of each row was never drawn, so the
   dummy at the right end of a mirror row had none within 20 um. Fix: a tap at both ends.
-- **LU.b: the middle of the NMOS mirror's 135 um channels about 69 um from a substrate tie (not
-  fixed).** The eight 30/135 um parts have taps only in the columns at their ends; signoff's DRC
-  passes them, as its LU.b judges each Activ polygon whole. Fix drawn in commit 89b9825 (main's
-  history): a p+ tie strip under each row and 15/135 um parts in four rows. Its CI run missed
-  trim_residual_mismatch (up to 2.267% at tt; 5 of 10 samples over 1.5%), so it is not landed
-  (README, Known issues). Not the mismatch draws alone: at tt without mismatch its period after
-  the refresh is 1.59% over the trim law's prediction, 1.07% on the landed layout (CI runs of
-  89b9825 and 9d15a19), with x1, gn2, sn3 and sn4 12% to 79% more capacitance. Mechanism not
-  traced.
+- **LU.b: the middle of the NMOS mirror's 135 um channels about 69 um from a substrate tie.**
+  The eight 30/135 um parts had taps only in the columns at their ends. signoff's DRC passed
+  them, as the kit deck's LU.b judges each Activ polygon whole; a KLayout script outside the
+  repository (N+ Activ on the substrate less the ties grown by 20 um) found the eight regions.
+  First fix, not kept: the parts as quarters of 15/135 um in four rows, a p+ tie strip under
+  each. It passed the hold core's sign-off, but the macro missed trim_residual_mismatch in its CI
+  run (5 of 10 samples over 1.5%, up to 2.267% at tt), and without mismatch its period after the
+  refresh came 1.59% above the trim law's prediction at tt, against 1.07% on the two-row layout,
+  with 12% to 79% more extracted capacitance on the amplifier's nets x1, gn2, sn3 and sn4. The
+  mechanism was not traced. Fix: the two rows of 30/135 um halves kept, with a p+ tie strip
+  under each band and a second one above its gate contacts (the gate tracks 1 um higher); every
+  part of N+ Activ is within 16 um of a tie (the same script), x1 and gn2 change by under 0.5%,
+  and `signoff sim signoff/sleep_timer.toml trim --corner tt --samples 10 -j 3` gives +0.833%
+  without mismatch and -1.148% to +1.434% over the 10 samples (extracted hold core).
 - **V4.b1: Via4 arrays of 4 by 4 at 0.22 um spacing.** Arrays over 3 by 3 need 0.29 um. Fixed in
   the via helper.
 - **Cnt.g, CntB.a1: tie strip contacts.** A contact shifted off a short strip to clear a stub

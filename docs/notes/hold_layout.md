@@ -23,13 +23,14 @@ above it (gates), Metal1 stubs into Metal2 tracks. Nets that leave a channel cli
 spines: the ports, VSS and bn2 in a corridor on the left edge (port labels on Metal3 at its foot,
 bn2 between VDD and VSS), the others among their own pins. Mc, 500 um long, sets the cell's
 width; the matched groups take rows up to 560 um wide, so the NMOS mirror needs two rows, not
-four.
+four. Each of those two rows has a p+ substrate tie strip along the bottom of its band and a
+second one above its gates, between the gate contacts and the gate tracks (LU.b, below).
 
 | row | devices | pattern |
 |---|---|---|
 | 1 | MQ1, MQ2 in quarters of 12.5/50 um, then MT and MTB as four 8/4 um parts each, MQ2E and the hv PMOS of the local logic; NWell on VDD | d Q1 Q2 Q1 Q2 Q2 Q1 Q2 Q1 d |
 | 2 | MP1, MP2 in quarters of 18/24 um; NWell on ta | d P1 P2 P1 P2 P2 P1 P2 P1 d |
-| 3, 4 | MN1 to MN4 in halves of 30/135 um | row 3: d N1 N2 N3 N4 d, row 4: d N4 N3 N2 N1 d |
+| 3, 4 | MN1 to MN4 in halves of 30/135 um, a p+ tie strip under and over each row | row 3: d N1 N2 N3 N4 d, row 4: d N4 N3 N2 N1 d |
 | 5, 6 | the 40 mirror units and a unit dummy at each row end; beside row 6 the other hv NMOS: cascodes MKL, MKH, the switches, enables, ME1/ME2 and the logic's NMOS | below |
 | 7 | Mc, in its own NWell on bn1; at its right end Md (lv NMOS, gate on bn2) with a VSS substrate tap at each side | |
 
@@ -49,6 +50,17 @@ spine runs past the right end of Mc's row.
 
 Every PMOS band has an n+ well tie along its bottom (LU.a), which is why a PMOS part is at most
 18 um wide; substrate and well tap columns stand at the ends of each group and between parts.
+The NMOS mirror's parts are 30 um wide with 135 um channels, so the columns at their ends alone
+would leave the middle of each channel about 69 um from a tie, against LU.b's 20 um from each
+part of N+ Activ on the substrate. Each of its two rows therefore has a p+ tie strip (pSD) along
+the bottom of its band and a second one 0.4 um above its gate contacts, with the gate tracks
+moved up 1 um to make room and the thick-oxide layer drawn over the upper strip; each strip
+reaches half the band, so every part of the mirror's N+ Activ is within 16 um of a tie. The
+generator sets these strips for a long NMOS row whose half band, (L + 0.68)/2 um plus the 1 um
+gap to a tie, is beyond 18 um. The kit deck's LU.b as signoff runs it (feol/7_2_latchup.drc)
+passes an N+ Activ polygon when any part of it is within reach, so it would pass the mirror
+without the strips; the 16 um figure is from a KLayout script outside the repository (N+ Activ
+on the substrate less the ties grown by 16 and by 20 um), run on this layout.
 
 ## Common centroid of the mirror
 
@@ -68,15 +80,16 @@ so the live and the held copy see the same gradient.
 
 All from `signoff run signoff/hold_core.toml` on the layout that the generator draws from the
 netlist above (verdict SIGNOFF PASS), extracted layout unless a row says schematic. The size,
-LVS, wiring and ratio rows are from the run with Md; the extracted capacitances of nets below are
-from the run before Md was added (79 devices) and were not re-read.
+LVS, wiring and ratio rows are from the run on the layout with the NMOS mirror's tie strips; the
+extracted capacitances of nets below are from the run before Md was added (79 devices) and were
+not re-read, except xamp/x1 and xamp/gn2, which come to 1929 and 1773 fF on this layout.
 
 | figure | value |
 |---|---|
-| size, area | 577.1 x 210.6 um, 121,516 um2 (CELL.area_um2) |
+| size, area | 577.1 x 214.4 um, 123,709 um2 (CELL.area_um2) |
 | DRC | 0 violations in the kit's KLayout deck, main and extra rules, one thread; density and antenna rules not run (signoff's notes) |
 | LVS | match: 80 devices and 9 ports (Magic and netgen, parallel parts merged, dummies dropped) |
-| wiring capacitance | 11,314 fF in all (CELL.wiring_fF), no resistors (parasitics "c") |
+| wiring capacitance | 11,295 fF in all (CELL.wiring_fF), no resistors (parasitics "c") |
 | held mirror ratio Iref / I(iheld), extracted | 196.95 tt, 197.38 slow_cold, 196.48 fast_hot (row 195 to 205) |
 | the same, schematic | 196.97 tt, 197.39 slow_cold, 196.50 fast_hot; ratio_live 196.94, 197.35, 196.48 (`python3 scripts/block.py hold_mirror.sp --corner tt\|slow_cold\|fast_hot`) |
 | planted fault hold_cap_top_via | caught by LVS: port VSS lacks the cap_cmim top plate, which floats on its own net |
@@ -116,23 +129,18 @@ The shield and the M1H gates put 3862 fF from bn2 on VSS: less the M1H gates' sh
 the estimate above), about 3.66 pF is the bottom plate over the shield, about 5% of Chold
 (ten plates of 4900 um2 at the kit's nominal 1.5 fF/um2).
 
-Magic gives Md a source area of 11.8 um2 and a perimeter of 142 um (0.102 um2 and 1.28 um in the
-netlist) and Mc none (read from build/signoff/hold_core/netlists/hold_core.spice of `signoff run
-signoff/hold_core.toml` on this layout); the cause is not traced (the diffusion on bn1 is Mc's
-tie strip and taps and Md's own source and drain). Md's bulk is VSS, so the benches that
-simulate the extracted core hold an n+ junction of that size from bn1 to the substrate, which
-the schematic does not.
+Magic gives Mc a source area of 11.8 um2 and a perimeter of 142 um (0.1005 um2 and 1.34 um at
+its drain) and Md none at its source (read from build/signoff/hold_core/netlists/hold_core.spice
+of `signoff run signoff/hold_core.toml` on this layout): the diffusion on bn1 is Mc's tie strip
+and taps and Md's own source and drain, and Magic lumps it on one device of the net. Mc's source
+and bulk are both bn1, so that junction carries no current in the extracted benches.
 
 ## Open
 
 - bn1 is Mc's well: about 1,740 um2 of NWell on bn1 (506 x 3.4 um, with its tie strip) has a junction to the
   substrate that no netlist holds (Magic extracts no well diode). Its leakage into bn1 at
   fast_hot should be checked against the 1 pA budget. Md's source and drain junctions on bn1 are in
-  the netlist (as, ad): 5.6 fA into bn1 at ff 70 C and 0.22 V (tables/tunnel_down.csv). The
-  11.8 um2 source area that the extraction gives Md (above) is a larger junction; its current in
-  the extracted benches has not been read.
-- LU.b is missed: the middle of each of the NMOS mirror's eight 30/135 um parts lies about 69 um
-  from a substrate tie, against 20 um (README, Known issues).
+  the netlist (as, ad): 5.6 fA into bn1 at ff 70 C and 0.22 V (tables/tunnel_down.csv).
 - The signoff configuration reads build/layout/hold_core.gds and hold_core_lvs.spice: run
   `make build/layout/hold_core.gds` first. Once cells/hold_core.spice drops its XCW_ lines,
   LVS can read it directly.
