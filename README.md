@@ -43,25 +43,25 @@ docs/review.md, names the run behind each review finding.
 |---|---|---|---|
 | hold core drawn: DRC, LVS, extraction | 0 errors in signoff's DRC, every part of N+ Activ on the substrate within 16 um of a tie (LU.b: 20 um; a KLayout script outside the repository, docs/notes/hold_layout.md), match (80 devices), 11.3 pF of wiring; 577.1 x 214.4 um | 0, match | `signoff run signoff/hold_core.toml`: SIGNOFF PASS (extracted layout; docs/notes/hold_layout.md) |
 | held mirror ratio, tt / slow_cold / fast_hot | 196.95 / 197.38 / 196.48 | 195 to 205 | the same run (extracted layout) |
-| untrimmed period at start of hold, mid code, tt | 101.83 ms | 75 to 125 ms | `whole` at tt in the CI run of commit 33a5cb4 (extracted hold core, sequencer in transistors) |
-| first hold period, mid code, tt / slow_cold / fast_hot | 101.83 / 124.26 / 82.07 ms | 78 to 143 ms | `whole` in the CI run of commit 33a5cb4 at tt and fast_hot; slow_cold, where that run's 1.3 s span ended 14 ms before the eleventh edge, from `signoff sim signoff/sleep_timer.toml whole --corner slow_cold` with the 1.6 s span |
-| READY from the start of the VDD ramp, tt / slow_cold / fast_hot | 0.787 / 0.942 / 0.639 s | 1.2 s | `whole`, the same run (slow_cold read from its log; the row failed there with the period, above) |
-| trim residual, tt / slow_cold / fast_hot; 10 mismatch samples at tt | +0.886% / -1.031% / -1.72% (missed at fast_hot; -15.57% before the down element Md); -0.219% to +1.168% | 1.5% | `trim` in the CI run of commit 33a5cb4 (sequencer co-simulated, extracted hold core) |
+| untrimmed period at start of hold, mid code, tt | 101.87 ms | 75 to 125 ms | `whole` at tt in the CI run of commit 5f7d169 (extracted hold core, sequencer in transistors) |
+| first hold period, mid code, tt / slow_cold / fast_hot | 101.87 / 124.17 / 81.99 ms | 78 to 143 ms | `whole` in the CI run of commit 5f7d169 |
+| READY from the start of the VDD ramp, tt / slow_cold / fast_hot | 0.786 / 0.942 / 0.639 s | 1.2 s | `whole`, the same run |
+| trim residual, tt / slow_cold / fast_hot; 10 mismatch samples at tt | +0.833% / -1.084% / -1.801% (missed at fast_hot; -15.57% before the down element Md); -1.148% to +1.434% | 1.5% | `trim` in the CI run of commit 5f7d169 (sequencer co-simulated, extracted hold core) |
 | hold current of the sequencer, tt, VDDL 0.53 V | 3.29 nA (3.95 nW from VDD) | share 2.0 nW | sequencer_leak.sp (docs/notes/sequencer.md) |
-| hold power, tt | 5.53 nW | 6 nW | `whole` at tt in the CI run of commit 33a5cb4 |
+| hold power, tt | 5.54 nW | 6 nW | `whole` at tt in the CI run of commit 5f7d169 |
 | offset at bn2, A1 with the mirror, 3 sigma | 1.01 mV | 1.3 mV | hold_offset.sp, 30 seeds at tt (docs/notes/hold.md) |
 | droop of bn2 in 120 / 240 s, fast_hot, guard offset 3 sigma | 8.86 / 18.1 mV with Mc's n-well junction and the down element Md (1.54 / 3.08 without either) (missed) | 1.9 mV in 120 s (5%), 240 s: 1.2 mV budget | hold_droop.sp, schematic, the junction from the kit's ddnwpsub model (docs/notes/hold.md) |
-| programming and guard loops, phase margin, tt / slow_cold / fast_hot | 82.5 / 78.2 / 79.3 and 82.7 / 82.7 / 82.8 degrees | 45 | stab_prog, stab_guard in the CI run of commit 33a5cb4 (the core's schematic cells), their operating points settled by longer transients (docs/notes/hold.md) |
-| bias loop phase margin, code 31, tt / slow_cold / fast_hot | 49.3 / 51.8 / 47.4 degrees | 45 degrees | `signoff sim signoff/sleep_timer.toml stab_bias` at commit 0d6c355 (extracted hold core, divider 4/5; docs/notes/bias.md) |
-| bias loop start-up, tt / slow_cold / fast_hot | 0.177 / 5.89 / 0.020 ms | 10 ms | bias_start in the CI run of commit 33a5cb4 (extracted hold core, divider 4/5; docs/notes/bias.md) |
-| comparator random offset, hi / lo, 3 sigma | 1.97 / 2.04 mV | 3 mV | comp_hi, comp_lo in the CI run of commit 33a5cb4, 30 samples at tt |
-| programming residue after P2, tt / slow_cold / fast_hot | -211.1 / -737.0 / +138.8 uV; a refresh -436.8 / -758.3 / -2.5 uV (missed) | 30 uV (project rows) | `program` in the CI run of commit 33a5cb4 (extracted hold core with Md) |
-| trimmed period error at 12 supply and temperature points | -1.83% to +2.66% (fast_hot 70 C 1.0 V the largest) | 4% | `trimmed` in the CI run of commit 33a5cb4 (extracted hold core); the CI run of commit 09b2c38 had -20.1% and -13.6% at ss 0 C from comparator_lo's drag on t2 |
-| period change, 1.0 to 1.32 V, tt / slow_cold / fast_hot | +0.842% / -0.199% / +0.714% | 2% | `supply` in the CI run of commit 33a5cb4 (extracted hold core, filtered supply step and pins) |
-| EN released near a clock edge: READY after, first period, tt / slow_cold / fast_hot | 0.786 / 0.940 / 0.640 s; 102.76 / 124.66 / 82.58 ms | 1.2 s; 78 to 143 ms | `en_release` in the CI run of commit 33a5cb4 at tt and fast_hot; slow_cold, where that run's predicted third edge came over 1 ms late and the bench stopped, from `signoff sim signoff/sleep_timer.toml en_release --corner slow_cold` after the bench takes the edge from its first run |
+| programming and guard loops, phase margin, tt / slow_cold / fast_hot | 82.5 / 78.2 / 79.3 and 82.7 / 82.7 / 82.8 degrees | 45 | stab_prog, stab_guard in the CI run of commit 5f7d169 (the core's schematic cells), their operating points settled by longer transients (docs/notes/hold.md) |
+| bias loop phase margin, code 31, tt / slow_cold / fast_hot | 49.3 / 51.8 / 47.4 degrees | 45 degrees | stab_bias in the CI run of commit 5f7d169 (extracted hold core, divider 4/5; docs/notes/bias.md) |
+| bias loop start-up, tt / slow_cold / fast_hot | 0.178 / 5.90 / 0.020 ms | 10 ms | bias_start in the CI run of commit 5f7d169 (extracted hold core, divider 4/5; docs/notes/bias.md) |
+| comparator random offset, hi / lo, 3 sigma | 1.97 / 2.04 mV | 3 mV | comp_hi, comp_lo in the CI run of commit 5f7d169, 30 samples at tt |
+| programming residue after P2, tt / slow_cold / fast_hot | -222.9 / -738.9 / +174.6 uV; a refresh -434.6 / -745.5 / +41.3 uV (missed) | 30 uV (project rows) | `program` in the CI run of commit 5f7d169 (extracted hold core with Md) |
+| trimmed period error at 12 supply and temperature points | -1.76% to +2.48% (fast_hot 70 C 1.0 V the largest) | 4% | `trimmed` in the CI run of commit 5f7d169 (extracted hold core); the CI run of commit 09b2c38 had -20.1% and -13.6% at ss 0 C from comparator_lo's drag on t2 |
+| period change, 1.0 to 1.32 V, tt / slow_cold / fast_hot | +0.789% / -0.201% / +0.714% | 2% | `supply` in the CI run of commit 5f7d169 (extracted hold core, filtered supply step and pins) |
+| EN released near a clock edge: READY after, first period, tt / slow_cold / fast_hot | 0.786 / 0.940 / 0.640 s; 102.71 / 124.74 / 82.47 ms | 1.2 s; 78 to 143 ms | `en_release` in the CI run of commit 5f7d169 |
 | VDDL, tt / slow_cold / fast_hot | 0.530 / 0.450 / 0.586 V | above the POR release | vddl_reg_load.sp (docs/notes/vddl.md) |
 | crossings | every block's shortest bench ran; three budgets missed | | docs/notes/crossings.md |
-| simulation speed, slowest corner | co-simulated 357 CPU-s per simulated s at slow_cold (goal 100); `whole` 2,839 at fast_hot (goal 500) | | `make speed` of commit 33a5cb4 (docs/notes/simulation.md) |
+| simulation speed, slowest corner | co-simulated 517 CPU-s per simulated s at slow_cold (goal 100); `whole` 2,079 at fast_hot (goal 500) | | `make speed` of commit 5f7d169, beside the end of its CI run (docs/notes/simulation.md) |
 
 Rows of the specification that are not met, and every bench, cell and fault not built yet, stand
 in `signoff/pending` with their reasons.

@@ -382,6 +382,26 @@ first 0.3 s (801 CPU-s, 23970 of 50244 points rejected); the earlier stop at 0.1
 recur. Runs: benches/whole.sp with model.ngspice.corner_header("slow_cold") in place of
 signoff's header, run in batch with the options named (schematic; scratch decks, not kept).
 
+**`whole` took 57 to 76 minutes a corner, and CI ran past its 7200 s.** The deck started behind
+the 28 co-simulated runs of trim, trimmed and supply (signoff queues runs row by row), so its
+slow_cold and fast_hot runs set the end of the CI run. Cause of its slowness: at chgtol 1e-16
+backward Euler spent about 2,400 time points of 10 to 30 ps on each hv logic edge, 1,197 of them
+within 30 ns of the first hold edge at tt, where ramp's dirb, the latch and the sequencer's
+flip-flops switch (a scratch copy of the deck, schematic hold core, `.save all` from 0.1799 to
+0.1803 s); between edges its steps reach 1 ms. Gear of order 2 stopped with 'timestep too small'
+at 1 ms steps (tt, 29.2 ms), 100 us (tt, 38.9 ms) and 50 us (fast_hot, 11.8 ms; with 10 pF on each
+pin, 0.145 s), the Newton runaway across a trip above; at 20 us with 10 pF on each pin it ran tt
+and slow_cold (101.54 ms and 124.22 ms, 23 and 27 minutes) but fast_hot had not finished after 65
+minutes. trtol 30 stopped backward Euler at 28.3 ms at tt. Fix: chgtol 1e-15, still backward
+Euler (`signoff sim signoff/sleep_timer.toml whole --corner C`, extracted hold core, a few runs
+beside each other on the 8 cores):
+
+| corner | chgtol 1e-16 | chgtol 1e-15 |
+|---|---|---|
+| tt | 101.831 ms, READY 0.78650 s, 5.528 nW, 76 min in CI (earlier layout) | 101.87 ms, 0.78649 s, 5.540 nW; 2169 CPU-s, 36 min |
+| slow_cold | 124.26 ms, READY 0.942 s (earlier layout and netlist) | 124.17 ms, 0.94199 s; 2055 CPU-s, 34 min |
+| fast_hot | 82.07 ms, READY 0.639 s (CI run of commit 33a5cb4) | 82.065 ms, 0.63911 s; 1892 CPU-s, 32 min (earlier layout) |
+
 **The co-simulated trim check stopped on a time reversal at slow_cold.** `signoff sim
 signoff/sleep_timer.toml trimmed --corner slow_cold --at vdd=1.0 --at temp=0` found the code
 (mid period 124.853 ms, code 6) and then stopped 74.7 ms into its second run: 'Error: time

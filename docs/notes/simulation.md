@@ -24,7 +24,7 @@ user plus system time (wait4). `signoff sim` times are user plus system of the w
 
 | deck | options | why |
 |---|---|---|
-| `whole` | gear, maxord 1, reltol 1e-4, abstol 1e-15, chgtol 1e-16, KLU, maxstep 1 ms (unchanged) | gear of order 2 stops at the POR decision at slow_cold (below) |
+| `whole` | gear, maxord 1, reltol 1e-4, abstol 1e-15, chgtol 1e-15, KLU, maxstep 1 ms | gear of order 2 stops at the POR decision at slow_cold and at trips elsewhere at 1 ms to 50 us steps (below); chgtol 1e-16 spent about 2,400 points of 10 to 30 ps on each hv logic edge, and 1e-15 cuts the CPU time by 35 to 55% with the period and READY within 0.1% (docs/design-notes.md, Simulation of the whole macro) |
 | co-simulated (macro.sp, model/macro.py) | gear (order 2), reltol 1e-4, abstol 1e-15, chgtol 1e-16, maxstep 50 us | with maxord 1 ngspice aborts at the end of a run with XSPICE elements; reltol 1e-3 stopped at 0.23 s and maxstep of 500 us or more stopped (earlier netlist, tt); chgtol 1e-15 stopped `trimmed` at tt, 0 C, 1.32 V (a 200 us step across a comparator_lo trip), and 200 us steps left the period 0.19% short of a tight run (below) |
 | co-simulated, supply step | VDD follows the stepped source through a 1 ms first-order filter (model/macro.py, SUPPLY_TAU_S) | a step between two time points stopped `supply` at fast_hot |
 
@@ -71,40 +71,35 @@ the whole macro.
 
 ## Speed: `make speed`
 
-The figures of this section are of the present netlist and options (the co-simulated deck with
-50 us steps and chgtol 1e-16; comparator_lo's pair wells on VDD, divider units 4/5, the down
-element Md), `make speed` of commit 33a5cb4, run beside the first part of a CI run on the same 8
-cores. The previous run (co-simulated deck at 200 us and chgtol 1e-15) gave 225 / 262 / 219 and
-`whole` 2,886 / 2,734 / 3,179 CPU-s per simulated second (tt / slow_cold / fast_hot).
-
 `make speed` (mk/speed.mk, scripts/speed.py) runs each deck from power-up over 0.3 s at tt,
 slow_cold and fast_hot, two runs at a time, and judges the slowest corner against its goal
 (co-simulated 100, `whole` 500 CPU-s per simulated second), with the ratio to the landed `whole`
-deck's 3,440. Output of the last run (`make speed`, present netlist, schematic hold core,
-build/speed/speed.log; other runs shared the 8 cores, so the rates are a few per cent high):
+deck's 3,440. The figures of this section are of the present netlist and options (the
+co-simulated deck with 50 us steps and chgtol 1e-16; `whole` with backward Euler and chgtol
+1e-15), `make speed` of commit 5f7d169, run beside the last 25 minutes of that commit's CI run on
+the same 8 cores (schematic hold core, build/speed/speed.log; the rates are some per cent high
+for the runs beside them):
 
-    cosim fast_hot: 0.3 s simulated in 91.0 CPU-s: 303 CPU-s per simulated s, 11.3x faster than the landed 3440; 14199 accepted and 3285 rejected points, 45563 iterations
-    cosim slow_cold: 0.3 s simulated in 107.2 CPU-s: 357 CPU-s per simulated s, 9.6x faster than the landed 3440; 13157 accepted and 3045 rejected points, 41676 iterations
-    cosim tt: 0.3 s simulated in 89.9 CPU-s: 300 CPU-s per simulated s, 11.5x faster than the landed 3440; 13658 accepted and 3120 rejected points, 43603 iterations
-    whole fast_hot: 0.3 s simulated in 851.6 CPU-s: 2839 CPU-s per simulated s, 1.2x faster than the landed 3440; 29346 accepted and 27038 rejected points, 150835 iterations
-    whole slow_cold: 0.3 s simulated in 758.5 CPU-s: 2528 CPU-s per simulated s, 1.4x faster than the landed 3440; 25915 accepted and 23605 rejected points, 132891 iterations
-    whole tt: 0.3 s simulated in 813.5 CPU-s: 2712 CPU-s per simulated s, 1.3x faster than the landed 3440; 27277 accepted and 25196 rejected points, 140346 iterations
-    cosim: slowest corner slow_cold, 357 CPU-s per simulated s (goal 100: missed), 9.6x faster than the landed 3440
-    whole: slowest corner fast_hot, 2839 CPU-s per simulated s (goal 500: missed), 1.2x faster than the landed 3440
+    cosim fast_hot: 0.3 s simulated in 124.5 CPU-s: 415 CPU-s per simulated s, 8.3x faster than the landed 3440; 14199 accepted and 3285 rejected points, 45563 iterations
+    cosim slow_cold: 0.3 s simulated in 155.0 CPU-s: 517 CPU-s per simulated s, 6.7x faster than the landed 3440; 13157 accepted and 3045 rejected points, 41676 iterations
+    cosim tt: 0.3 s simulated in 119.0 CPU-s: 397 CPU-s per simulated s, 8.7x faster than the landed 3440; 13658 accepted and 3120 rejected points, 43603 iterations
+    whole fast_hot: 0.3 s simulated in 623.6 CPU-s: 2079 CPU-s per simulated s, 1.7x faster than the landed 3440; 15170 accepted and 13799 rejected points, 82349 iterations
+    whole slow_cold: 0.3 s simulated in 537.8 CPU-s: 1793 CPU-s per simulated s, 1.9x faster than the landed 3440; 13613 accepted and 12070 rejected points, 73598 iterations
+    whole tt: 0.3 s simulated in 576.8 CPU-s: 1923 CPU-s per simulated s, 1.8x faster than the landed 3440; 14844 accepted and 13553 rejected points, 80616 iterations
+    cosim: slowest corner slow_cold, 517 CPU-s per simulated s (goal 100: missed), 6.7x faster than the landed 3440
+    whole: slowest corner fast_hot, 2079 CPU-s per simulated s (goal 500: missed), 1.7x faster than the landed 3440
 
-The co-simulated deck's slowest corner is slow_cold at 357 CPU-s per simulated second over the
-first 0.3 s (goal 100: missed; 9.6 times faster than 3,440; 262 with the former 200 us steps), and
-`whole`'s is fast_hot at 2,839 (goal 500: missed; 1.2 times faster), with about as many rejected as
-accepted points. An earlier
-run of the same target on the former options, with more runs beside it, gave 237 to 304 for the
-co-simulated deck. Over
-the whole 1.3 s the co-simulated deck runs at 211 CPU-s per simulated second at slow_cold (274.0
-CPU-s, batch): the first 0.3 s, with the power-up, cost more than a hold period. `whole` with gear
-of order 2 would be several times faster but stops (above, and at 0.092 s at slow_cold and 0.012 s
-at fast_hot with breakpoints every 20 us over the first 5 ms: build/work runs of this note,
-schematic), so it keeps backward Euler. A `whole` deck that ends once its eleventh clock edge is in
-(stop and resume at checkpoints from 0.95 s) would spare the last 0.35 s at fast_hot; it ran in a
-scratch configuration with a pulse source but not yet on the macro, so `whole` keeps its 1.3 s.
+The co-simulated deck gave the same points and iterations as in `make speed` of commit 33a5cb4
+(357 CPU-s per simulated second at slow_cold beside fewer runs); its rate here is the machine's
+load. `whole` takes about half the points and iterations of chgtol 1e-16 (29346 accepted, 27038
+rejected and 150835 iterations at fast_hot in that run, 2,839 CPU-s per simulated second). Where
+the co-simulated deck's time goes (a scratch run at tt over 1.3 s, schematic hold core, batch):
+82% is device evaluation; about half the points are 50 us steps between events, and each clock
+edge takes some 450 points of about 1 ns over 0.5 us, where the latch, the ramp's direction
+logic and comparator_lo's output switch. The period moves with the maximum step, about -0.06%
+from 50 to 100 us and -0.15% to 200 us at tt (102.644, 102.585 and 102.492 ms; 491, 399 and
+370 CPU-s), and the CLK edges of the programming phases only by 2 to 7 us: the error is in the
+programmed hold node rather than in the ramp, and the step stays 50 us.
 
 ## Run times of the whole-macro benches
 
@@ -139,21 +134,20 @@ What CI would spend on these benches at the present rates (CPU seconds; one thre
 
 | bench | runs in the spec | CPU s a run | total CPU s | basis |
 |---|---|---|---|---|
-| whole | 3 corners | 3,420 / 3,470 / 4,440 (tt / slow_cold / fast_hot) | 11,330 | CI times of the earlier netlist; slow_cold from the 0.3 s batch rate |
+| whole | 3 corners | 2,169 / 2,055 / 1,892 (tt / slow_cold / fast_hot) | 6,116 | chgtol 1e-15: `signoff sim ... whole` runs of commit 5f7d169's notes with a few runs beside them (fast_hot on the earlier layout; docs/design-notes.md) |
 | trim | 3 corners + 10 mismatch samples | 544 | 7,070 | trim at slow_cold, measured (above) |
 | trimmed | 3 corners x 4 of supply and temperature | about 545 | 6,540 | first run measured (1.3 s), second run of similar span |
 | supply | 3 | about 565 | 1,700 | estimate: about 2.7 s simulated at 209 CPU-s/s |
 | en_release | 3 | about 480 | 1,440 | estimate: about 2.3 s simulated over two runs |
-| total | | | about 28,000 (7.8 core-hours) | against a budget of 3 core-hours |
+| total | | | about 22,800 (6.3 core-hours) | against a budget of 3 core-hours; the CI run of commit 5f7d169 spent 680 CPU-minutes of user time (11.3 core-hours) with every run beside seven others |
 
-Where the time goes: `whole` 40%, trim 25%, trimmed 23%, the other two 11%. Ways to cut it
+Where the time goes: `whole` 27%, trim 31%, trimmed 29%, the other two 14%. Ways to cut it
 without easing a limit (item 5 applied):
 
-1. A `whole` deck at 500 CPU-s per simulated second or less (goal of `make speed`): 11,330 to
-   about 2,000 CPU-s. It needs a way across the POR decision at slow_cold with gear of order 2;
-   maxstep 20 us carried it through in one run, so a bench that holds the step short only around
-   the reset release (breakpoints from a bench source in the first milliseconds) is the next
-   thing to try, checked against one tight run.
+1. A `whole` deck at 500 CPU-s per simulated second or less (goal of `make speed`): 6,116 to
+   about 2,000 CPU-s. chgtol 1e-15 (applied) took it from 11,330. Gear of order 2 at 20 us steps
+   with 10 pF on each pin ran tt and slow_cold in 23 and 27 minutes but had not finished fast_hot
+   after 65 (docs/design-notes.md); at 50 us and more it stopped at trips.
 2. trimmed repeats, for each of the 4 supply and temperature points of a corner, the same trim at
    27 C, 1.2 V (1.3 s simulated): finding the code once per corner saves 9 of 12 such runs,
    about 2,450 CPU-s. Not applied: benches share no results and write no cache (a command bench
@@ -176,6 +170,18 @@ Proposed `minutes` limits, measured wall time with about 1.5 times margin where 
 measured: trim 15 (9.1 measured at slow_cold). The others are estimates until measured: trimmed
 15, supply 15, en_release 15; `whole` with the landed deck 110 (74 measured at fast_hot on the
 earlier netlist), 20 once a deck at the 500 goal exists.
+
+## The CI run of commit 5f7d169
+
+A clean clone with an empty HOME, `.ci/run` (exit 0, SIGNOFF OPEN with every failure on the
+pending list): 95 minutes on the 8 cores, the spec group 5,706 s of it, 680 CPU-minutes of user
+time. The runs of trim took 16 to 18 minutes each, those of trimmed 16 to 22 and supply 18 to
+21, beside each other; `whole` took 36 minutes at tt from the start, and at slow_cold and
+fast_hot it started 57 and 58 minutes in, behind the 28 co-simulated runs of trim, trimmed and
+supply (signoff queues runs row by row), and took 33 and 35 minutes; en_release, queued after
+them, ended last (slow_cold, 21 minutes). The CI run of the tree before it
+(chgtol 1e-16 in `whole`, 57 to 76 minutes a corner) did not finish within 7200 s. Figures:
+README and signoff/pending.
 
 ## The CI run of commit 09b2c38
 
